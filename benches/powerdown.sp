@@ -32,21 +32,35 @@ x1 inp inn out ready clk rst_n enable low low vddd vddd low low low vdd vddd 0 s
 cload out 0 10p
 
 .control
+set num_threads=1
 save v(ready) v(x1.en) v(vdd) i(vdd)
 tran 0.1u 1000u 0 2u
+
+* supply current before the wake and after the return
 meas tran cold_a avg i(vdd) from=100u to=190u
 meas tran after_a avg i(vdd) from=800u to=1000u
-let cold_ua = -cold_a * 1e6
-let after_ua = -after_a * 1e6
-let woke = vecmax(v(ready)) / v(vdd)[length(v(vdd)) - 1]
-let bias_end = v(x1.en)[length(v(x1.en)) - 1] / v(vdd)[length(v(vdd)) - 1]
-echo "i_ua = $&cold_ua"
+let i_cold_ua = -cold_a * 1e6
+let i_after_ua = -after_a * 1e6
 
-* count the second figure only after a real wake and return
-if woke > 0.5 & bias_end < 0.1
-  echo "i_ua = $&after_ua"
+* state of the channel in each window
+meas tran bias_cold max v(x1.en) from=100u to=190u
+meas tran ready_awake max v(ready) from=200u to=400u
+meas tran bias_after max v(x1.en) from=800u to=1000u
+meas tran ready_after max v(ready) from=800u to=1000u
+let full = v(vdd)[length(v(vdd)) - 1]
+let cold = bias_cold lt 0.1 * full
+let woke = ready_awake gt 0.5 * full
+let returned = bias_after lt 0.1 * full & ready_after lt 0.1 * full
+
+* Print the figures only after a real wake and return, because the cold
+* current alone passes with enable held low.
+if cold & woke & returned
+  echo "i_cold_ua = $&i_cold_ua"
+  echo "i_after_ua = $&i_after_ua"
+  echo "i_ua = $&i_cold_ua"
+  echo "i_ua = $&i_after_ua"
 else
-  echo "powerdown: the channel did not wake and power down"
+  echo "powerdown: no figure, since the channel did not wake and return (bias off $&cold, woke $&woke, returned $&returned)"
 end
 .endc
 

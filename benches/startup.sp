@@ -48,6 +48,7 @@ xcopynr copynr vbnr 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
 vcopynr vddr copynr 0
 
 .control
+set num_threads=1
 save v(enable) v(vddr) i(vcopyp) i(vcopyn) i(vcopypr) i(vcopynr)
 tran 0.01u 80u 0 0.1u uic
 let unit_p = i(vcopyp)

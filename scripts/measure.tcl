@@ -1,16 +1,17 @@
 # SALTA waveform measurements
 
 namespace eval ::salta::measure {
-    namespace export read_table bench_table bench_vdd column value_at \
-        first_crossing last_entry \
+    namespace export read_table bench_table bench_vdd post_input column \
+        value_at first_crossing crossings last_entry \
         wake_time release_step sine_amplitude \
-        tian_loop_gain phase_margin
+        tian_loop_gain phase_margin \
+        wake_figures startup_figures loop_figures gain_figures
 }
 
 # Read an ngspice wrdata table written with wr_singlescale and wr_vecnames.
 # Every error is raised, because a figure from a damaged table is no figure.
 proc ::salta::measure::read_table {path} {
-    if {![file readable $path]} {
+    if {![file isfile $path] || ![file readable $path]} {
         error "measure: no table $path"
     }
     set f [open $path]
@@ -25,7 +26,11 @@ proc ::salta::measure::read_table {path} {
     if {[llength $names] < 2} {
         error "measure: table $path has no header"
     }
+    set table {}
     foreach name $names {
+        if {[dict exists $table $name]} {
+            error "measure: table $path has two columns named $name"
+        }
         dict set table $name {}
     }
 
@@ -42,6 +47,9 @@ proc ::salta::measure::read_table {path} {
             if {![string is double -strict $value]} {
                 error "measure: $path row $row holds '$value', not a number"
             }
+            if {[catch {expr {abs($value) < Inf}} finite] || !$finite} {
+                error "measure: $path row $row holds '$value', not a finite number"
+            }
             dict lappend table $name $value
         }
         set time [lindex $fields 0]
@@ -53,16 +61,38 @@ proc ::salta::measure::read_table {path} {
     return $table
 }
 
-# Read a bench's table from the run folder that signoff names in SIGNOFF_DIR,
-# or from the current folder when a post runs by hand.
+# Read a bench's table from the run folder that signoff names in SIGNOFF_DIR.
+# A post run by hand must set it too, because the current folder may hold
+# an older run's table.
 proc ::salta::measure::bench_table {name} {
-    set dir [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : "."}]
-    return [read_table [file join $dir $name]]
+    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+        error "measure: SIGNOFF_DIR is not set, so there is no run folder"
+    }
+    if {$name eq ""} {
+        error "measure: no table named"
+    }
+    return [read_table [file join $::env(SIGNOFF_DIR) $name]]
 }
 
-# The corner's supply, as signoff gives it in SIGNOFF_VDD, else 1.2 V.
+# Return the corner's supply, as signoff gives it in SIGNOFF_VDD
 proc ::salta::measure::bench_vdd {} {
-    return [expr {[info exists ::env(SIGNOFF_VDD)] ? $::env(SIGNOFF_VDD) : 1.2}]
+    if {![info exists ::env(SIGNOFF_VDD)]} {
+        error "measure: SIGNOFF_VDD is not set, so the corner's supply is unknown"
+    }
+    set vdd $::env(SIGNOFF_VDD)
+    if {![string is double -strict $vdd] || [catch {expr {$vdd > 0 && $vdd < 10}} valid] || !$valid} {
+        error "measure: SIGNOFF_VDD is '$vdd', not a supply in volts"
+    }
+    return $vdd
+}
+
+# Return the table and supply of a post called with one table name
+proc ::salta::measure::post_input {arguments} {
+    if {[llength $arguments] != 1} {
+        error "measure: a post takes one table name, not '$arguments'"
+    }
+    set vdd [bench_vdd]
+    return [list [bench_table [lindex $arguments 0]] $vdd]
 }
 
 # Return one named column of a table.
@@ -73,8 +103,16 @@ proc ::salta::measure::column {table name} {
     return [dict get $table $name]
 }
 
+# Raise an error unless a waveform has one value for each time
+proc ::salta::measure::check_lengths {times values} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "measure: a waveform of [llength $values] values on [llength $times] times"
+    }
+}
+
 # Interpolate a waveform linearly at time t.
 proc ::salta::measure::value_at {times values t} {
+    check_lengths $times $values
     set first [lindex $times 0]
     set last [lindex $times end]
     if {$t < $first || $t > $last} {
@@ -91,7 +129,7 @@ proc ::salta::measure::value_at {times values t} {
     if {$t1 == $t0} {
         return $v1
     }
-    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / double($t1 - $t0)}]
 }
 
 # Find the first time after start at which a waveform crosses level in the
@@ -100,6 +138,7 @@ proc ::salta::measure::first_crossing {times values level direction {start -Inf}
     if {$direction ni {rise fall}} {
         error "measure: direction must be rise or fall, not $direction"
     }
+    check_lengths $times $values
     set previous_t {}
     foreach t $times v $values {
         if {$t < $start} {
@@ -111,7 +150,7 @@ proc ::salta::measure::first_crossing {times values level direction {start -Inf}
                 : ($previous_v > $level && $v <= $level)}]
             if {$crossed} {
                 return [expr {$previous_t + ($level - $previous_v) * ($t - $previous_t)
-                    / ($v - $previous_v)}]
+                    / double($v - $previous_v)}]
             }
         }
         set previous_t $t
@@ -120,9 +159,38 @@ proc ::salta::measure::first_crossing {times values level direction {start -Inf}
     error "measure: no [expr {$direction eq {rise} ? {rising} : {falling}}] crossing of $level after $start"
 }
 
+# Return every time at which a waveform crosses level in the given
+# direction, in order, or an empty list.
+proc ::salta::measure::crossings {times values level direction} {
+    if {$direction ni {rise fall}} {
+        error "measure: direction must be rise or fall, not $direction"
+    }
+    check_lengths $times $values
+    set found {}
+    set previous_t {}
+    foreach t $times v $values {
+        if {$previous_t ne {}} {
+            set crossed [expr {$direction eq "rise"
+                ? ($previous_v < $level && $v >= $level)
+                : ($previous_v > $level && $v <= $level)}]
+            if {$crossed} {
+                lappend found [expr {$previous_t + ($level - $previous_v) * ($t - $previous_t)
+                    / double($v - $previous_v)}]
+            }
+        }
+        set previous_t $t
+        set previous_v $v
+    }
+    return $found
+}
+
 # Find the last time in [start, stop] at which a waveform enters the band
 # final +- band and stays there up to stop. Return start if it never leaves.
 proc ::salta::measure::last_entry {times values final band start stop} {
+    check_lengths $times $values
+    if {$band <= 0 || $stop <= $start} {
+        error "measure: no band $band or window $start to $stop"
+    }
     set entry $start
     set previous_t {}
     foreach t $times v $values {
@@ -144,7 +212,7 @@ proc ::salta::measure::last_entry {times values final band start stop} {
                 set entry $t
             } else {
                 set entry [expr {$previous_t + ($edge - $previous_v) * ($t - $previous_t)
-                    / ($v - $previous_v)}]
+                    / double($v - $previous_v)}]
             }
         }
         set previous_t $t
@@ -183,6 +251,7 @@ proc ::salta::measure::sine_amplitude {times values freq start stop} {
     if {$stop <= $start} {
         error "measure: empty window $start to $stop"
     }
+    check_lengths $times $values
     set pi [expr {acos(-1)}]
     set middle [expr {0.5 * ($start + $stop)}]
 
@@ -258,7 +327,7 @@ proc ::salta::measure::cmul {a b} {
 proc ::salta::measure::cdiv {a b} {
     lassign $a ar ai
     lassign $b br bi
-    set d [expr {$br * $br + $bi * $bi}]
+    set d [expr {double($br * $br + $bi * $bi)}]
     if {$d == 0} {
         error "measure: division by a complex zero"
     }
@@ -269,6 +338,10 @@ proc ::salta::measure::cdiv {a b} {
 # probe, run 2 the shunt current probe. Each argument is a list of
 # {re im} pairs: the node voltage at the driving side and the probe current.
 proc ::salta::measure::tian_loop_gain {v1 i1 v2 i2} {
+    set count [llength $v1]
+    if {$count == 0 || [llength $i1] != $count || [llength $v2] != $count || [llength $i2] != $count} {
+        error "measure: the probe runs hold [llength $v1], [llength $i1], [llength $v2] and [llength $i2] points"
+    }
     set gains {}
     foreach a $v1 b $i1 c $v2 d $i2 {
         # T = -1 / (1 - 1 / (2 (I1 V2 - V1 I2) + V1 + I2))
@@ -283,13 +356,22 @@ proc ::salta::measure::tian_loop_gain {v1 i1 v2 i2} {
     return $gains
 }
 
-# Crossover frequency and phase margin of a loop gain, with the phase
-# unwrapped from the lowest frequency. The gain must start above one.
+# Crossover frequency and phase margin of a loop gain where it falls through
+# one for the last time, with the phase unwrapped from the lowest frequency.
+# The gain must start above one and end below it. An earlier crossing is
+# passed over, because the loop gain rises above one again after it.
 proc ::salta::measure::phase_margin {freqs gains} {
+    if {[llength $freqs] != [llength $gains] || [llength $freqs] < 2} {
+        error "measure: [llength $gains] loop gains on [llength $freqs] frequencies"
+    }
     set pi [expr {acos(-1)}]
     set previous {}
     set offset 0.0
+    set found {}
     foreach f $freqs g $gains {
+        if {[llength $g] != 2} {
+            error "measure: the loop gain at $f Hz is '$g', not a pair {re im}"
+        }
         lassign $g re im
         set magnitude [expr {hypot($re, $im)}]
         set phase [expr {atan2($im, $re) * 180 / $pi + $offset}]
@@ -307,12 +389,151 @@ proc ::salta::measure::phase_margin {freqs gains} {
                 set share [expr {log($pm) / (log($pm) - log($magnitude))}]
                 set crossover [expr {exp(log($pf) + $share * (log($f) - log($pf)))}]
                 set crossing_phase [expr {$pp + $share * ($phase - $pp)}]
-                return [list $crossover [expr {180 + $crossing_phase}]]
+                set found [list $crossover [expr {180 + $crossing_phase}]]
             }
         } elseif {$magnitude < 1} {
             error "measure: the loop gain is below one at $f Hz"
         }
         set previous [list $f $magnitude $phase]
     }
-    error "measure: the loop gain never falls through one"
+    if {$found eq {}} {
+        error "measure: the loop gain never falls through one"
+    }
+    if {$magnitude >= 1} {
+        error "measure: the loop gain is above one again at $f Hz, so it never falls through one for good"
+    }
+    return $found
+}
+
+# Wake time and release step of each wake of the wake bench, as the lines
+# that its post prints. Every wake is timed from its own enable edge, and
+# its release is the falling edge of the amplifier reset.
+proc ::salta::measure::wake_figures {table vdd} {
+    set threshold [expr {0.5 * $vdd}]
+    set times [column $table time]
+    set out [column $table v(out)]
+    set ready [column $table v(ready)]
+    set enable [column $table v(enable)]
+    set reset [column $table v(x1.rst)]
+
+    # find each wake by its enable edge
+    set wakes [crossings $times $enable $threshold rise]
+    if {[llength $wakes] == 0} {
+        error "wake: enable never rises"
+    }
+    set downs [crossings $times $enable $threshold fall]
+
+    # measure each wake within its 1 ms window
+    set lines {}
+    set number 0
+    foreach edge $wakes {
+        incr number
+        set stop [expr {$edge + 1e-3}]
+        foreach down $downs {
+            if {$down > $edge && $down < $stop} {
+                error "wake: enable falls [expr {($down - $edge) * 1e6}] us into wake $number, inside its window"
+            }
+        }
+        set release [first_crossing $times $reset $threshold fall $edge]
+        if {$release > $stop} {
+            error "wake: the reset of wake $number is released only after its window"
+        }
+        set wake [wake_time $times $out $ready $edge $threshold]
+        set step [release_step $times $out $release $edge]
+        lappend lines [format "wake %d: enable %.3f us, release %.3f us, wake %.2f us, step %+.3f mV" \
+            $number [expr {$edge * 1e6}] [expr {$release * 1e6}] [expr {$wake * 1e6}] [expr {$step * 1e3}]]
+        lappend lines [format "wake_us = %.4f" [expr {$wake * 1e6}]]
+        lappend lines [format "release_mv = %.4f" [expr {abs($step) * 1e3}]]
+    }
+    return $lines
+}
+
+# Bias start-up of the startup bench, as the lines that its post prints.
+# The unit copies start at the enable edge and the ramp copies as the supply
+# passes 1 % of its final value. Each is timed to its last entry into 1 % of
+# its final current.
+proc ::salta::measure::startup_figures {table vdd} {
+    set times [column $table time]
+    set stop [lindex $times end]
+    set enable_edge [first_crossing $times [column $table v(enable)] [expr {0.5 * $vdd}] rise]
+    set ramp_edge [first_crossing $times [column $table v(vddr)] [expr {0.01 * $vdd}] rise]
+
+    # time every case from its own edge
+    set lines {}
+    foreach group {enable ramp} edge [list $enable_edge $ramp_edge] names {{unit_p unit_n} {ramp_p ramp_n}} {
+        set worst($group) {}
+        foreach name $names {
+            set current [column $table $name]
+            set final [lindex $current end]
+            if {abs($final) < 0.1e-6} {
+                error "startup: $name settles at [expr {$final * 1e6}] uA, so the bias did not start"
+            }
+            set band [expr {0.01 * abs($final)}]
+            if {abs([value_at $times $current $edge] - $final) <= $band} {
+                error "startup: $name is within 1 % of its final current at its edge, so the edge did not start it"
+            }
+            set start [expr {[last_entry $times $current $final $band $edge $stop] - $edge}]
+            lappend lines [format "%s: final %.4f uA, within 1 %% at %.4f us" $name \
+                [expr {abs($final) * 1e6}] [expr {$start * 1e6}]]
+            if {$worst($group) eq {} || $start > $worst($group)} {
+                set worst($group) $start
+            }
+        }
+    }
+
+    # print each edge's worst and the worse of the two
+    lappend lines [format "start_enable_us = %.4f" [expr {$worst(enable) * 1e6}]]
+    lappend lines [format "start_ramp_us = %.4f" [expr {$worst(ramp) * 1e6}]]
+    lappend lines [format "start_us = %.4f" [expr {max($worst(enable), $worst(ramp)) * 1e6}]]
+    return $lines
+}
+
+# Crossover and phase margin of the loop bench, as the lines that its post
+# prints, from the two probe runs of Tian's method.
+proc ::salta::measure::loop_figures {table} {
+    set freqs [column $table frequency]
+
+    # pair the real and imaginary columns
+    foreach name {v1 i1 v2 i2} prefix {ac1.vx1 ac1.ix1 vx2 ix2} {
+        set $name {}
+        foreach re [column $table ${prefix}r] im [column $table ${prefix}i] {
+            lappend $name [list $re $im]
+        }
+    }
+
+    # find the margin at the last unity crossing
+    set gains [tian_loop_gain $v1 $i1 $v2 $i2]
+    lassign [lindex $gains 0] re im
+    set lines [list [format "loop gain at %.0f Hz: %.1f dB" [lindex $freqs 0] \
+        [expr {20 * log10(hypot($re, $im))}]]]
+    lassign [phase_margin $freqs $gains] crossover margin
+    lappend lines [format "crossover_khz = %.3f" [expr {$crossover / 1e3}]]
+    lappend lines [format "pm_deg = %.3f" $margin]
+    return $lines
+}
+
+# Midband gain of the channel bench at 40 Hz, as the lines that its post
+# prints, from a fit over the last two periods of the record.
+proc ::salta::measure::gain_figures {table vdd} {
+    set times [column $table time]
+    set out [column $table v(out)]
+
+    # check that the channel woke
+    first_crossing $times [column $table v(ready)] [expr {0.5 * $vdd}] rise
+
+    # fit input and output over the last two periods
+    set input {}
+    foreach p [column $table v(bodyp)] n [column $table v(bodyn)] {
+        lappend input [expr {$p - $n}]
+    }
+    set stop [lindex $times end]
+    set start [expr {$stop - 2 / 40.0}]
+    set amplitude_in [sine_amplitude $times $input 40 $start $stop]
+    set amplitude_out [sine_amplitude $times $out 40 $start $stop]
+    if {$amplitude_in <= 0 || $amplitude_out <= 0} {
+        error "gain: no 40 Hz signal at the input or the output"
+    }
+    return [list \
+        [format "input %.4f mV, output %.4f mV" [expr {$amplitude_in * 1e3}] [expr {$amplitude_out * 1e3}]] \
+        [format "gain_db = %.4f" [expr {20 * log10($amplitude_out / $amplitude_in)}]]]
 }

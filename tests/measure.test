@@ -6,6 +6,7 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] s
 namespace import ::salta::measure::*
 
 set cases [file join [file dirname [file normalize [info script]]] cases]
+source [file join $cases models.tcl]
 
 # build a wake record with a known answer
 # OUT holds at VCM in reset, steps by step at release and decays with tau.
@@ -178,5 +179,201 @@ test table-missing-column {a missing column fails} -setup {
 } -body {
     column [read_table $path] v(ready)
 } -returnCodes error -match glob -result {*no column v(ready)*}
+
+test table-nan {a nan value fails} -setup {
+    set path [makeFile {} nan_table.txt]
+    write_table $path {time v(out)} {{0 0.1} {1e-6 nan} {2e-6 0.3}}
+} -body {
+    read_table $path
+} -returnCodes error -match glob -result {*'nan', not a finite number*}
+
+test table-inf {an infinite value fails, written or overflowing} -setup {
+    set path [makeFile {} inf_table.txt]
+    write_table $path {time v(out)} {{0 0.1} {1e-6 -inf} {2e-6 0.3}}
+    set overflow [makeFile {} overflow_table.txt]
+    write_table $overflow {time v(out)} {{0 0.1} {1e-6 0.2} {2e-6 1e999}}
+} -body {
+    list [catch {read_table $path} one] [string match {*not a finite number*} $one] \
+         [catch {read_table $overflow} two] [string match {*not a finite number*} $two]
+} -result {1 1 1 1}
+
+test table-header-only {a table without rows fails} -setup {
+    set path [makeFile {} empty_table.txt]
+    write_table $path {time v(out)} {}
+} -body {
+    read_table $path
+} -returnCodes error -match glob -result {*fewer than two rows*}
+
+test table-twice-named {two columns of one name fail} -setup {
+    set path [makeFile {} twice_table.txt]
+    write_table $path {time v(out) v(out)} {{0 0.1 0.2} {1e-6 0.2 0.3} {2e-6 0.3 0.4}}
+} -body {
+    read_table $path
+} -returnCodes error -match glob -result {*two columns named v(out)*}
+
+test table-folder {a folder in place of a table fails} -body {
+    read_table $cases
+} -returnCodes error -match glob -result {*no table*}
+
+# run with SIGNOFF_DIR and SIGNOFF_VDD as given, unset where empty
+proc with_run {dir vdd script} {
+    set saved [array get ::env SIGNOFF_*]
+    array unset ::env SIGNOFF_*
+    if {$dir ne ""} {
+        set ::env(SIGNOFF_DIR) $dir
+    }
+    if {$vdd ne ""} {
+        set ::env(SIGNOFF_VDD) $vdd
+    }
+    set code [catch {uplevel 1 $script} result]
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+    return -code $code $result
+}
+
+test bench-table-no-folder {a post without SIGNOFF_DIR fails and reads no other folder} -setup {
+    set path [makeFile {} good_table.txt]
+    write_table $path {time v(out)} {{0 0.1} {1e-6 0.2} {2e-6 0.3}}
+} -body {
+    with_run {} 1.2 {bench_table [file tail $path]}
+} -returnCodes error -match glob -result {*SIGNOFF_DIR is not set*}
+
+test bench-table-no-name {a post without a table name fails} -body {
+    with_run $cases 1.2 {bench_table {}}
+} -returnCodes error -match glob -result {*no table named*}
+
+test bench-vdd-given {the supply is read from SIGNOFF_VDD} -body {
+    list [with_run $cases 1.08 {bench_vdd}] [with_run $cases 1.32 {bench_vdd}]
+} -result {1.08 1.32}
+
+test bench-vdd-missing {a post without SIGNOFF_VDD fails and takes no default} -body {
+    with_run $cases {} {bench_vdd}
+} -returnCodes error -match glob -result {*SIGNOFF_VDD is not set*}
+
+test bench-vdd-garbled {a supply that is no voltage fails} -body {
+    list [catch {with_run $cases 1.2V {bench_vdd}}] [catch {with_run $cases nan {bench_vdd}}] \
+         [catch {with_run $cases 1200 {bench_vdd}}] [catch {with_run $cases -1.2 {bench_vdd}}]
+} -result {1 1 1 1}
+
+test post-input {a post takes its supply and one table} -body {
+    lassign [with_run $cases 1.2 {post_input wake_two.txt}] table vdd
+    list $vdd [llength [column $table v(x1.rst)]] [expr {[lindex [column $table time] end]}]
+} -result {1.2 2366 0.0026}
+
+test post-input-arguments {a post without exactly one table name fails} -body {
+    list [catch {with_run $cases 1.2 {post_input {}}}] \
+         [catch {with_run $cases 1.2 {post_input {wake_two.txt wake_two.txt}}}]
+} -result {1 1}
+
+test value-known {a waveform is interpolated between samples} -body {
+    set times {0 1 2 5}
+    set values {0 10 -10 -20}
+    list [value_at $times $values 0.25] [value_at $times $values 1.5] [value_at $times $values 3] \
+         [value_at $times $values 5]
+} -result {2.5 0.0 -13.333333333333334 -20}
+
+test value-whole-numbers {samples written as whole numbers interpolate as reals} -body {
+    list [value_at {0 3} {0 1} 1] [first_crossing {0 3} {0 3} 1 rise] \
+         [crossings {0 3} {3 0} 2 fall] [last_entry {0 3 6} {3 0 0} 0 1 0 6]
+} -result {0.3333333333333333 1.0 1.0 2.0}
+
+test value-outside {a time outside the run fails} -body {
+    value_at {0 1 2} {0 1 2} 2.5
+} -returnCodes error -match glob -result {*outside the run*}
+
+test value-lengths {times and values of unequal length fail} -body {
+    value_at {0 1 2} {0 1} 0.5
+} -returnCodes error -match glob -result {*2 values on 3 times*}
+
+test crossing-start {a crossing before start is passed over} -body {
+    set times {0 1 2 3 4 5 6 7}
+    set values {0 1 0 0 1 1 0 0}
+    list [first_crossing $times $values 0.25 rise] [first_crossing $times $values 0.25 rise 2] \
+         [first_crossing $times $values 0.25 fall 2]
+} -result {0.25 3.25 5.75}
+
+test crossing-level {the level sets the crossing time} -body {
+    set times {0 1 2}
+    set values {0 1.2 1.2}
+    list [first_crossing $times $values 0.6 rise] [first_crossing $times $values 0.012 rise]
+} -result {0.5 0.01}
+
+test crossing-none {a waveform that never crosses fails} -body {
+    first_crossing {0 1 2} {0 0.2 0.4} 0.5 rise
+} -returnCodes error -match glob -result {*no rising crossing of 0.5*}
+
+test crossing-direction {a direction other than rise or fall fails} -body {
+    first_crossing {0 1 2} {0 1 0} 0.5 up
+} -returnCodes error -match glob -result {*rise or fall*}
+
+test crossings-all {every crossing of a pulse train is found in order} -body {
+    set times {0 1 2 3 4 5 6 7 8}
+    set values {0 1 1 0 0 1 0 0 1}
+    list [crossings $times $values 0.5 rise] [crossings $times $values 0.5 fall]
+} -result {{0.5 4.5 7.5} {2.5 5.5}}
+
+test crossings-none {a waveform that never crosses gives no crossing} -body {
+    crossings {0 1 2} {0 0.2 0.4} 0.5 rise
+} -result {}
+
+test crossings-garbled {a garbled waveform fails} -body {
+    list [catch {crossings {0 1 2} {0 1} 0.5 rise}] [catch {crossings {0 1 2} {0 x 1} 0.5 rise}] \
+         [catch {crossings {0 1 2} {0 1 0} 0.5 both}]
+} -result {1 1 1}
+
+test entry-from-above {a fall into the band is interpolated at its upper edge} -body {
+    set times {0 1 2 3 4 5}
+    set values {1.0 1.0 0.5 0.1 0.05 0.0}
+    last_entry $times $values 0.0 0.2 1 5
+} -result 2.75
+
+test entry-from-below {a rise into the band is interpolated at its lower edge} -body {
+    set times {0 1 2 3 4 5}
+    set values {-1.0 -1.0 -0.5 -0.1 -0.05 0.0}
+    last_entry $times $values 0.0 0.2 1 5
+} -result 2.75
+
+test entry-last {a second excursion sets the entry} -body {
+    set times {0 1 2 3 4 5 6}
+    set values {1.0 0.0 0.0 0.6 0.0 0.0 0.0}
+    last_entry $times $values 0.0 0.2 0 6
+} -result 3.6666666666666665
+
+test entry-never-left {a waveform in the band all along enters at start} -body {
+    last_entry {0 1 2 3} {0.1 0.0 -0.1 0.0} 0.0 0.2 1 3
+} -result 1
+
+test entry-garbled {a band or window that is empty fails} -body {
+    list [catch {last_entry {0 1 2} {0 0 0} 0.0 0.0 0 2}] [catch {last_entry {0 1 2} {0 0 0} 0.0 0.1 2 1}] \
+         [catch {last_entry {0 1 2} {0 0} 0.0 0.1 0 2}]
+} -result {1 1 1}
+
+test wake-window {the window is 1 ms: a drift across it sets the final value} -body {
+    set table [read_table [file join $cases wake_two.txt]]
+    set times [column $table time]
+    set wake [wake_time $times [column $table v(out)] [column $table v(ready)] 1500e-6 0.6]
+    lassign [::salta::model::wake_expected 2] expected
+    expr {abs($wake - $expected) < 0.05e-6}
+} -result 1
+
+test release-window {the release step is taken 1 ms after enable, across a drift} -body {
+    set table [read_table [file join $cases wake_two.txt]]
+    set step [release_step [column $table time] [column $table v(out)] 1511.5e-6 1500e-6]
+    lassign [::salta::model::wake_expected 2] wake expected
+    expr {abs($step - $expected) < 1e-6}
+} -result 1
+
+test release-outside {a release before the run starts fails} -body {
+    release_step {0 1e-6 2e-3} {0.24 0.24 0.25} 0.2e-6 0.1e-6
+} -returnCodes error -match glob -result {*outside the run*}
+
+test complex-known {products and quotients of {re im} pairs} -body {
+    list [::salta::measure::cmul {1 2} {3 -1}] [::salta::measure::cdiv {5 5} {3 -1}] \
+         [::salta::measure::cdiv {1 0} {0 2}] [::salta::measure::cmul {0 1} {0 1}]
+} -result {{5 5} {1.0 2.0} {0.0 -0.5} {-1 0}}
+
+test complex-zero {a division by zero fails} -body {
+    ::salta::measure::cdiv {1 0} {0 0}
+} -returnCodes error -match glob -result {*complex zero*}
 
 cleanupTests
