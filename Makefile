@@ -7,10 +7,11 @@ COSIM    := build/cosim/salta_seq_cosim.so
 CONFIG   := signoff/salta.toml
 CORNER   ?= tt
 BENCH    ?= wake
+PYTHON_EXE ?= python3
 
-.PHONY: all netlist cosim char bench test channel plots clean
+.PHONY: all netlist cosim typed layout layout-png rules char bench test channel plots clean
 
-all: netlist cosim
+all: netlist cosim typed layout
 
 # leaf netlists from xschem
 netlist: $(NETLISTS)
@@ -27,6 +28,23 @@ $(COSIM): rtl/salta_seq.sv rtl/salta_seq_cosim.v
 	cd build/cosim && ngspice vlnggen ../../rtl/salta_seq_cosim.v ../../rtl/salta_seq.sv
 	test -f $(COSIM)
 
+# typed-out schematics again, for the rebuilt check against cells/
+typed:
+	tclsh cells/bias_ref.tcl build/typed
+	tclsh cells/salta_amp.tcl build/typed
+
+# amplifier layout from its Magic script
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/salta_amp.tcl
+
+# picture of the amplifier layout for the documents
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/gds/salta_amp.gds doc/salta_amp_layout.png 400
+
+# latch-up and wide-metal spacing on the amplifier layout
+rules: layout
+	tclsh scripts/rules.tcl build/gds/salta_amp.gds salta_amp
+
 # one characterisation deck at one corner: make char DECK=char/hv_pair.sp CORNER=ss_cold
 char: netlist
 	tclsh scripts/char.tcl $(DECK) $(CORNER)
@@ -38,6 +56,7 @@ bench: all
 # measurement tests, then the whole signoff of every configuration
 test: all
 	tclsh tests/all.tcl
+	tclsh scripts/rules.tcl build/gds/salta_amp.gds salta_amp
 	@echo "open items in signoff/pending:"
 	@cat signoff/pending
 	for config in signoff/*.toml; do \

@@ -32,24 +32,24 @@ C {lab_pin.sym} 620 -230 0 1 {name=p10 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 620 -170 0 1 {name=p11 sig_type=std_logic lab=n1d}
 C {lab_pin.sym} 620 -200 0 1 {name=p12 sig_type=std_logic lab=tail}
 T {matches M1, gm 27 uS at 1.1 uA} 530 -155 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M3 l=40u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M3 l=30u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 0 0 0 {name=p13 sig_type=std_logic lab=n1d}
 C {lab_pin.sym} 620 -30 0 1 {name=p14 sig_type=std_logic lab=n1d}
 C {lab_pin.sym} 620 30 0 1 {name=p15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 0 0 1 {name=p16 sig_type=std_logic lab=vss}
-T {160 um2, gm 8.4 uS keeps load flicker under the pair} 530 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M4 l=40u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {360 um2 at W/L 0.4: n1d 0.26 to 0.30 V, M2 keeps 0.35 V at ff 1.08 V} 530 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M4 l=30u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=p17 sig_type=std_logic lab=n1d}
 C {lab_pin.sym} 20 -30 0 1 {name=p18 sig_type=std_logic lab=v1}
 C {lab_pin.sym} 20 30 0 1 {name=p19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=p20 sig_type=std_logic lab=vss}
 T {matches M3} -70 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M10 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M10 l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 0 0 0 {name=p21 sig_type=std_logic lab=v1}
 C {lab_pin.sym} 1220 -30 0 1 {name=p22 sig_type=std_logic lab=n2d}
 C {lab_pin.sym} 1220 30 0 1 {name=p23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 0 0 1 {name=p24 sig_type=std_logic lab=vss}
-T {W/L 1 lifts v1 to 0.37 V, M4 headroom} 1130 45 0 0 0.2 0.2 {}
+T {W/L 2 sets v1 within 60 mV of n1d, M1 and M2 drains matched} 1130 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -400 0 0 {name=M11 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 -400 0 0 {name=p25 sig_type=std_logic lab=n2d}
 C {lab_pin.sym} 1220 -430 0 1 {name=p26 sig_type=std_logic lab=vdd}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 1820 -430 0 1 {name=p30 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1820 -370 0 1 {name=p31 sig_type=std_logic lab=v2}
 C {lab_pin.sym} 1820 -400 0 1 {name=p32 sig_type=std_logic lab=vdd}
 T {matches M11} 1730 -355 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=M13 l=40u w=14.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=M13 l=30u w=43.2u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 0 0 0 {name=p33 sig_type=std_logic lab=n1d}
 C {lab_pin.sym} 1820 -30 0 1 {name=p34 sig_type=std_logic lab=v2}
 C {lab_pin.sym} 1820 30 0 1 {name=p35 sig_type=std_logic lab=vss}
@@ -74,12 +74,12 @@ C {lab_pin.sym} 2420 -430 0 1 {name=p38 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2420 -370 0 1 {name=p39 sig_type=std_logic lab=out}
 C {lab_pin.sym} 2420 -400 0 1 {name=p40 sig_type=std_logic lab=vdd}
 T {gm 570 uS at 28 uA} 2330 -355 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=M15 l=2u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=M15 l=2u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2380 0 0 0 {name=p41 sig_type=std_logic lab=v1}
 C {lab_pin.sym} 2420 -30 0 1 {name=p42 sig_type=std_logic lab=out}
 C {lab_pin.sym} 2420 30 0 1 {name=p43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 0 0 1 {name=p44 sig_type=std_logic lab=vss}
-T {8 x M10, 28 uA quiescent} 2330 45 0 0 0.2 0.2 {}
+T {8 x M10, 26 uA, 46 mV over vdsat at ff 1.08 V} 2330 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3000 -400 0 0 {name=Rm1 w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 -430 0 0 {name=p45 sig_type=std_logic lab=v1}
 C {lab_pin.sym} 3000 -370 0 0 {name=p46 sig_type=std_logic lab=c1}
@@ -150,23 +150,3 @@ C {lab_pin.sym} 1820 520 0 1 {name=p86 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1820 580 0 1 {name=p87 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 550 0 1 {name=p88 sig_type=std_logic lab=vss}
 T {small, holds OUT at vss} 1730 595 0 0 0.2 0.2 {}
-C {capa.sym} 3000 100 0 0 {name=Cw_tail m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3000 70 0 0 {name=p89 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 3000 130 0 0 {name=p90 sig_type=std_logic lab=vss}
-T {wire load} 2960 145 0 0 0.2 0.2 {}
-C {capa.sym} 3300 100 0 0 {name=Cw_v1 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3300 70 0 0 {name=p91 sig_type=std_logic lab=v1}
-C {lab_pin.sym} 3300 130 0 0 {name=p92 sig_type=std_logic lab=vss}
-T {wire load} 3260 145 0 0 0.2 0.2 {}
-C {capa.sym} 3600 100 0 0 {name=Cw_n1d m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3600 70 0 0 {name=p93 sig_type=std_logic lab=n1d}
-C {lab_pin.sym} 3600 130 0 0 {name=p94 sig_type=std_logic lab=vss}
-T {wire load} 3560 145 0 0 0.2 0.2 {}
-C {capa.sym} 3900 100 0 0 {name=Cw_n2d m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3900 70 0 0 {name=p95 sig_type=std_logic lab=n2d}
-C {lab_pin.sym} 3900 130 0 0 {name=p96 sig_type=std_logic lab=vss}
-T {wire load} 3860 145 0 0 0.2 0.2 {}
-C {capa.sym} 4200 100 0 0 {name=Cw_v2 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 4200 70 0 0 {name=p97 sig_type=std_logic lab=v2}
-C {lab_pin.sym} 4200 130 0 0 {name=p98 sig_type=std_logic lab=vss}
-T {wire load} 4160 145 0 0 0.2 0.2 {}

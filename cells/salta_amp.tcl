@@ -2,7 +2,9 @@
 # Amplifier schematic writer
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set out [file join $root cells salta_amp.sch]
+set outdir [expr {$argc > 0 ? [file normalize [lindex $argv 0]] : [file join $root cells]}]
+file mkdir $outdir
+set out [file join $outdir salta_amp.sch]
 set lines {}
 set pin 0
 
@@ -35,13 +37,12 @@ proc mos {kind name x y d g s b w l ng reason} {
     note [expr {$x - 70}] [expr {$y + 45}] $reason
 }
 
-# place a two-pin kit passive or wire load
+# place a two-pin kit passive
 proc passive {kind name x y top bottom params reason} {
     set x [expr {$x * 2}]
     switch $kind {
         rppd {emit "C {sg13g2_pr/rppd.sym} $x $y 0 0 {name=$name $params model=rppd body=vss spiceprefix=X b=0 m=1}"}
         cmim {emit "C {sg13g2_pr/cap_cmim.sym} $x $y 0 0 {name=$name model=cap_cmim $params m=1 spiceprefix=X}"}
-        wire {emit "C {capa.sym} $x $y 0 0 {name=$name m=1 $params footprint=1206 device=\"wire load\"}"}
     }
     label $x [expr {$y - 30}] $top 0
     label $x [expr {$y + 30}] $bottom 0
@@ -67,18 +68,18 @@ note -640 -520 "Typed out by cells/salta_amp.tcl. Edit the script, not this file
 mos lv_pmos Mtail 0 -400 tail vbp vdd vdd 4.4u 1u 2 "2.2 x the 2u/1u unit, tail 2.2 uA"
 mos hv_pmos M1 0 -200 v1 inp tail tail 600u 1.4u 10 "840 um2, W/L 429, |VGS| 0.61 V at ss_cold"
 mos hv_pmos M2 300 -200 n1d inn tail tail 600u 1.4u 10 "matches M1, gm 27 uS at 1.1 uA"
-mos lv_nmos M3 300 0 n1d n1d vss vss 4u 40u 1 "160 um2, gm 8.4 uS keeps load flicker under the pair"
-mos lv_nmos M4 0 0 v1 n1d vss vss 4u 40u 1 "matches M3"
+mos lv_nmos M3 300 0 n1d n1d vss vss 12u 30u 3 "360 um2 at W/L 0.4: n1d 0.26 to 0.30 V, M2 keeps 0.35 V at ff 1.08 V"
+mos lv_nmos M4 0 0 v1 n1d vss vss 12u 30u 3 "matches M3"
 
 # second stage, A2 and feedforward Aa
-mos lv_nmos M10 600 0 n2d v1 vss vss 2u 2u 1 "W/L 1 lifts v1 to 0.37 V, M4 headroom"
+mos lv_nmos M10 600 0 n2d v1 vss vss 4u 2u 2 "W/L 2 sets v1 within 60 mV of n1d, M1 and M2 drains matched"
 mos lv_pmos M11 600 -400 n2d n2d vdd vdd 8u 1u 2 "1:1 mirror, 4 uA"
 mos lv_pmos M12 900 -400 v2 n2d vdd vdd 8u 1u 2 "matches M11"
-mos lv_nmos M13 900 0 v2 n1d vss vss 14.4u 40u 4 "3.6 x M3, stage 2 4 uA per branch"
+mos lv_nmos M13 900 0 v2 n1d vss vss 43.2u 30u 12 "3.6 x M3, stage 2 4 uA per branch"
 
 # output stage, A3 and feedforward Af
 mos lv_pmos M14 1200 -400 out v2 vdd vdd 80u 0.5u 8 "gm 570 uS at 28 uA"
-mos lv_nmos M15 1200 0 out v1 vss vss 16u 2u 8 "8 x M10, 28 uA quiescent"
+mos lv_nmos M15 1200 0 out v1 vss vss 32u 2u 16 "8 x M10, 26 uA, 46 mV over vdsat at ff 1.08 V"
 
 # Miller networks with nulling resistors
 passive rppd Rm1 1500 -400 v1 c1 "w=0.5e-6 l=19e-6" "9.8 kOhm"
@@ -98,13 +99,6 @@ mos lv_nmos Mcv1 1200 300 v1 enb vss vss 0.5u 1u 1 "as Mctail"
 mos lv_pmos Mcn2d 300 550 n2d en vdd vdd 0.5u 1u 1 "as Mctail"
 mos lv_pmos Mcv2 600 550 v2 en vdd vdd 0.5u 1u 1 "as Mctail"
 mos lv_nmos Mcout 900 550 out enb vss vss 1u 0.5u 1 "small, holds OUT at vss"
-
-# wire loads
-set x 1500
-foreach net {tail v1 n1d n2d v2} {
-    passive wire Cw_$net $x 100 $net vss "value=5f" "wire load"
-    incr x 150
-}
 
 set f [open $out w]
 puts $f [join $lines \n]
