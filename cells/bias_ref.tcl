@@ -2,6 +2,10 @@
 # Bias and reference schematics
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+
+# write into cells/ or into the folder given, which the rebuilt check compares
+set outdir [expr {$argc > 0 ? [file normalize [lindex $argv 0]] : [file join $root cells]}]
+file mkdir $outdir
 set header "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}"
 
 # pin offsets of the kit symbols
@@ -110,6 +114,7 @@ proc symbol {pins} {
     }
     append text "T {@symname} -40 [expr {$top - 25}] 0 0 0.2 0.2 {}\n"
     append text "T {@name} -40 [expr {$bottom + 5}] 0 0 0.2 0.2 {}\n"
+    append text "T {Typed out by cells/bias_ref.tcl. Edit the script, not this file.} -60 [expr {$bottom + 30}] 0 0 0.1 0.1 {}\n"
     return $text
 }
 
@@ -124,42 +129,39 @@ mos nmos MINVN -300 0 enb en vss 0.5u 0.13u 1 "0.13 um: shortest lv nmos leaks l
 mos pmos MINVP -300 -100 enb en vdd 1u 0.5u 1 "0.5 um: pmos leakage 0.17 nA/um at ff_hot"
 
 group "Beta-multiplier core" 300 -360
-mos pmos MP1 300 -200 vnc vpc vdd 2u 1u 1 "unit pmos 2/1 um, mirror of MP2"
+mos pmos MP1 300 -200 vbn vpc vdd 2u 1u 1 "unit pmos 2/1 um, mirror of MP2"
 mos pmos MP2 700 -200 vpc vpc vdd 2u 1u 1 "unit pmos 2/1 um, the vbp device"
-mos nmos MN1 300 100 vnc vnc vss 1u 1u 1 "unit nmos 1/1 um, the vbn device"
-mos nmos MN2 700 100 vpc vnc ns 8u 1u 8 "K = 8 units, 92 mV across RCORE at tt"
+mos nmos MN1 300 100 vbn vbn vss 1u 1u 1 "unit nmos 1/1 um, its gate is vbn, which no block loads"
+mos nmos MN2 700 100 vpc vbn ns 8u 1u 8 "K = 8 units, 92 mV across RCORE at tt"
 passive rppd RCORE 720 300 {ns nr} {w=0.5e-6 l=184e-6} "184 um x 0.5 um, 95 kOhm, 1.0 uA at tt"
 mos nmos MSW1 700 500 nr en vss 4u 0.13u 1 "Ron 220 Ohm, 0.2 % of RCORE, stacks off MN2 leakage of 50 nA at ff_hot"
 
-group "Output replicas" 1200 -360
-mos pmos MP3 1200 -200 vbn vpc vdd 2u 1u 1 "copy of MP1, drain near vnc"
-mos nmos MN3 1200 100 vbn vbn vss 1u 1u 1 "vbn diode, same as MN1"
+group "Output replica" 1200 -360
 mos pmos MP4 1600 -200 vbp vbp vdd 2u 1u 1 "vbp diode, same as MP2"
-mos nmos MN4 1600 100 vbp vnc ns4 8u 1u 8 "copy of MN2, drain near vpc"
+mos nmos MN4 1600 100 vbp vbn ns4 8u 1u 8 "copy of MN2, drain near vpc"
 passive rppd RREP 1620 300 {ns4 nr4} {w=0.5e-6 l=184e-6} "same as RCORE"
 mos nmos MSW2 1600 500 nr4 en vss 4u 0.13u 1 "same as MSW1"
 
 group "Power-down clamps" 2100 -360
 mos pmos MCL1 2100 -200 vpc en vdd 0.5u 0.5u 1 "0.5 um to keep off-leakage out of vpc"
 mos pmos MCL2 2100 -50 vbp en vdd 0.5u 0.5u 1 "same as MCL1"
-mos nmos MCL3 2100 100 vnc enb vss 0.5u 0.13u 1 "0.13 um, least leakage into vnc"
-mos nmos MCL4 2100 250 vbn enb vss 0.5u 0.13u 1 "same as MCL3"
+mos nmos MCL3 2100 100 vbn enb vss 0.5u 0.13u 1 "0.13 um, least leakage into vbn"
 
 group "Start-up" 2700 -360
 mos pmos MSU1 2700 -200 sx vpc vdd 0.5u 1u 1 "senses the core current, lifts sx within 0.25 us of enable at ss_cold"
 mos nmos MSU2 2700 100 sx enb vss 0.5u 0.13u 1 "empties CSU in power-down"
 mos pmos MSU3 3100 -200 kick enb vdd 0.5u 1u 1 "gates the kick off in power-down"
-mos pmos MSU4 3100 100 vnc sx kick 0.5u 1u 1 "kick into vnc, off once sx is at vdd, 58 pA off-leakage at ff_hot"
+mos pmos MSU4 3100 100 vbn sx kick 0.5u 1u 1 "kick into vbn, off once sx is at vdd, 58 pA off-leakage at ff_hot"
 passive cmim CSU 2720 300 {sx vss} {w=7.0e-6 l=7.0e-6} "7 x 7 um, 74 fF, holds sx low at enable and at a supply ramp"
 
 group "Wire loads" 300 800
 set x 300
-foreach {net value} {vpc 5f vnc 5f ns 3f nr 2f ns4 3f nr4 2f enb 5f sx 3f kick 2f} {
+foreach {net value} {vpc 5f vbn 10f vbp 10f ns 3f nr 2f ns4 3f nr4 2f enb 5f sx 3f kick 2f} {
     passive wire C[string toupper $net] $x 900 [list $net vss] $value ""
     incr x 150
 }
-write_file $root/cells/salta_bias.sch "$header\n[join $::lines \n]\n"
-write_file $root/cells/salta_bias.sym [symbol {en in vbp out vbn out vdd inout vss inout}]
+write_file $outdir/salta_bias.sch "$header\n[join $::lines \n]\n"
+write_file $outdir/salta_bias.sym [symbol {en in vbp out vbn out vdd inout vss inout}]
 
 # salta_ref
 reset_sheet
@@ -206,5 +208,5 @@ foreach {net value} {enb 5f enn 5f top 3f t1 1f t2 1f t3 1f bot 3f k1 2f k2 2f k
     passive wire C[string toupper $net] $x 1000 [list $net vss] $value ""
     incr x 150
 }
-write_file $root/cells/salta_ref.sch "$header\n[join $::lines \n]\n"
-write_file $root/cells/salta_ref.sym [symbol {en in vcm out vdd inout vss inout}]
+write_file $outdir/salta_ref.sch "$header\n[join $::lines \n]\n"
+write_file $outdir/salta_ref.sym [symbol {en in vcm out vdd inout vss inout}]

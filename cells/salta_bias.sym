@@ -27,3 +27,4 @@ B 5 -82.5 37.5 -77.5 42.5 {name=vss dir=inout}
 T {vss} -55 34 0 0 0.15 0.15 {}
 T {@symname} -40 -85 0 0 0.2 0.2 {}
 T {@name} -40 65 0 0 0.2 0.2 {}
+T {Typed out by cells/bias_ref.tcl. Edit the script, not this file.} -60 90 0 0 0.1 0.1 {}

@@ -16,7 +16,7 @@ C {ipin.sym} -900 -470 0 0 {name=p8 lab=en}
 C {iopin.sym} -900 -440 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -900 -410 0 0 {name=p10 lab=vss}
 T {Lead resistors and capacitors} -720 -520 0 0 0.25 0.25 {}
-T {Bottom plates face X: the model's 55 mOhm top-plate resistor on X breaks the operating point.} -720 -540 0 0 0.2 0.2 {}
+T {Bottom plates face X for now: the model's 55 mOhm top-plate resistor on X leaves the solver fA of round-off there.} -720 -540 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -700 -400 0 0 {name=Rp w=0.5e-6 l=39.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -700 -430 0 1 {name=l11 lab=inp}
 C {lab_pin.sym} -700 -370 0 1 {name=l12 lab=lead_p}
@@ -35,9 +35,9 @@ C {lab_pin.sym} -400 -430 0 1 {name=l19 lab=lead_p}
 C {lab_pin.sym} -400 -370 0 1 {name=l20 lab=xp}
 T {Cin 4 x 5.00 pF = 20 pF, 57.68 um square, under the 8 pF device limit} -590 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -300 -400 0 0 {name=CFp model=cap_cmim w=11.49e-6 l=11.49e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -300 -430 0 1 {name=l21 lab=vcm}
+C {lab_pin.sym} -300 -430 0 1 {name=l21 lab=vss}
 C {lab_pin.sym} -300 -370 0 1 {name=l22 lab=xp}
-T {Cf 200 fF, 11.49 um square} -290 -360 0 0 0.2 0.2 {}
+T {Cf 200 fF, 11.49 um square, to vss: on vcm it carried 1 % of the supply ripple onto X+} -290 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -700 -100 0 0 {name=Rn w=0.5e-6 l=39.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -700 -130 0 1 {name=l23 lab=inn}
 C {lab_pin.sym} -700 -70 0 1 {name=l24 lab=lead_n}
@@ -60,20 +60,44 @@ C {lab_pin.sym} -300 -130 0 1 {name=l33 lab=out}
 C {lab_pin.sym} -300 -70 0 1 {name=l34 lab=xn}
 T {Cf 200 fF, 11.49 um square} -290 -60 0 0 0.2 0.2 {}
 T {Pseudo-resistors} -240 -520 0 0 0.25 0.25 {}
-T {Each is one long element, source on X, gate and drain on the driven end (vcm, out), n-well on the driven end.} -240 -500 0 0 0.2 0.2 {}
-T {A stack would leave inner nodes of 1e-18 S at ss_cold, with no operating point, and a slow charge after each wake.} -240 -485 0 0 0.2 0.2 {}
+T {Two elements back to back, gates and drains on the middle node, sources on X and the driven end (vcm, out),} -240 -500 0 0 0.2 0.2 {}
+T {one n-well on the driven end. Either sign of OUT - X leaves one element at VGS = 0, so the resistance stays high both ways.} -240 -485 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -220 -400 0 0 {name=MPRp1 l=30u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -240 -400 0 0 {name=l35 lab=vcm}
+C {lab_pin.sym} -240 -400 0 0 {name=l35 lab=mid_prp}
 C {lab_pin.sym} -200 -400 0 1 {name=l36 lab=vcm}
 C {lab_pin.sym} -200 -430 0 1 {name=l37 lab=xp}
-C {lab_pin.sym} -200 -370 0 1 {name=l38 lab=vcm}
-T {0.3/30: 2.64 TOhm at ff_hot (at least 2), 105 TOhm at tt} -260 -355 0 0 0.2 0.2 {}
+C {lab_pin.sym} -200 -370 0 1 {name=l38 lab=mid_prp}
+T {0.3/30 each, 2.6 TOhm at ff_hot, so the pair gives 5.3 (at least 2)} -260 -355 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -60 -400 0 0 {name=MPRp2 l=30u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -80 -400 0 0 {name=l301 lab=mid_prp}
+C {lab_pin.sym} -40 -400 0 1 {name=l302 lab=vcm}
+C {lab_pin.sym} -40 -430 0 1 {name=l303 lab=vcm}
+C {lab_pin.sym} -40 -370 0 1 {name=l304 lab=mid_prp}
+T {matches MPRp1, turned to face vcm} -100 -355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -220 -100 0 0 {name=MPRn1 l=30u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -240 -100 0 0 {name=l47 lab=out}
+C {lab_pin.sym} -240 -100 0 0 {name=l47 lab=mid_prn}
 C {lab_pin.sym} -200 -100 0 1 {name=l48 lab=out}
 C {lab_pin.sym} -200 -130 0 1 {name=l49 lab=xn}
-C {lab_pin.sym} -200 -70 0 1 {name=l50 lab=out}
-T {0.3/30: 2.64 TOhm at ff_hot (at least 2), 105 TOhm at tt} -260 -55 0 0 0.2 0.2 {}
+C {lab_pin.sym} -200 -70 0 1 {name=l50 lab=mid_prn}
+T {matches MPRp1} -260 -55 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -60 -100 0 0 {name=MPRn2 l=30u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -80 -100 0 0 {name=l305 lab=mid_prn}
+C {lab_pin.sym} -40 -100 0 1 {name=l306 lab=out}
+C {lab_pin.sym} -40 -130 0 1 {name=l307 lab=out}
+C {lab_pin.sym} -40 -70 0 1 {name=l308 lab=mid_prn}
+T {matches MPRp2, turned to face out} -100 -55 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -60 -240 0 0 {name=MMIDP l=0.6u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 -240 0 0 {name=l309 lab=gate_x}
+C {lab_pin.sym} -40 -240 0 1 {name=l310 lab=vcm}
+C {lab_pin.sym} -40 -270 0 1 {name=l311 lab=xp}
+C {lab_pin.sym} -40 -210 0 1 {name=l312 lab=mid_prp}
+C {sg13g2_pr/sg13_hv_nmos.sym} 60 -240 0 0 {name=MMIDN l=0.6u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 40 -240 0 0 {name=l313 lab=gate_x}
+C {lab_pin.sym} 80 -240 0 1 {name=l314 lab=vcm}
+C {lab_pin.sym} 80 -270 0 1 {name=l315 lab=xn}
+C {lab_pin.sym} 80 -210 0 1 {name=l316 lab=mid_prn}
+T {Middle-node resets, smallest hv nmos: the gates of each pair couple to its well, and the X- well} -100 -190 0 0 0.2 0.2 {}
+T {steps with OUT at every wake, so the middle node is set to X with the switches and then left.} -100 -175 0 0 0.2 0.2 {}
 T {Reset switches} 120 -520 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 160 -400 0 0 {name=MSWITCHP l=0.6u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 140 -400 0 0 {name=l59 lab=gate_x}
@@ -93,12 +117,12 @@ C {lab_pin.sym} 180 -100 0 1 {name=l68 lab=vcm}
 C {lab_pin.sym} 180 -130 0 1 {name=l69 lab=xn}
 C {lab_pin.sym} 180 -70 0 1 {name=l70 lab=mid}
 T {matches MSWITCHP for charge cancellation} 120 -55 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 320 -100 0 0 {name=MDUMMYN l=0.6u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 -100 0 0 {name=MDUMMYN l=0.6u w=3.13u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 300 -100 0 0 {name=l71 lab=gate_dummy}
 C {lab_pin.sym} 340 -100 0 1 {name=l72 lab=vcm}
 C {lab_pin.sym} 340 -130 0 1 {name=l73 lab=xn}
 C {lab_pin.sym} 340 -70 0 1 {name=l74 lab=xn}
-T {matches MDUMMYP} 280 -55 0 0 0.2 0.2 {}
+T {3.13 um against MDUMMYP 3 um: the inner switch hands X- about 0.1 fC more than MSWITCHP hands X+} 280 -55 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 -100 0 0 {name=MOUTER l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 -100 0 0 {name=l75 lab=gate_outer}
 C {lab_pin.sym} 500 -100 0 1 {name=l76 lab=vss}

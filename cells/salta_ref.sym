@@ -24,3 +24,4 @@ B 5 -82.5 27.5 -77.5 32.5 {name=vss dir=inout}
 T {vss} -55 24 0 0 0.15 0.15 {}
 T {@symname} -40 -75 0 0 0.2 0.2 {}
 T {@name} -40 55 0 0 0.2 0.2 {}
+T {Typed out by cells/bias_ref.tcl. Edit the script, not this file.} -60 80 0 0 0.1 0.1 {}

@@ -35,9 +35,9 @@ xbias en vbp vbn vdd 0 salta_bias
 xref en vcm vdd 0 salta_ref
 cload out 0 10p
 
-* (Qp - Qn) / Cf, with Cin/Cf = 100 and Cp/Cf from the nominal Cf of 198 fF
+* (Qp - Qn) / Cf, with Cin/Cf = 100 and Cp/Cf from the nominal Cf of 198 fF; Cf+ returns to vss
 .param kin=100 kp=6.6
-bq q 0 v = kin*(v(xp)-v(xin.lead_p)) + (v(xp)-v(vcm)) + kp*(v(xp)-v(xamp.tail))
+bq q 0 v = kin*(v(xp)-v(xin.lead_p)) + v(xp) + kp*(v(xp)-v(xamp.tail))
 + - kin*(v(xn)-v(xin.lead_n)) - (v(xn)-v(out)) - kp*(v(xn)-v(xamp.tail))
 
 .control

@@ -138,3 +138,88 @@ Second review
      - major
      - The divider current was doubled to 12 µA, so VCM settles with τ = 0.78 µs at ss_cold, and the benches' hold falls from 24 to 10 cycles. The frozen charge is estimated from ``.noise`` of the reset configuration: 4.1 mV rms at ss_cold, and the 3σ wake, ready plus τcl·ln(3σ + deterministic step), is 98.8 µs at ss_cold, 79 µs at tt and 67 µs at ff_hot (schematic estimate, not a transient).
      - ``char/reset_noise.sp`` at each corner, the ``ac`` bench's f_high for τcl, the ``wake`` bench for ready and the step, and ``char/ref_settle.sp``
+
+Review of the first landed channel
+----------------------------------
+
+The channel of commit 8dd4010 was run at the crossings of the specification's ranges, under fixed-seed mismatch and with stimuli that its benches did not use. Figures below are from the schematic unless they say extracted. "Crossing" means ff devices, bcs passives, 70 °C and 1.08 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1.1
+     - CMRR under 50 dB at the crossing: 48.8 to 54.7 dB over 20 samples, 52.2 dB without mismatch. The 4 µm / 40 µm load held n1d at 0.43 V, M2 kept 0.18 V below the tail, and the pair's drains were 95 mV apart.
+     - major
+     - M3, M4 and M13 at W/L 0.4 (12 µm / 30 µm and 43.2 µm / 30 µm), M10 and M15 doubled in width. n1d sits at 0.26 to 0.30 V and v1 within 60 mV of it. Without mismatch CMRR is 96 to 107 dB. A first trial at 16 µm / 40 µm slowed the reset follower and gave a 12.5 mV release step at ss_cold (``doc/failures.md``). Phase margin, wake and the 3σ wake estimate were run again (rows below and the datasheet).
+     - ``cmrr_low_supply`` row (ff_hot at 1.08 V, 20 samples), ``cmrr`` row, ``pm`` row
+   * - 1.2
+     - The single pseudo-resistor element conducts forward when OUT is below X−. After a wake at ff_hot a −1 mV step kept 49 to 68 % of its size after 100 ms, +1 mV 93 %. The small-signal ``ac`` bench could not see it.
+     - major
+     - Two elements back to back per side, one n-well on the driven end, and a small reset switch on each middle node, because the X− pair's gates follow the well on OUT at every wake. The small-signal benches tie the middle nodes with the 1e21 H operating-point aid.
+     - ``droop`` rows (±1 mV steps after a wake, at least 73 % kept after 100 ms, every corner), ``f_low`` row, ``wake`` row
+   * - 1.3
+     - Release step over 2 mV under mismatch: 1.28 to 2.49 mV at ff_hot over 20 samples, 1.92 mV without mismatch.
+     - major
+     - MDUMMYN at 3.13 µm against 3 µm for MDUMMYP balances the charge of the two islands. With 20 samples the step is at most 1.01, 0.92 and 1.13 mV at tt, ss_cold and ff_hot (schematic).
+     - ``release`` row with 20 samples
+   * - 1.4
+     - A short hold leaves OUT at a rail with ``ready`` high: hold = 0 at 1 MHz sticks at every corner, hold = 10 at 2 MHz at ss_cold.
+     - blocking
+     - The sequencer raises any hold below 10 cycles to 10, so the reset lasts at least 10 cycles of ``bias_en``. The follower settles to 10 µV at OUT 10.8 µs after ``enable`` at ss_cold, and the release comes 11.5 µs after ``enable`` at 1 MHz. The datasheet states the clock as 1 MHz ± 10 %.
+     - ``wake_short`` and ``release_short`` rows (hold = 0 on the pins), ``wake_long`` row (hold = 127), ``wake`` row at hold = 10
+   * - 1.5
+     - A 300 mV electrode step 3 µs before ``enable`` lifts VCM from 0.240 to 0.351 V, and the wake takes 0.70 to 0.76 ms.
+     - major
+     - No fix inside the channel. With VCM held by 100 Ω to an ideal source (a bench-only trial), the wake still took 733 µs at tt. The step leaves Cin/Cel · 300 mV = 128 µV on the electrode capacitor, which relaxes with 51 kΩ · 47 nF = 2.4 ms whatever the islands are held to. The datasheet states the recovery. A step 10 ms before the wake leaves the wake at 12.5 µs.
+     - ``wake_estep`` row (step 10 ms before the wake); the 3 µs case is recorded in ``doc/failures.md``
+   * - 1.6
+     - Cf+ returned to VCM = 0.2 · VDD and coupled 1 % of the supply ripple onto X+, about 55 dB of PSRR at 50 Hz, with no row.
+     - minor
+     - Cf+ returns to vss, and X+ sees VCM only through the pseudo-resistor pair.
+     - ``psrr`` and ``psrr_tran`` benches, PSRR in the datasheet
+   * - 1.7
+     - Wire loads were missing on xp, xn, vbp, vbn, c1, c2 and enb. The bias's vbn branch burnt 1 µA and drove no gate. The bottom plates of Cin and Cf sit on X. The output stage ran at 19.2 µA at ss_cold and 38 µA at ff_hot against 28 µA ± 30 %. M15 kept 12 mV of saturation margin at the crossing.
+     - minor
+     - The amplifier is drawn and simulated from its extracted layout, so its wire loads come from extraction. vbp and vbn got 10 fF each in the bias, and the vbn branch (MP3, MN3 and its clamp) is gone: vbn is the core's own nmos gate, which no block loads. The plates stay as they are in the schematic, because the kit's 55 mΩ top-plate resistor on X leaves about 2 fA of solver round-off there and the model has no bottom-plate capacitance; they are turned when the input network is drawn. The output current follows the bias current by design, since gm3 must track gm1 for the output pole, and it now spans 18.8 to 37.8 µA (schematic); the budget is read as gm3 ≥ 280 µS at the corner where it is lowest, which the ``pm`` row covers. M15 now keeps 46 mV at the crossing.
+     - ``leak`` rows, ``pm`` row, the amplifier's extracted netlist in every bench
+   * - 2.1
+     - ``powerdown`` printed its cold-start figure even when the wake and return never happened.
+     - major
+     - The bench prints ``i_cold_ua``, ``i_after_ua`` and ``i_ua`` only when the bias was off in the cold window, ``ready`` rose during the wake, and bias and ``ready`` were low after the return. Otherwise the row has no figure and fails.
+     - ``pd_current`` row, and the planted fault ``tests/faults/bias_kick_ungated.patch``
+   * - 2.2
+     - The posts had no tests, and mutants of them passed. ``phase_margin`` took the first unity crossing.
+     - major
+     - Each post is a procedure in ``scripts/measure.tcl`` with tcltest cases on tables in ``tests/cases``. ``phase_margin`` takes the last crossing, ``read_table`` refuses nan and inf, and the posts fail without ``SIGNOFF_DIR`` or ``SIGNOFF_VDD``. Each mutant of the review was run against the tests and fails them.
+     - ``tests/posts.test``, ``tests/measure.test``, ``tests/loop.test``
+   * - 2.3
+     - ``.ci/run`` did not install python3 or the Perl modules that Verilator needs.
+     - minor
+     - It installs ``python3`` and ``perl`` and checks the modules.
+     - ``.ci/run`` on a clean clone with an empty HOME
+   * - 2.4
+     - Open items were missing from ``signoff/pending``.
+     - minor
+     - The pending list now holds every unbuilt part, and the crossings run is recorded in ``doc/crossings.md``.
+     - ``signoff/pending``
+   * - 2.5
+     - ``start_us`` was the supply ramp alone. The leak figures sit at the solver's resolution. The X− drop had no row. Figures disagreed between documents. The typed-out symbols were not marked, and nothing checked that typed-out files match their scripts.
+     - minor
+     - ``startup`` prints ``start_enable_us`` and ``start_ramp_us`` beside ``start_us``. The leak figures are stated as bounds at the solver's resolution (a lower ``abstol`` loses the operating point at tt and ff_hot). The ``xn_out`` row bounds the X− drop. The symbols say they are typed out, and ``[[rebuilt]]`` entries compare every typed-out file with a fresh one.
+     - ``startup``, ``xn_out`` and ``rebuilt`` checks
+   * - 3
+     - The crossings had not been run.
+     - major
+     - ``make crossings`` runs each block's bench at six crossings and writes ``doc/crossings.md``.
+     - ``doc/crossings.md``
+   * - 4
+     - The amplifier was not drawn.
+     - major
+     - ``layout/salta_amp.tcl`` draws it in Magic with a common-centroid input pair and dummies, interdigitated mirrors, the Miller networks and substrate ties. ``signoff/salta_amp.toml`` checks DRC, LVS and its phase margin, and every bench of ``signoff/salta.toml`` simulates the extracted amplifier. ``scripts/rules.tcl`` measures LU.b and the wide-metal spacing rule.
+     - ``signoff/salta_amp.toml``, ``tests/rules.test``, the layout fault ``tests/faults/layout_swapped_finger.patch``

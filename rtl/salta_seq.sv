@@ -10,13 +10,18 @@ module salta_seq (
     output logic       ready
 );
 
+    // The reset follower settles to 10 uV at OUT 10.8 us after enable at
+    // ss_cold, so a shorter hold would release an unsettled channel and leave
+    // OUT at a rail. Holds below this count are raised to it.
+    localparam logic [6:0] HOLD_MIN = 7'd10;
+
     logic       enable_meta;
     logic       enable_sync;
     logic [6:0] count;
     logic [6:0] hold_cycles;
 
-    // treat hold = 0 as one cycle
-    assign hold_cycles = (hold == 7'd0) ? 7'd1 : hold;
+    // raise short holds to the minimum
+    assign hold_cycles = (hold < HOLD_MIN) ? HOLD_MIN : hold;
 
     // synchronise enable
     always_ff @(posedge clk or negedge rst_n) begin
