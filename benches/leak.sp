@@ -31,18 +31,26 @@ vholdp xp vcm 0
 vholdn xn out 0
 cload out 0 10p
 
+* Operating-point aid, not part of the channel. The middle node of each pair
+* floats between two elements of about 1e-18 S at ss_cold, so a 1e21 H tie
+* holds it at its X node. Any current that the middle node draws then reaches
+* the hold source, and the source sees the driven-side element alone, which
+* is half the pair's resistance: the drops below are doubled for it.
+ltiemp xin.mid_prp xp 1e21
+ltiemn xin.mid_prn xn 1e21
+
 .control
 * each hold source at 0 and 2 mV: the current at 0 is the net leakage, the
 * change is the pseudo-resistor's conductance, and their ratio the DC drop.
 * Currents near 1e-17 A are at the solver's round-off, so figures there are bounds.
 dc vholdp 0 2m 2m
 let leak_p = abs(i(vholdp)[0]) * 1e15
-let drop_p = abs(i(vholdp)[0] / (i(vholdp)[1] - i(vholdp)[0]) * 2e-3) * 1e3
+let drop_p = 2 * abs(i(vholdp)[0] / (i(vholdp)[1] - i(vholdp)[0]) * 2e-3) * 1e3
 echo "x_leak_fa = $&leak_p"
 echo "xp_vcm_mv = $&drop_p"
 dc vholdn 0 2m 2m
 let leak_n = abs(i(vholdn)[0]) * 1e15
-let drop_n = abs(i(vholdn)[0] / (i(vholdn)[1] - i(vholdn)[0]) * 2e-3) * 1e3
+let drop_n = 2 * abs(i(vholdn)[0] / (i(vholdn)[1] - i(vholdn)[0]) * 2e-3) * 1e3
 echo "x_leak_fa = $&leak_n"
 echo "xn_out_mv = $&drop_n"
 .endc

@@ -60,29 +60,29 @@ C {lab_pin.sym} -300 -130 0 1 {name=l33 lab=out}
 C {lab_pin.sym} -300 -70 0 1 {name=l34 lab=xn}
 T {Cf 200 fF, 11.49 um square} -290 -60 0 0 0.2 0.2 {}
 T {Pseudo-resistors} -240 -520 0 0 0.25 0.25 {}
-T {Two elements back to back, gates and drains on the middle node, sources on X and the driven end (vcm, out),} -240 -500 0 0 0.2 0.2 {}
-T {one n-well on the driven end. Either sign of OUT - X leaves one element at VGS = 0, so the resistance stays high both ways.} -240 -485 0 0 0.2 0.2 {}
+T {Two elements back to back, gates, drains and their shared n-well on the middle node, sources on X and the driven end.} -240 -500 0 0 0.2 0.2 {}
+T {Either sign leaves one element at VGS = VBS = 0, so the resistance stays high and equal both ways (well on OUT: 75 against 93 % kept).} -240 -485 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -220 -400 0 0 {name=MPRp1 l=30u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -240 -400 0 0 {name=l35 lab=mid_prp}
-C {lab_pin.sym} -200 -400 0 1 {name=l36 lab=vcm}
+C {lab_pin.sym} -200 -400 0 1 {name=l36 lab=mid_prp}
 C {lab_pin.sym} -200 -430 0 1 {name=l37 lab=xp}
 C {lab_pin.sym} -200 -370 0 1 {name=l38 lab=mid_prp}
 T {0.3/30 each, 2.6 TOhm at ff_hot, so the pair gives 5.3 (at least 2)} -260 -355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -60 -400 0 0 {name=MPRp2 l=30u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 -400 0 0 {name=l301 lab=mid_prp}
-C {lab_pin.sym} -40 -400 0 1 {name=l302 lab=vcm}
+C {lab_pin.sym} -40 -400 0 1 {name=l302 lab=mid_prp}
 C {lab_pin.sym} -40 -430 0 1 {name=l303 lab=vcm}
 C {lab_pin.sym} -40 -370 0 1 {name=l304 lab=mid_prp}
 T {matches MPRp1, turned to face vcm} -100 -355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -220 -100 0 0 {name=MPRn1 l=30u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -240 -100 0 0 {name=l47 lab=mid_prn}
-C {lab_pin.sym} -200 -100 0 1 {name=l48 lab=out}
+C {lab_pin.sym} -200 -100 0 1 {name=l48 lab=mid_prn}
 C {lab_pin.sym} -200 -130 0 1 {name=l49 lab=xn}
 C {lab_pin.sym} -200 -70 0 1 {name=l50 lab=mid_prn}
 T {matches MPRp1} -260 -55 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -60 -100 0 0 {name=MPRn2 l=30u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 -100 0 0 {name=l305 lab=mid_prn}
-C {lab_pin.sym} -40 -100 0 1 {name=l306 lab=out}
+C {lab_pin.sym} -40 -100 0 1 {name=l306 lab=mid_prn}
 C {lab_pin.sym} -40 -130 0 1 {name=l307 lab=out}
 C {lab_pin.sym} -40 -70 0 1 {name=l308 lab=mid_prn}
 T {matches MPRp2, turned to face out} -100 -55 0 0 0.2 0.2 {}
@@ -96,8 +96,8 @@ C {lab_pin.sym} 40 -240 0 0 {name=l313 lab=gate_x}
 C {lab_pin.sym} 80 -240 0 1 {name=l314 lab=vcm}
 C {lab_pin.sym} 80 -270 0 1 {name=l315 lab=xn}
 C {lab_pin.sym} 80 -210 0 1 {name=l316 lab=mid_prn}
-T {Middle-node resets, smallest hv nmos: the gates of each pair couple to its well, and the X- well} -100 -190 0 0 0.2 0.2 {}
-T {steps with OUT at every wake, so the middle node is set to X with the switches and then left.} -100 -175 0 0 0.2 0.2 {}
+T {Middle-node resets, smallest hv nmos: the middle node couples to OUT through the junctions, and OUT} -100 -190 0 0 0.2 0.2 {}
+T {steps from 0 V to VCM at every wake, so the middle node is set to X with the switches and then left.} -100 -175 0 0 0.2 0.2 {}
 T {Reset switches} 120 -520 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 160 -400 0 0 {name=MSWITCHP l=0.6u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 140 -400 0 0 {name=l59 lab=gate_x}
