@@ -227,7 +227,7 @@ C {lab_pin.sym} 260 450 0 1 {name=l149 lab=vss}
 T {gate_outer is rst and en taken from gate_x, so at release the outer device and the shunt} -720 500 0 0 0.2 0.2 {}
 T {switch only after the X-side devices have opened, while mid still follows out.} -720 520 0 0 0.2 0.2 {}
 T {Wire loads} -720 40 0 0 0.25 0.25 {}
-T {Estimated: 10 fF on each lead net beside the large Cin, 0.5 to 5 fF on local nets by their length.} -720 60 0 0 0.2 0.2 {}
+T {Estimated: 10 fF on each lead net beside the large Cin and on X+ and X- to the amplifier, 0.5 to 5 fF on local nets by their length.} -720 60 0 0 0.2 0.2 {}
 C {capa.sym} -700 100 0 0 {name=CW_lead_p m=1 value=10f footprint=1206 device="wire load"}
 C {lab_pin.sym} -700 70 0 1 {name=l150 lab=lead_p}
 C {lab_pin.sym} -700 130 0 1 {name=l151 lab=vss}
@@ -261,3 +261,9 @@ C {lab_pin.sym} 20 130 0 1 {name=l169 lab=vss}
 C {capa.sym} 100 100 0 0 {name=CW_tail_reset m=1 value=0.5f footprint=1206 device="wire load"}
 C {lab_pin.sym} 100 70 0 1 {name=l170 lab=tail_reset}
 C {lab_pin.sym} 100 130 0 1 {name=l171 lab=vss}
+C {capa.sym} 180 100 0 0 {name=CW_xp m=1 value=10f footprint=1206 device="wire load"}
+C {lab_pin.sym} 180 70 0 1 {name=l320 lab=xp}
+C {lab_pin.sym} 180 130 0 1 {name=l321 lab=vss}
+C {capa.sym} 260 100 0 0 {name=CW_xn m=1 value=10f footprint=1206 device="wire load"}
+C {lab_pin.sym} 260 70 0 1 {name=l322 lab=xn}
+C {lab_pin.sym} 260 130 0 1 {name=l323 lab=vss}
