@@ -9,7 +9,7 @@ CORNER   ?= tt
 BENCH    ?= wake
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist cosim typed layout layout-png rules char bench test channel plots clean
+.PHONY: all netlist cosim typed layout layout-png rules crossings char bench test channel plots clean
 
 all: netlist cosim typed layout
 
@@ -44,6 +44,10 @@ layout-png: layout
 # latch-up and wide-metal spacing on the amplifier layout
 rules: layout
 	tclsh scripts/rules.tcl build/gds/salta_amp.gds salta_amp
+
+# shortest benches at the crossings of the ranges, outside CI, into doc/crossings.md
+crossings: all
+	tclsh scripts/crossings.tcl
 
 # one characterisation deck at one corner: make char DECK=char/hv_pair.sp CORNER=ss_cold
 char: netlist
