@@ -40,7 +40,7 @@ cload out 0 10p
 
 .control
 save v(out) v(ready) v(enable)
-tran 1u 26.1m 0 2u
+tran 1u 26.1m 0 10u
 * OUT 1 ms after each enable, the lowest OUT on the baseline, and the change
 * that the repeated reset leaves against the first wake's level
 meas tran first_v find v(out) at=1.005m

@@ -38,7 +38,7 @@ cload out 0 10p
 .control
 set num_threads=1
 save v(out) v(ready) v(enable) v(x1.rst)
-tran 0.1u 12100u 0 2u
+tran 0.1u 12100u 0 10u
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt v(out) v(ready) v(enable) v(x1.rst)

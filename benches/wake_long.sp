@@ -36,7 +36,7 @@ cload out 0 10p
 
 .control
 save v(out) v(ready) v(enable) v(x1.rst)
-tran 0.1u 12215u 0 1u
+tran 0.1u 12215u 0 10u
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt v(out) v(ready) v(enable) v(x1.rst)
