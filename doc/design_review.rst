@@ -21,7 +21,7 @@ First review
      - A 20 kΩ ``rppd`` resistor ahead of each Cin isolates Cin− from X− above about 400 kHz, so the X− reset path may have up to 5 kΩ at ss_cold.
      - ``pm`` row from the ``loop`` bench, which runs through the real ``salta_input`` with Rs and the electrode model, at every corner
    * - 2
-     - Thin-oxide gate tunnelling at X. One 10 µm × 1 µm ``sg13_lv_pmos`` at \|VGS\| = 0.4 V draws 4.2 pA at tt and 23 pA at ff_hot. Its shot noise, the collapse of the pseudo-resistor and the output drift all follow.
+     - Thin-oxide gate tunnelling at X. One 10 µm × 1 µm ``sg13_lv_pmos`` at \|VGS\| = 0.4 V draws 4.9 pA at tt and 26 pA at ff_hot (``char/hv_pair.sp``; the plan had 4.2 and 23 pA by hand). Its shot noise, the collapse of the pseudo-resistor and the output drift all follow.
      - blocking
      - Every device whose gate or diffusion touches X is ``sg13_hv``. The headroom was redone for the thick-oxide pair.
      - ``x_leak`` row from the ``leak`` bench (net DC current into X+ and X−), and the ``noise``, ``f_low`` and ``wake`` rows; device facts in ``char/hv_pair.sp``
@@ -156,17 +156,17 @@ The channel of commit 8dd4010 was run at the crossings of the specification's ra
    * - 1.1
      - CMRR under 50 dB at the crossing: 48.8 to 54.7 dB over 20 samples, 52.2 dB without mismatch. The 4 µm / 40 µm load held n1d at 0.43 V, M2 kept 0.18 V below the tail, and the pair's drains were 95 mV apart.
      - major
-     - M3, M4 and M13 at W/L 0.4 (12 µm / 30 µm and 43.2 µm / 30 µm), M10 and M15 doubled in width. n1d sits at 0.26 to 0.30 V and v1 within 60 mV of it. Without mismatch CMRR is 96 to 107 dB. A first trial at 16 µm / 40 µm slowed the reset follower and gave a 12.5 mV release step at ss_cold (``doc/failures.md``). Phase margin, wake and the 3σ wake estimate were run again (rows below and the datasheet).
+     - M3, M4 and M13 at W/L 0.4 (12 µm / 30 µm and 43.2 µm / 30 µm), M10 and M15 doubled in width. n1d sits at 0.26 to 0.30 V and v1 within 60 mV of it. Without mismatch CMRR is 89 to 96 dB on the schematic and 80 to 81 dB with the extracted amplifier, and the worst of 20 samples at the crossing is 79.1 dB (extracted). A first trial at 16 µm / 40 µm slowed the reset follower and gave a 12.5 mV release step at ss_cold (``doc/failures.md``). Phase margin, wake and the 3σ wake estimate were run again (rows below and the datasheet).
      - ``cmrr_low_supply`` row (ff_hot at 1.08 V, 20 samples), ``cmrr`` row, ``pm`` row
    * - 1.2
      - The single pseudo-resistor element conducts forward when OUT is below X−. After a wake at ff_hot a −1 mV step kept 49 to 68 % of its size after 100 ms, +1 mV 93 %. The small-signal ``ac`` bench could not see it.
      - major
-     - Two elements back to back per side, one n-well on the driven end, and a small reset switch on each middle node, because the X− pair's gates follow the well on OUT at every wake. The small-signal benches tie the middle nodes with the 1e21 H operating-point aid.
-     - ``droop`` rows (±1 mV steps after a wake, at least 73 % kept after 100 ms, every corner), ``f_low`` row, ``wake`` row
+     - Two elements back to back per side, their shared n-well on the middle node so that the element at VGS = 0 also has VBS = 0 for either sign, and a small reset switch on each middle node, which the junctions couple to OUT's step at every wake. The small-signal benches and the ``leak`` bench tie the middle nodes with the 1e21 H operating-point aid.
+     - ``droop`` row (±1 mV steps after a wake, at least 73 % kept after 100 ms, 10 samples at every corner; worst 92.6 % at ff_hot, extracted amplifier), ``f_low`` and ``f_low_gmin`` rows, ``wake`` row
    * - 1.3
      - Release step over 2 mV under mismatch: 1.28 to 2.49 mV at ff_hot over 20 samples, 1.92 mV without mismatch.
      - major
-     - MDUMMYN at 3.13 µm against 3 µm for MDUMMYP balances the charge of the two islands. With 20 samples the step is at most 1.01, 0.92 and 1.13 mV at tt, ss_cold and ff_hot (schematic).
+     - MDUMMYN at 3.13 µm against 3 µm for MDUMMYP balances the charge of the two islands. With 20 samples the step is at most 1.03, 1.03 and 1.08 mV at tt, ss_cold and ff_hot (extracted amplifier, ``.ci/run`` of commit ae3cc66).
      - ``release`` row with 20 samples
    * - 1.4
      - A short hold leaves OUT at a rail with ``ready`` high: hold = 0 at 1 MHz sticks at every corner, hold = 10 at 2 MHz at ss_cold.
@@ -186,7 +186,7 @@ The channel of commit 8dd4010 was run at the crossings of the specification's ra
    * - 1.7
      - Wire loads were missing on xp, xn, vbp, vbn, c1, c2 and enb. The bias's vbn branch burnt 1 µA and drove no gate. The bottom plates of Cin and Cf sit on X. The output stage ran at 19.2 µA at ss_cold and 38 µA at ff_hot against 28 µA ± 30 %. M15 kept 12 mV of saturation margin at the crossing.
      - minor
-     - The amplifier is drawn and simulated from its extracted layout, so its wire loads come from extraction. vbp and vbn got 10 fF each in the bias, and the vbn branch (MP3, MN3 and its clamp) is gone: vbn is the core's own nmos gate, which no block loads. The plates stay as they are in the schematic, because the kit's 55 mΩ top-plate resistor on X leaves about 2 fA of solver round-off there and the model has no bottom-plate capacitance; they are turned when the input network is drawn. The output current follows the bias current by design, since gm3 must track gm1 for the output pole, and it now spans 18.8 to 37.8 µA (schematic); the budget is read as gm3 ≥ 280 µS at the corner where it is lowest, which the ``pm`` row covers. M15 now keeps 46 mV at the crossing.
+     - The amplifier is drawn and simulated from its extracted layout, so its wire loads come from extraction. vbp and vbn got 10 fF each in the bias, and the vbn branch (MP3, MN3 and its clamp) is gone: vbn is the core's own nmos gate, which no block loads. The plates stay as they are in the schematic, because the kit's 55 mΩ top-plate resistor on X leaves about 2 fA of solver round-off there and the model has no bottom-plate capacitance; they are turned when the input network is drawn. The output current follows the bias current by design, since gm3 must track gm1 for the output pole, and it now spans 18.9 to 38.0 µA over ss_cold to ff_hot (schematic); the budget is read as gm3 ≥ 280 µS at the corner where it is lowest, which the ``pm`` row covers. M15 now keeps 46 mV at the crossing.
      - ``leak`` rows, ``pm`` row, the amplifier's extracted netlist in every bench
    * - 2.1
      - ``powerdown`` printed its cold-start figure even when the wake and return never happened.
@@ -211,7 +211,7 @@ The channel of commit 8dd4010 was run at the crossings of the specification's ra
    * - 2.5
      - ``start_us`` was the supply ramp alone. The leak figures sit at the solver's resolution. The X− drop had no row. Figures disagreed between documents. The typed-out symbols were not marked, and nothing checked that typed-out files match their scripts.
      - minor
-     - ``startup`` prints ``start_enable_us`` and ``start_ramp_us`` beside ``start_us``. The leak figures are stated as bounds at the solver's resolution (a lower ``abstol`` loses the operating point at tt and ff_hot). The ``xn_out`` row bounds the X− drop. The symbols say they are typed out, and ``[[rebuilt]]`` entries compare every typed-out file with a fresh one.
+     - ``startup`` prints ``start_enable_us`` and ``start_ramp_us`` beside ``start_us``. The leak figures are stated as bounds at the solver's resolution: with ``abstol`` at 1e-18 or 1e-20 the ``leak`` bench lost its operating point at tt and ff_hot, and at 1e-17 its figures stayed at the same level of noise. The ``xn_out`` row bounds the X− drop. The symbols say they are typed out, and ``[[rebuilt]]`` entries compare every typed-out file with a fresh one.
      - ``startup``, ``xn_out`` and ``rebuilt`` checks
    * - 3
      - The crossings had not been run.

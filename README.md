@@ -1,8 +1,8 @@
 # SALTA
 
-SALTA is a duty-cycled ECG front end for IHP SG13G2 at 1.2 V: one capacitively coupled channel with 40 dB of gain, which a wake sequencer switches on for each sample burst and which settles 12.5 to 24 µs after `enable`. It is analog IP: xschem schematics of four blocks on the kit's devices, a hand-written top netlist, and a synthesisable SystemVerilog sequencer that runs inside ngspice through `d_cosim` and Verilator.
+SALTA is a duty-cycled ECG front end for IHP SG13G2 at 1.2 V: one capacitively coupled channel with 40 dB of gain, which a wake sequencer switches on for each sample burst and which settles 12.5 µs after `enable`. It is analog IP: xschem schematics of four blocks on the kit's devices, a hand-written top netlist, and a synthesisable SystemVerilog sequencer that runs inside ngspice through `d_cosim` and Verilator.
 
-This is a first cut at schematic level. Every figure below comes from schematic simulation; no block is laid out, the behavioural model is not built, and the sequencer has not been through the OpenROAD flow. `signoff/pending` lists all that is open. The datasheet is `doc/datasheet.md`.
+The amplifier is drawn (`layout/salta_amp.tcl`, Magic), clean in the kit's DRC and LVS, and every bench simulates its extracted netlist. The input network, the bias and the reference are simulated as schematics. The behavioural model is not built, and the sequencer has not been through the OpenROAD flow. `signoff/pending` lists all that is open. The datasheet is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -23,8 +23,8 @@ This is a first cut at schematic level. Every figure below comes from schematic 
 
 | Block | File | What it is |
 |---|---|---|
-| `salta_input` | `cells/salta_input.sch` | 20 kΩ `rppd` per lead, Cin 20 pF and Cf 200 fF in `cap_cmim`, one thick-oxide pseudo-resistor per side, T-type reset switches with dummies, local gate logic |
-| `salta_amp` | `cells/salta_amp.sch` (typed out by `cells/salta_amp.tcl`) | three-stage DMCNR-DFC amplifier with feedforward stages and two Rm-Cm networks |
+| `salta_input` | `cells/salta_input.sch` | 20 kΩ `rppd` per lead, Cin 20 pF and Cf 200 fF in `cap_cmim`, a back-to-back thick-oxide pseudo-resistor pair per side, T-type reset switches with dummies, local gate logic |
+| `salta_amp` | `cells/salta_amp.sch` (typed out by `cells/salta_amp.tcl`), layout by `layout/salta_amp.tcl` | three-stage DMCNR-DFC amplifier with feedforward stages and two Rm-Cm networks |
 | `salta_bias` | `cells/salta_bias.sch` (typed out by `cells/bias_ref.tcl`) | self-biased constant-gm bias with start-up and power-down |
 | `salta_ref` | `cells/salta_ref.sch` (typed out by `cells/bias_ref.tcl`) | gated `rhigh` divider for VCM = 0.2 · VDD, `cap_cmim` filter, keep-alive divider |
 | `salta_seq` | `rtl/salta_seq.sv`, `rtl/salta_seq_cosim.v` | wake sequencer and its `d_cosim` wrapper |
@@ -36,47 +36,67 @@ Every device whose gate or diffusion touches the floating nodes X+ and X− is a
 
 ## Results
 
-Every figure below is from the schematic, not from an extracted layout or the model (neither exists yet). Each comes from the run named in its row, made at each corner C on the design of commit 9f67e19 (2026-12-25); the design has not changed since, and `make test` reruns every bench through `signoff run`. The release-noise line is an estimate from `.noise` (`char/reset_noise.sp`), because ngspice has no periodic noise analysis.
+The figures below come from the `.ci/run` of commit ef17c32 on a clean clone (2026-12-25), which ran `signoff run` on every configuration, and from the runs named in the last rows. In every bench the amplifier is its extracted layout (Magic, capacitance only) and the input network, bias, reference and kit buffers are schematics, which signoff reports as "met on the schematic". The sequencer holds the reset for 10 cycles of 1 MHz. Rows marked "project" are the project's own, beside the specification's.
 
-| Row | Run that made it | Kind | tt | ss_cold | ff_hot | Limit |
-|---|---|---|---|---|---|---|
-| gain at 40 Hz, dB | `signoff sim signoff/salta.toml channel --corner C` | schematic | 39.99 | 40.00 | 39.99 | 39.5 to 40.5 at tt; 39 to 41 |
-| f_low, Hz | `signoff sim signoff/salta.toml ac --corner C` | schematic | 0.0068 | 0.00091 | 0.34 | ≤ 0.5 |
-| f_high, Hz | `signoff sim signoff/salta.toml ac --corner C` | schematic | 6353 | 4676 | 8425 | ≥ 250 |
-| input noise, µVrms | `signoff sim signoff/salta.toml noise --corner C` | schematic | 3.44 | 3.49 | 4.19 | ≤ 7; stretch 4 |
-| CMRR at 50 Hz, worst of 20 mismatch samples, dB | `signoff sim signoff/salta.toml cmrr --corner C` | schematic | 75.2 | 78.8 | 57.3 | ≥ 50 |
-| power, µW | `signoff sim signoff/salta.toml power --corner C` | schematic | 63.3 | 40.6 | 101.8 | ≤ 110 |
-| power-down current, µA | `signoff sim signoff/salta.toml powerdown --corner C` | schematic | 0.085 | 0.057 | 0.185 | ≤ 1 |
-| wake time, µs | `signoff sim signoff/salta.toml wake --corner C` | schematic | 12.5 | 12.5 | 23.6 | ≤ 100; stretch 50 |
-| release step, mV | `signoff sim signoff/salta.toml wake --corner C` | schematic | 0.92 | 0.29 | 1.92 | ≤ 2 (project row) |
-| wake after long power-down, one electrode doubled, µs | `signoff sim signoff/salta.toml wake_unequal --corner C` | schematic | 12.5 | 12.5 | 24.3 | ≤ 100 (project row) |
-| reset-loop phase margin, degrees | `signoff sim signoff/salta.toml loop --corner C` | schematic | 71.1 | 70.4 | 70.4 | ≥ 50 |
-| bias start-up, µs | `signoff sim signoff/salta.toml startup --corner C` | schematic | 9.72 | 9.74 | 9.70 | ≤ 20 |
-| net DC current into X, fA | `signoff sim signoff/salta.toml leak --corner C` | schematic | 0.014 | 0.0026 | 0.44 | ≤ 10 (project row) |
-| X+ − VCM, mV | `signoff sim signoff/salta.toml leak --corner C` | schematic | 0.00 | 0.25 | 0.0038 | ≤ 20 (project row) |
-| OUT level after a repeated reset, released on a 2 mV R peak, mV | `signoff sim signoff/salta.toml release_peak --corner C` | schematic | 0.011 | 0.37 | 0.015 | ≤ 2 (project row) |
-| 3σ wake estimate from frozen release noise, µs | `char/reset_noise.sp` per corner, with f_high from sim ac and ready from sim wake | schematic, `.noise` estimate | 79 | 99 | 67 | estimate, not a row |
+| Row | Run that made it | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|---|
+| gain at 40 Hz, dB | `channel` bench | 40.00 | 40.00 | 39.99 | 39.5 to 40.5 at tt; 39 to 41 |
+| f_low, Hz | `ac` bench | 0.0035 | 0.00054 | 0.18 | ≤ 0.5 |
+| f_low with gmin at 1e-17 S, Hz (project) | `ac_gmin` bench | 0.0035 | 0.00054 | 0.18 | ≤ 0.5, and equal to f_low |
+| f_high, Hz | `ac` bench | 6407 | 4713 | 8548 | ≥ 250 |
+| input noise, µVrms | `noise` bench | 3.54 | 3.60 | 4.09 | ≤ 7; stretch 4 at tt |
+| CMRR at 50 Hz, one electrode doubled, worst of 20 mismatch samples, dB | `cmrr` bench | 78.9 | 77.8 | 77.9 | ≥ 50 |
+| the same at ff, 1.08 V, 70 °C, dB (project) | `cmrr` bench at ff_hot with vdd = 1.08 | | | 79.1 | ≥ 50 |
+| PSRR at 50 Hz, input-referred, dB (project) | `psrr` bench | 71.0 | 68.7 | 72.2 | ≥ 60 |
+| the same from 10 mVpp after a wake, dB (project) | `psrr_tran` bench | 71.0 | 68.7 | 72.2 | ≥ 60 |
+| power, µW | `power` bench | 65.7 | | | ≤ 110 at tt |
+| power, worst of 20 mismatch samples, µW (project) | `power` bench | 69.3 | | | ≤ 110 at tt |
+| power-down current, µA | `powerdown` bench, worse of cold start and after a wake | 0.089 | 0.057 | 0.232 | ≤ 1 |
+| wake time, µs | `wake` bench, both wakes | 12.5 | 12.5 | 12.5 | ≤ 100; stretch 50 |
+| wake time with hold = 0 on the pins, µs (project) | `wake_short` bench | 12.5 | 12.5 | 12.5 | ≤ 100 |
+| release step with hold = 0, mV (project) | `wake_short` bench | 0.089 | 0.099 | 0.43 | ≤ 2 |
+| wake time with hold = 127 on the pins, µs (project) | `wake_long` bench | 129.5 | 129.5 | 129.5 | ≤ 147 |
+| wake after a long power-down, one electrode doubled, µs (project) | `wake_unequal` bench | 12.5 | 12.5 | 12.5 | ≤ 100 |
+| wake 10 ms after a 300 mV electrode step in power-down, µs (project) | `wake_estep` bench | 12.5 | 12.5 | 12.5 | ≤ 100 |
+| reset-loop phase margin, degrees | `loop` bench | 74.0 | 72.4 | 74.0 | ≥ 50 |
+| bias start-up, worse of enable edge and supply ramp, µs | `startup` bench | 9.72 | 9.74 | 9.69 | ≤ 20 |
+| net DC current into X, fA (project) | `leak` bench | 0.042 | 0.020 | 0.056 | ≤ 10 |
+| X+ − VCM, mV (project) | `leak` bench | 0.70 | 4.35 | 0.12 | ≤ 20 |
+| X− − OUT, mV (project) | `leak` bench | 6.06 | 0.39 | 0.27 | ≤ 20 |
+| OUT level after a repeated reset, released on a 2 mV R peak, mV (project) | `release_peak` bench | 0.004 | 0.27 | 0.005 | ≤ 2 |
+| amplifier alone, unity-gain phase margin on 10 pF, degrees | `amp_pm` bench of `signoff/salta_amp.toml`, extracted | 78.9 | 80.1 | 77.4 | ≥ 50 |
+| 3σ wake estimate from frozen release noise, µs | `char/reset_noise.sp` per corner, with f_high from the `ac` bench | 78 | 98 | 64 | estimate, not a row |
 
-Both stretch goals are met where the specification sets them: input noise of 3.44 µVrms at typical (goal 4) and a worst wake of 23.6 µs (goal 50). The benches set the sequencer's hold to 10 cycles of 1 MHz.
+The leakage figures and the drops computed from them lie near the solver's current resolution (about 1e-17 A) and are bounds rather than measurements. The amplifier's layout is 134 µm × 344 µm (46,068 µm²), with zero DRC errors in the kit's deck and an LVS match. `scripts/rules.tcl` measures the amplifier's worst N+ distance to a substrate tie as 16.4 µm (LU.b, at most 20 µm) and finds no wide-metal spacing violation.
+
+| Mismatch row, worst of its fixed-seed samples | Run | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|---|
+| release step, 20 samples, mV (project) | `wake` bench, both wakes | 1.03 | 1.03 | 1.08 | ≤ 2 |
+| step kept 100 ms after ±1 mV, worst sign, 10 samples, % (project) | `droop` bench | 99.7 | 99.8 | 92.6 | ≥ 73 |
+
+Both stretch goals are met where the specification sets them: input noise of 3.54 µVrms at typical (goal 4) and a worst wake of 12.5 µs (goal 50).
 
 ## Commands
 
     make channel    # the main job: a wake and a 40 Hz test signal at typical; prints the gain, writes doc/channel_out.png
-    make test       # tcltest of the measurement scripts, then `signoff run` on each configuration in signoff/
+    make test       # tcltest suites, the layout rule check, then `signoff run` on each configuration in signoff/
 
-Other targets: `make netlist` (leaf netlists from xschem into `build/netlist`), `make cosim` (the Verilator model through `ngspice vlnggen`), `make bench BENCH=wake CORNER=ss_cold` (one bench at one corner), `make char DECK=char/pseudo_r.sp CORNER=ff_hot` (one characterisation deck), `make plots` (the datasheet's curves), `make clean`. CI runs `.ci/run`, which installs what it needs, builds everything from source and runs `make test`.
+Other targets: `make netlist` (leaf netlists from xschem into `build/netlist`), `make cosim` (the Verilator model through `ngspice vlnggen`), `make layout` (the amplifier's GDS from its Magic script), `make rules` (LU.b and wide-metal spacing on it), `make layout-png` (its picture), `make typed` (the typed-out schematics again, for the rebuilt check), `make crossings` (every block's bench at the crossings of the ranges, written to `doc/crossings.md`, outside CI), `make bench BENCH=wake CORNER=ss_cold` (one bench at one corner), `make char DECK=char/pseudo_r.sp CORNER=ff_hot` (one characterisation deck), `make plots` (the datasheet's curves), `make clean`. CI runs `.ci/run`, which installs what it needs, builds everything from source and runs `make test`.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It runs every bench of `signoff/salta.toml` at tt, ss_cold and ff_hot, with a fixed-seed mismatch run for CMRR, and holds each figure to the specification's limits in `signoff/salta.limits.toml`, a locked copy. Only a run whose last line is SIGNOFF PASS is signed off. Until everything in `signoff/pending` is built and met, the run ends SIGNOFF OPEN.
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It runs every bench of `signoff/salta.toml` at tt, ss_cold and ff_hot, with fixed-seed mismatch runs for CMRR, the release step, the droop and the power, and holds each figure to the specification's limits in `signoff/salta.limits.toml`, a locked copy. Only a run whose last line is SIGNOFF PASS is signed off. Until everything in `signoff/pending` is built and met, the run ends SIGNOFF OPEN.
 
-CI time on this machine: 69 s for `.ci/run` on a clean clone with an empty HOME (commit 2a62d41, 8 cores). The specification aims at 30 minutes.
+`signoff/salta_amp.toml` judges the drawn amplifier alone: DRC, LVS, extraction, its phase margin and a planted layout fault.
+
+CI time on this machine: 1462 s (24 minutes) for `.ci/run` on a clean clone with an empty HOME (commit ef17c32, 8 cores, with a few single benches running beside it). Most of it is the mismatch runs of the wake, droop and CMRR benches on the extracted amplifier. The specification aims at 30 minutes.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | schematics and symbols, and the scripts that typed out the regular ones |
+| `layout/` | the amplifier's Magic layout script and its marker-layer step |
 | `netlist/` | the hand-written channel top |
 | `rtl/` | the sequencer and its co-simulation wrapper |
 | `benches/` | ngspice decks of the signoff benches |

@@ -10,7 +10,7 @@ Each entry gives what failed, its cause and the fix. Figures come from schematic
 
 **Flat open-loop response above 100 kHz.** With the short load, the feedforward path through M13 flattened the open-loop gain, and unity gain moved to 1.35 MHz against a 710 kHz gm1/Cm1 line (`char/amp_ol.sp`, tt). The long load puts a pole at the mirror node that rolls this path off, and the response is now close to two-pole. M13 still acts as the pull-down of the push-pull second stage, but its share at high frequency is small.
 
-**CMRR under 50 dB at ff, 1.08 V and 70 °C.** With one electrode doubled and no mismatch, CMRR fell from 60.0 dB at ff_hot to 52.2 dB at 1.08 V, and 5 of 20 mismatch samples were under 50 dB (`cmrr` bench, ff_hot at vdd = 1.08). The mirror load of 4 µm / 40 µm held n1d at 0.43 V, so M2 kept only 0.18 V of source-drain voltage below a tail at 0.61 V, and M1 and M2 saw drains 95 mV apart. M3, M4 and M13 now run at W/L 0.4, which drops n1d to 0.26 to 0.30 V, and M10 at W/L 2 brings v1 within 60 mV of n1d. CMRR without mismatch is now 96 to 107 dB at the four corners and the crossing.
+**CMRR under 50 dB at ff, 1.08 V and 70 °C.** With one electrode doubled and no mismatch, CMRR fell from 60.0 dB at ff_hot to 52.2 dB at 1.08 V, and 5 of 20 mismatch samples were under 50 dB (`cmrr` bench, ff_hot at vdd = 1.08). The mirror load of 4 µm / 40 µm held n1d at 0.43 V, so M2 kept only 0.18 V of source-drain voltage below a tail at 0.61 V, and M1 and M2 saw drains 95 mV apart. M3, M4 and M13 now run at W/L 0.4, which drops n1d to 0.26 to 0.30 V, and M10 at W/L 2 brings v1 within 60 mV of n1d. CMRR without mismatch is now 89 to 96 dB on the schematic and 80 to 81 dB with the extracted amplifier, and the worst of 20 samples at the crossing is 79.1 dB.
 
 **Release step of 12.5 mV at ss_cold with the larger load.** The first load at W/L 0.4 was 16 µm / 40 µm with M13 at 57.6 µm / 40 µm, about 25 pF at n1d. The mirror pole moved down, the reset-loop crossover fell from 416 to 317 kHz at ss_cold, and the follower settled to 10 µV at OUT only 12.1 µs after `enable`, after the release at 11.5 µs. The offset still moving at release is multiplied by the closed-loop gain, so the release step grew to 12.5 mV at ss_cold (`wake` bench; a hold of 127 cycles gave 0.3 mV). At 12 µm / 30 µm, with M13 at 43.2 µm / 30 µm, the follower settles to 10 µV 10.8 µs after `enable` at ss_cold, as with the first load, and the input noise at tt is 3.55 µVrms.
 
@@ -32,13 +32,15 @@ Each entry gives what failed, its cause and the fix. Figures come from schematic
 
 **Frozen release noise over the wake limit at ss_cold.** `char/reset_noise.sp` estimates the charge that the opening switches freeze, from `.noise` of the reset configuration: 4.10 mV rms at OUT at ss_cold, 12.3 mV at 3σ. With the closed-loop time constant after release (34 µs at ss_cold, from the `ac` bench's f_high) the 3σ wake was 26.5 + 34 · ln 12.6 = 113 µs with the plan's hold of 24 cycles. Smaller X-side switches (0.6 µm / 3 µm) cut the noise to 3.4 mV rms, but the inner switch sits inside the reset follower loop, and its 190 kΩ made the loop ring: the release step grew to 20 mV at tt and 0.8 V at ss_cold (`wake` bench). The switches stay at 6 µm / 0.6 µm. The gated divider already settles with τ = 0.78 µs at ss_cold, so the benches now set hold = 10 instead of 24, and the wake takes 12.5 µs at tt and ss_cold. The 3σ estimate is then 12.5 + 34.0 · ln(12.3 + 0.3) = 98.8 µs at ss_cold.
 
-**One-sided pseudo-resistor.** The single element per side conducted forward whenever OUT was below X−. At ff_hot it fell from 2.6 TΩ at 0 V to 0.1 TΩ at −100 mV, and after a wake a −1 mV differential step kept only 49 to 68 % of its size 100 ms later, against 93 % for +1 mV. Each pseudo-resistor is now two elements back to back, with their gates and drains on a middle node and one n-well on the driven end, so that either sign leaves one element at VGS = 0.
+**One-sided pseudo-resistor.** The single element per side conducted forward whenever OUT was below X−. At ff_hot it fell from 2.6 TΩ at 0 V to 0.1 TΩ at −100 mV, and after a wake a −1 mV differential step kept only 49 to 68 % of its size 100 ms later, against 93 % for +1 mV. Each pseudo-resistor is now two elements back to back, with their gates and drains on a middle node, so that either sign leaves one element at VGS = 0.
 
-**Drift after every wake with the back-to-back pair.** The gates of the X− pair couple to their well, and the well sits on OUT, which steps from 0 V to VCM at each wake. The middle node rose 0.19 V with OUT, fed X− through the X-side element at VGS = 0 for milliseconds, and the wake took 278 µs at ff_hot (`wake` bench). Each middle node now has a small reset switch (`sg13_hv_nmos`, 0.6 µm / 0.6 µm) to its X node, driven with the X-side switches, so it starts every wake at the X level.
+**Droop still one-sided with the pair's well on OUT.** With the X− pair's n-well on OUT, a −1 mV step after a wake at ff_hot kept 74.3 to 75.5 % over 5 mismatch samples, against 92 to 93 % for +1 mV (`droop` bench). When OUT falls below the middle node, the well sits below the source of the element at VGS = 0, and the forward body bias lowers its threshold. Both elements of each pair now share an n-well on the middle node, so that element always has VBS = 0, and both signs keep 92.6 to 94.0 % at ff_hot over 10 mismatch samples. The well's own junction to the substrate is not in the kit's MOS model. It loads the middle node, not X, and its leakage reaches X only through the element at VGS = 0.
+
+**Drift after every wake with the back-to-back pair.** With its n-well on OUT, the X− pair's gates coupled to the well, and OUT steps from 0 V to VCM at each wake. The middle node rose 0.19 V with OUT, fed X− through the X-side element at VGS = 0 for milliseconds, and the wake took 278 µs at ff_hot (`wake` bench). Each middle node now has a small reset switch (`sg13_hv_nmos`, 0.6 µm / 0.6 µm) to its X node, driven with the X-side switches, so it starts every wake at the X level.
 
 **No operating point with the pair's middle nodes.** In normal operation the middle nodes float between two elements of about 1e-18 S at ss_cold, and 8 of 20 mismatch samples of the `cmrr` bench found no operating point at ss_cold. The small-signal benches tie each middle node to its X node with the same 1e21 H operating-point aid as X.
 
-**Release step over 2 mV under mismatch.** With 20 mismatch samples the `wake` bench gave 1.28 to 2.49 mV at ff_hot, on a nominal step of 1.92 mV. The inner switch of the X− side returns to the T-node, which the outer switch holds on OUT, and X− received about 0.1 fC more than X+. MDUMMYN is now 3.13 µm wide against 3 µm for MDUMMYP. With 20 samples the step is at most 1.01, 0.92 and 1.13 mV at tt, ss_cold and ff_hot.
+**Release step over 2 mV under mismatch.** With 20 mismatch samples the `wake` bench gave 1.28 to 2.49 mV at ff_hot, on a nominal step of 1.92 mV. The inner switch of the X− side returns to the T-node, which the outer switch holds on OUT, and X− received about 0.1 fC more than X+. MDUMMYN is now 3.13 µm wide against 3 µm for MDUMMYP. With 20 samples the step is at most 1.03, 1.03 and 1.08 mV at tt, ss_cold and ff_hot, with the extracted amplifier.
 
 **Flipped MIM plates ruin the leakage figures.** With the top plates of Cin and Cf on X, the kit's 55 mΩ top-plate resistor puts 18 S on X, and the solver's round-off through it is about 2 fA. The `leak` bench then read 1.7 fA and a 30 mV drop at tt and found no operating point at ss_cold. The schematic keeps the bottom plates on X, since the kit's model carries no bottom-plate capacitance and no simulated figure depends on the orientation. The plates are to be turned when the input network is drawn, with a leakage measurement that does not rest on X's row of the matrix.
 
@@ -48,7 +50,7 @@ Each entry gives what failed, its cause and the fix. Figures come from schematic
 
 **No operating point at ss_cold.** At ss_cold nearly every bench stopped at its operating point with NaN node voltages (`signoff sim`, each bench). The inner nodes of the three-element pseudo-resistor stacks had conductances near 1e-18 S there, and the solver's round-off moved them by volts from one iteration to the next. Replacing the stacks with ideal resistors made the same decks converge. Each pseudo-resistor is now one sg13_hv_pmos of 0.3 µm by 30 µm, with no inner node (`char/pseudo_r.sp`: 105 TΩ at tt, 2.6 TΩ at ff_hot, and at ±100 mV no less linear than the stack). The `startup` bench, whose two copies still found no joint operating point at ss_cold, starts from zero node voltages instead.
 
-**No operating point in normal operation.** The `ac`, `cmrr` and `noise` benches stopped with "timestep too small" at tt, and the mismatch runs of `cmrr` gave NaN node voltages. X+ and X− rest on pseudo-resistors of 2 to 1800 TΩ, so the femtoampere currents that fix their level lie far below ngspice's current tolerance, and Newton steps at X run away. These benches now tie X+ to VCM and X− to OUT with a 1e21 H inductor, a short at DC and an open at every analysed frequency, and allow 1000 first-pass iterations (`itl1`), which the mismatch samples of `cmrr` need. The DC drop that the tie hides is measured by the `leak` bench, with X held by sources, as `xp_vcm_mv`.
+**No operating point in normal operation.** The `ac`, `cmrr` and `noise` benches stopped with "timestep too small" at tt, and the mismatch runs of `cmrr` gave NaN node voltages. X+ and X− rest on pseudo-resistor elements of 2.6 to 1200 TΩ (`char/pseudo_r.sp`), so the femtoampere currents that fix their level lie far below ngspice's current tolerance, and Newton steps at X run away. These benches now tie X+ to VCM and X− to OUT with a 1e21 H inductor, a short at DC and an open at every analysed frequency, and allow 1000 first-pass iterations (`itl1`), which the mismatch samples of `cmrr` need. The DC drop that the tie hides is measured by the `leak` bench, with X held by sources, as `xp_vcm_mv`.
 
 
 **Bench runs overwriting each other.** Two `signoff sim` runs of the same bench at different corners share one run folder, and a run started beside another either emptied its folder or was refused ("another run is using"). Parallel runs of one bench now each get their own `--out` folder.
