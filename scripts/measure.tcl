@@ -5,7 +5,8 @@ namespace eval ::salta::measure {
         value_at first_crossing crossings last_entry \
         wake_time release_step sine_amplitude \
         tian_loop_gain phase_margin \
-        wake_figures startup_figures loop_figures gain_figures psrr_figures
+        wake_figures startup_figures loop_figures gain_figures psrr_figures \
+        rejection_figures
 }
 
 # Read an ngspice wrdata table written with wr_singlescale and wr_vecnames.
@@ -543,6 +544,13 @@ proc ::salta::measure::gain_figures {table vdd} {
 # ripple alone. The gain copy adds a differential input at the same frequency,
 # and its OUT less OUT gives the gain that refers the ripple to the input.
 proc ::salta::measure::psrr_figures {table vdd {freq 50}} {
+    return [rejection_figures $table $vdd v(vdd) psrr_tran_db supply_gain_db $freq]
+}
+
+# Rejection of a 50 Hz disturbance on SOURCE (a column of the table), referred
+# to the input with the gain of the channel's copy, which carries a 50 Hz
+# differential signal of its own. The record is a bench of the psrr_tran kind.
+proc ::salta::measure::rejection_figures {table vdd source name source_name {freq 50}} {
     set times [column $table time]
 
     # check that the channel woke
@@ -552,7 +560,7 @@ proc ::salta::measure::psrr_figures {table vdd {freq 50}} {
     set stop [lindex $times end]
     set start [expr {$stop - 2.0 / $freq}]
     if {$start < [lindex $times 0]} {
-        error "psrr: the record is shorter than two periods at $freq Hz"
+        error "rejection: the record is shorter than two periods at $freq Hz"
     }
     set input {}
     foreach p [column $table v(bodyp_gain)] n [column $table v(bodyn_gain)] {
@@ -563,30 +571,30 @@ proc ::salta::measure::psrr_figures {table vdd {freq 50}} {
     foreach a [column $table v(out_gain)] b $out {
         lappend difference [expr {$a - $b}]
     }
-    set ripple [sine_amplitude $times [column $table v(vdd)] $freq $start $stop]
+    set ripple [sine_amplitude $times [column $table $source] $freq $start $stop]
     set ripple_out [sine_amplitude $times $out $freq $start $stop]
     set amplitude_in [sine_amplitude $times $input $freq $start $stop]
     set amplitude_gain [sine_amplitude $times $difference $freq $start $stop]
 
-    # Refuse a record without ripple or signal. A channel with no ripple at
+    # Refuse a record without disturbance or signal. A channel with none at
     # all at OUT is a broken deck, not an infinite rejection.
     if {$ripple < 1e-4} {
-        error [format "psrr: the supply carries %.3g V at %g Hz, so there is no ripple" $ripple $freq]
+        error [format "rejection: %s carries %.3g V at %g Hz, so there is no ripple" $source $ripple $freq]
     }
     if {$ripple_out < 1e-9} {
-        error [format "psrr: OUT carries %.3g V at %g Hz, so the ripple does not reach it" $ripple_out $freq]
+        error [format "rejection: OUT carries %.3g V at %g Hz, so the disturbance does not reach it" $ripple_out $freq]
     }
     if {$amplitude_in < 1e-6 || $amplitude_gain < 1e-6} {
-        error "psrr: no $freq Hz signal at the input or the output of the gain copy"
+        error "rejection: no $freq Hz signal at the input or the output of the gain copy"
     }
 
-    # refer the ripple at OUT to the input
+    # refer the disturbance at OUT to the input
     set gain [expr {$amplitude_gain / $amplitude_in}]
     set referred [expr {$ripple_out / $gain}]
     return [list \
-        [format "ripple %.4f mV, OUT %.4f uV, gain %.3f, input-referred %.4f uV" \
-            [expr {$ripple * 1e3}] [expr {$ripple_out * 1e6}] $gain [expr {$referred * 1e6}]] \
-        [format "supply_gain_db = %.4f" [expr {20 * log10($ripple_out / $ripple)}]] \
+        [format "%s %.4f mV, OUT %.4f uV, gain %.3f, input-referred %.4f uV" \
+            $source [expr {$ripple * 1e3}] [expr {$ripple_out * 1e6}] $gain [expr {$referred * 1e6}]] \
+        [format "%s = %.4f" $source_name [expr {20 * log10($ripple_out / $ripple)}]] \
         [format "differential_gain_db = %.4f" [expr {20 * log10($gain)}]] \
-        [format "psrr_tran_db = %.4f" [expr {20 * log10($ripple / $referred)}]]]
+        [format "%s = %.4f" $name [expr {20 * log10($ripple / $referred)}]]]
 }

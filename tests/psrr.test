@@ -141,4 +141,24 @@ test psrr-script-no-table {the post without a table name fails} -body {
     list $code [string match {*one table name*} $lines]
 } -result {1 1}
 
+# the same measurement on another disturbance column, as the cmrr_tran post uses it
+
+proc renamed {table from to} {
+    set values [dict get $table $from]
+    dict set table $to $values
+    return [dict remove $table $from]
+}
+
+test rejection-common-mode {a common-mode column gives the same answer under its own names} -body {
+    set lines [rejection_figures [renamed [ripple_table] v(vdd) v(body)] 1.2 v(body) cmrr_tran_db common_gain_db]
+    lassign [::salta::psrr_model::expected] supply differential rejection
+    list [near [figures $lines common_gain_db] $supply 0.01] \
+         [near [figures $lines cmrr_tran_db] $rejection 0.01] \
+         [llength [figures $lines psrr_tran_db]]
+} -result {1 1 0}
+
+test rejection-no-source {a record without the named disturbance column fails} -body {
+    rejection_figures [ripple_table] 1.2 v(body) cmrr_tran_db common_gain_db
+} -returnCodes error -match glob -result {*no column v(body)*}
+
 cleanupTests

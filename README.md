@@ -38,41 +38,41 @@ Every device whose gate or diffusion touches the floating nodes X+ and X− is a
 
 The figures below come from the `.ci/run` of commit ef17c32 on a clean clone (2026-12-25), which ran `signoff run` on every configuration, and from the runs named in the last rows. In every bench the amplifier is its extracted layout (Magic, capacitance only) and the input network, bias, reference and kit buffers are schematics, which signoff reports as "met on the schematic". The sequencer holds the reset for 10 cycles of 1 MHz. Rows marked "project" are the project's own, beside the specification's.
 
-| Row | Run that made it | tt | ss_cold | ff_hot | Limit |
-|---|---|---|---|---|---|
-| gain at 40 Hz, dB | `channel` bench | 40.00 | 40.00 | 39.99 | 39.5 to 40.5 at tt; 39 to 41 |
-| f_low, Hz | `ac` bench | 0.0035 | 0.00054 | 0.18 | ≤ 0.5 |
-| f_low with gmin at 1e-17 S, Hz (project) | `ac_gmin` bench | 0.0035 | 0.00054 | 0.18 | ≤ 0.5, and equal to f_low |
-| f_high, Hz | `ac` bench | 6407 | 4713 | 8548 | ≥ 250 |
-| input noise, µVrms | `noise` bench | 3.54 | 3.60 | 4.09 | ≤ 7; stretch 4 at tt |
-| CMRR at 50 Hz, one electrode doubled, worst of 20 mismatch samples, dB | `cmrr` bench | 78.9 | 77.8 | 77.9 | ≥ 50 |
-| the same at ff, 1.08 V, 70 °C, dB (project) | `cmrr` bench at ff_hot with vdd = 1.08 | | | 79.1 | ≥ 50 |
-| PSRR at 50 Hz, input-referred, dB (project) | `psrr` bench | 71.0 | 68.7 | 72.2 | ≥ 60 |
-| the same from 10 mVpp after a wake, dB (project) | `psrr_tran` bench | 71.0 | 68.7 | 72.2 | ≥ 60 |
-| power, µW | `power` bench | 65.7 | | | ≤ 110 at tt |
-| power, worst of 20 mismatch samples, µW (project) | `power` bench | 69.3 | | | ≤ 110 at tt |
-| power-down current, µA | `powerdown` bench, worse of cold start and after a wake | 0.089 | 0.057 | 0.232 | ≤ 1 |
-| wake time, µs | `wake` bench, both wakes | 12.5 | 12.5 | 12.5 | ≤ 100; stretch 50 |
-| wake time with hold = 0 on the pins, µs (project) | `wake_short` bench | 12.5 | 12.5 | 12.5 | ≤ 100 |
-| release step with hold = 0, mV (project) | `wake_short` bench | 0.089 | 0.099 | 0.43 | ≤ 2 |
-| wake time with hold = 127 on the pins, µs (project) | `wake_long` bench | 129.5 | 129.5 | 129.5 | ≤ 147 |
-| wake after a long power-down, one electrode doubled, µs (project) | `wake_unequal` bench | 12.5 | 12.5 | 12.5 | ≤ 100 |
-| wake 10 ms after a 300 mV electrode step in power-down, µs (project) | `wake_estep` bench | 12.5 | 12.5 | 12.5 | ≤ 100 |
-| reset-loop phase margin, degrees | `loop` bench | 74.0 | 72.4 | 74.0 | ≥ 50 |
-| bias start-up, worse of enable edge and supply ramp, µs | `startup` bench | 9.72 | 9.74 | 9.69 | ≤ 20 |
-| net DC current into X, fA (project) | `leak` bench | 0.042 | 0.020 | 0.056 | ≤ 10 |
-| X+ − VCM, mV (project) | `leak` bench | 0.70 | 4.35 | 0.12 | ≤ 20 |
-| X− − OUT, mV (project) | `leak` bench | 6.06 | 0.39 | 0.27 | ≤ 20 |
-| OUT level after a repeated reset, released on a 2 mV R peak, mV (project) | `release_peak` bench | 0.004 | 0.27 | 0.005 | ≤ 2 |
-| amplifier alone, unity-gain phase margin on 10 pF, degrees | `amp_pm` bench of `signoff/salta_amp.toml`, extracted | 78.9 | 80.1 | 77.4 | ≥ 50 |
-| 3σ wake estimate from frozen release noise, µs | `char/reset_noise.sp` per corner, with f_high from the `ac` bench | 78 | 98 | 64 | estimate, not a row |
+| Row | Run that made it | Kind | tt | ss_cold | ff_hot | Limit |
+|---|---| --- |---|---|---|---|
+| gain at 40 Hz, dB | `channel` bench | extracted amplifier, other blocks schematic | 40.00 | 40.00 | 39.99 | 39.5 to 40.5 at tt; 39 to 41 |
+| f_low, Hz | `ac` bench | extracted amplifier, other blocks schematic | 0.0035 | 0.00054 | 0.18 | ≤ 0.5 |
+| f_low with gmin at 1e-17 S, Hz (project) | `ac_gmin` bench | extracted amplifier, other blocks schematic | 0.0035 | 0.00054 | 0.18 | ≤ 0.5, and equal to f_low |
+| f_high, Hz | `ac` bench | extracted amplifier, other blocks schematic | 6407 | 4713 | 8548 | ≥ 250 |
+| input noise, µVrms | `noise` bench | extracted amplifier, other blocks schematic | 3.54 | 3.60 | 4.09 | ≤ 7; stretch 4 at tt |
+| CMRR at 50 Hz, one electrode doubled, worst of 20 mismatch samples, dB | `cmrr` bench | extracted amplifier, other blocks schematic | 78.9 | 77.8 | 77.9 | ≥ 50 |
+| the same at ff, 1.08 V, 70 °C, dB (project) | `cmrr` bench at ff_hot with vdd = 1.08 | extracted amplifier, other blocks schematic | | | 79.1 | ≥ 50 |
+| PSRR at 50 Hz, input-referred, dB (project) | `psrr` bench | extracted amplifier, other blocks schematic | 71.0 | 68.7 | 72.2 | ≥ 60 |
+| the same from 10 mVpp after a wake, dB (project) | `psrr_tran` bench | extracted amplifier, other blocks schematic | 71.0 | 68.7 | 72.2 | ≥ 60 |
+| power, µW | `power` bench | extracted amplifier, other blocks schematic | 65.7 | | | ≤ 110 at tt |
+| power, worst of 20 mismatch samples, µW (project) | `power` bench | extracted amplifier, other blocks schematic | 69.3 | | | ≤ 110 at tt |
+| power-down current, µA | `powerdown` bench, worse of cold start and after a wake | extracted amplifier, other blocks schematic | 0.089 | 0.057 | 0.232 | ≤ 1 |
+| wake time, µs | `wake` bench, both wakes | extracted amplifier, other blocks schematic | 12.5 | 12.5 | 12.5 | ≤ 100; stretch 50 |
+| wake time with hold = 0 on the pins, µs (project) | `wake_short` bench | extracted amplifier, other blocks schematic | 12.5 | 12.5 | 12.5 | ≤ 100 |
+| release step with hold = 0, mV (project) | `wake_short` bench | extracted amplifier, other blocks schematic | 0.089 | 0.099 | 0.43 | ≤ 2 |
+| wake time with hold = 127 on the pins, µs (project) | `wake_long` bench | extracted amplifier, other blocks schematic | 129.5 | 129.5 | 129.5 | ≤ 147 |
+| wake after a long power-down, one electrode doubled, µs (project) | `wake_unequal` bench | extracted amplifier, other blocks schematic | 12.5 | 12.5 | 12.5 | ≤ 100 |
+| wake 10 ms after a 300 mV electrode step in power-down, µs (project) | `wake_estep` bench | extracted amplifier, other blocks schematic | 12.5 | 12.5 | 12.5 | ≤ 100 |
+| reset-loop phase margin, degrees | `loop` bench | extracted amplifier, other blocks schematic | 74.0 | 72.4 | 74.0 | ≥ 50 |
+| bias start-up, worse of enable edge and supply ramp, µs | `startup` bench | extracted amplifier, other blocks schematic | 9.72 | 9.74 | 9.69 | ≤ 20 |
+| net DC current into X, fA (project) | `leak` bench | extracted amplifier, other blocks schematic | 0.042 | 0.020 | 0.056 | ≤ 10 |
+| X+ − VCM, mV (project) | `leak` bench | extracted amplifier, other blocks schematic | 0.70 | 4.35 | 0.12 | ≤ 20 |
+| X− − OUT, mV (project) | `leak` bench | extracted amplifier, other blocks schematic | 6.06 | 0.39 | 0.27 | ≤ 20 |
+| OUT level after a repeated reset, released on a 2 mV R peak, mV (project) | `release_peak` bench | extracted amplifier, other blocks schematic | 0.004 | 0.27 | 0.005 | ≤ 2 |
+| amplifier alone, unity-gain phase margin on 10 pF, degrees | `amp_pm` bench of `signoff/salta_amp.toml`, extracted | extracted amplifier alone | 78.9 | 80.1 | 77.4 | ≥ 50 |
+| 3σ wake estimate from frozen release noise, µs | `char/reset_noise.sp` per corner, with f_high from the `ac` bench | schematic amplifier, `.noise` estimate | 78 | 98 | 64 | estimate, not a row |
 
 The leakage figures and the drops computed from them lie near the solver's current resolution (about 1e-17 A) and are bounds rather than measurements. The amplifier's layout is 134 µm × 344 µm (46,068 µm²), with zero DRC errors in the kit's deck and an LVS match. `scripts/rules.tcl` measures the amplifier's worst N+ distance to a substrate tie as 16.4 µm (LU.b, at most 20 µm) and finds no wide-metal spacing violation.
 
-| Mismatch row, worst of its fixed-seed samples | Run | tt | ss_cold | ff_hot | Limit |
-|---|---|---|---|---|---|
-| release step, 20 samples, mV (project) | `wake` bench, both wakes | 1.03 | 1.03 | 1.08 | ≤ 2 |
-| step kept 100 ms after ±1 mV, worst sign, 10 samples, % (project) | `droop` bench | 99.7 | 99.8 | 92.6 | ≥ 73 |
+| Mismatch row, worst of its fixed-seed samples | Run | Kind | tt | ss_cold | ff_hot | Limit |
+|---|---| --- |---|---|---|---|
+| release step, 20 samples, mV (project) | `wake` bench, both wakes | extracted amplifier, other blocks schematic | 1.03 | 1.03 | 1.08 | ≤ 2 |
+| step kept 100 ms after ±1 mV, worst sign, 10 samples, % (project) | `droop` bench | extracted amplifier, other blocks schematic | 99.7 | 99.8 | 92.6 | ≥ 73 |
 
 Both stretch goals are met where the specification sets them: input noise of 3.54 µVrms at typical (goal 4) and a worst wake of 12.5 µs (goal 50).
 
