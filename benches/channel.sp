@@ -36,7 +36,7 @@ cload out 0 10p
 
 .control
 save v(out) v(ready) v(bodyp) v(bodyn)
-tran 1u 76m 0 20u
+tran 0.01u 76m 0 10u
 set wr_singlescale
 set wr_vecnames
 wrdata channel.txt v(out) v(ready) v(bodyp) v(bodyn)

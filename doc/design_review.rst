@@ -157,7 +157,7 @@ The channel of commit 8dd4010 was run at the crossings of the specification's ra
      - CMRR under 50 dB at the crossing: 48.8 to 54.7 dB over 20 samples, 52.2 dB without mismatch. The 4 µm / 40 µm load held n1d at 0.43 V, M2 kept 0.18 V below the tail, and the pair's drains were 95 mV apart.
      - major
      - M3, M4 and M13 at W/L 0.4 (12 µm / 30 µm and 43.2 µm / 30 µm), M10 and M15 doubled in width. n1d sits at 0.26 to 0.30 V and v1 within 60 mV of it. Without mismatch CMRR is 89 to 96 dB on the schematic and 80 to 81 dB with the extracted amplifier, and the worst of 20 samples at the crossing is 79.1 dB (extracted). A first trial at 16 µm / 40 µm slowed the reset follower and gave a 12.5 mV release step at ss_cold (``doc/failures.md``). Phase margin, wake and the 3σ wake estimate were run again (rows below and the datasheet).
-     - ``cmrr_low_supply`` row (ff_hot at 1.08 V, 20 samples), ``cmrr`` row, ``pm`` row
+     - ``cmrr_low_supply`` row (ff_hot at 1.08 V, 20 samples), ``cmrr`` row and its transient twin ``cmrr_tran`` (100 mVpp of 50 Hz common mode after a wake), ``pm`` row
    * - 1.2
      - The single pseudo-resistor element conducts forward when OUT is below X−. After a wake at ff_hot a −1 mV step kept 49 to 68 % of its size after 100 ms, +1 mV 93 %. The small-signal ``ac`` bench could not see it.
      - major
@@ -182,7 +182,7 @@ The channel of commit 8dd4010 was run at the crossings of the specification's ra
      - Cf+ returned to VCM = 0.2 · VDD and coupled 1 % of the supply ripple onto X+, about 55 dB of PSRR at 50 Hz, with no row.
      - minor
      - Cf+ returns to vss, and X+ sees VCM only through the pseudo-resistor pair.
-     - ``psrr`` and ``psrr_tran`` benches, PSRR in the datasheet
+     - ``psrr`` and ``psrr_tran`` rows (at least 60 dB, a bound of the project's own), PSRR in the datasheet
    * - 1.7
      - Wire loads were missing on xp, xn, vbp, vbn, c1, c2 and enb. The bias's vbn branch burnt 1 µA and drove no gate. The bottom plates of Cin and Cf sit on X. The output stage ran at 19.2 µA at ss_cold and 38 µA at ff_hot against 28 µA ± 30 %. M15 kept 12 mV of saturation margin at the crossing.
      - minor
