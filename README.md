@@ -47,6 +47,7 @@ The figures below come from the `.ci/run` of commit ef17c32 on a clean clone (20
 | input noise, µVrms | `noise` bench | extracted amplifier, other blocks schematic | 3.54 | 3.60 | 4.09 | ≤ 7; stretch 4 at tt |
 | CMRR at 50 Hz, one electrode doubled, worst of 20 mismatch samples, dB | `cmrr` bench | extracted amplifier, other blocks schematic | 78.9 | 77.8 | 77.9 | ≥ 50 |
 | the same at ff, 1.08 V, 70 °C, dB (project) | `cmrr` bench at ff_hot with vdd = 1.08 | extracted amplifier, other blocks schematic | | | 79.1 | ≥ 50 |
+| the same without mismatch, from 100 mVpp of common mode after a wake, dB (project) | `cmrr_tran` bench, run on its own with `signoff sim` on commit 748771c | extracted amplifier, other blocks schematic | 81.4 | 80.3 | 79.9 | ≥ 50 |
 | PSRR at 50 Hz, input-referred, dB (project) | `psrr` bench | extracted amplifier, other blocks schematic | 71.0 | 68.7 | 72.2 | ≥ 60 |
 | the same from 10 mVpp after a wake, dB (project) | `psrr_tran` bench | extracted amplifier, other blocks schematic | 71.0 | 68.7 | 72.2 | ≥ 60 |
 | power, µW | `power` bench | extracted amplifier, other blocks schematic | 65.7 | | | ≤ 110 at tt |

@@ -42,6 +42,7 @@ The reset follower settles to 10 µV at OUT 10.8 µs after `enable` at ss_cold. 
 | High −3 dB corner, Hz | 6407 | 4713 | 8548 | ≥ 250 | sim ac |
 | Input noise 0.5 Hz to 1 kHz, µVrms | 3.54 | 3.60 | 4.09 | ≤ 7 (stretch 4 at tt) | sim noise |
 | CMRR at 50 Hz, one electrode doubled, worst of 20 mismatch samples, dB | 78.9 | 77.8 | 77.9 | ≥ 50 | sim cmrr |
+| CMRR at 50 Hz from 100 mVpp of common mode after a wake, no mismatch, dB | 81.4 | 80.3 | 79.9 | ≥ 50 | sim cmrr_tran (commit 748771c) |
 | PSRR at 50 Hz on `vdd`, input-referred, dB | 71.0 | 68.7 | 72.2 | ≥ 60 | sim psrr, sim psrr_tran |
 | Analog supply power, µW | 65.7 | | | ≤ 110 at tt | sim power |
 | Power-down supply current, µA | 0.089 | 0.057 | 0.232 | ≤ 1 | sim powerdown |

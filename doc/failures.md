@@ -53,6 +53,8 @@ Each entry gives what failed, its cause and the fix. Figures come from schematic
 **No operating point in normal operation.** The `ac`, `cmrr` and `noise` benches stopped with "timestep too small" at tt, and the mismatch runs of `cmrr` gave NaN node voltages. X+ and X− rest on pseudo-resistor elements of 2.6 to 1200 TΩ (`char/pseudo_r.sp`), so the femtoampere currents that fix their level lie far below ngspice's current tolerance, and Newton steps at X run away. These benches now tie X+ to VCM and X− to OUT with a 1e21 H inductor, a short at DC and an open at every analysed frequency, and allow 1000 first-pass iterations (`itl1`), which the mismatch samples of `cmrr` need. The DC drop that the tie hides is measured by the `leak` bench, with X held by sources, as `xp_vcm_mv`.
 
 
+**Channel bench stuck at the sequencer reset at a crossing.** At ff devices with wcs passives (1.32 V, 70 °C) the `channel` bench stopped at 0.101 µs with "timestep too small" in the keep-alive divider (`make crossings`), while the `wake` bench, with the same start, ran. A slower `rst_n` edge and a larger `itl4` did not help. With a first step of 10 ns instead of 1 µs the bench runs at all nine corners and the gain moves by less than 0.001 dB.
+
 **Bench runs overwriting each other.** Two `signoff sim` runs of the same bench at different corners share one run folder, and a run started beside another either emptied its folder or was refused ("another run is using"). Parallel runs of one bench now each get their own `--out` folder.
 
 **A short hold left OUT at a rail with `ready` high.** At 1 MHz, hold = 0 put OUT 0.96 V above VCM at every corner, and holds of 3 to 7 stuck or left millivolts at ss_cold. The reset follower settles to 10 µV at OUT 10.8 µs after `enable` at ss_cold. The sequencer now raises any hold below 10 cycles to 10, and the `wake_short` bench runs with hold = 0 on the pins.
