@@ -73,7 +73,7 @@ C {lab_pin.sym} 2380 -400 0 0 {name=p37 sig_type=std_logic lab=v2}
 C {lab_pin.sym} 2420 -430 0 1 {name=p38 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2420 -370 0 1 {name=p39 sig_type=std_logic lab=out}
 C {lab_pin.sym} 2420 -400 0 1 {name=p40 sig_type=std_logic lab=vdd}
-T {gm 570 uS at 28 uA} 2330 -355 0 0 0.2 0.2 {}
+T {gm 564 uS at 27 uA (char amp_ol, tt), 280 uS needed} 2330 -355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=M15 l=2u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2380 0 0 0 {name=p41 sig_type=std_logic lab=v1}
 C {lab_pin.sym} 2420 -30 0 1 {name=p42 sig_type=std_logic lab=out}

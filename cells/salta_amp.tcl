@@ -78,7 +78,7 @@ mos lv_pmos M12 900 -400 v2 n2d vdd vdd 8u 1u 2 "matches M11"
 mos lv_nmos M13 900 0 v2 n1d vss vss 43.2u 30u 12 "3.6 x M3, stage 2 4 uA per branch"
 
 # output stage, A3 and feedforward Af
-mos lv_pmos M14 1200 -400 out v2 vdd vdd 80u 0.5u 8 "gm 570 uS at 28 uA"
+mos lv_pmos M14 1200 -400 out v2 vdd vdd 80u 0.5u 8 "gm 564 uS at 27 uA (char amp_ol, tt), 280 uS needed"
 mos lv_nmos M15 1200 0 out v1 vss vss 32u 2u 16 "8 x M10, 26 uA, 46 mV over vdsat at ff 1.08 V"
 
 # Miller networks with nulling resistors

@@ -67,7 +67,7 @@ C {lab_pin.sym} -240 -400 0 0 {name=l35 lab=mid_prp}
 C {lab_pin.sym} -200 -400 0 1 {name=l36 lab=mid_prp}
 C {lab_pin.sym} -200 -430 0 1 {name=l37 lab=xp}
 C {lab_pin.sym} -200 -370 0 1 {name=l38 lab=mid_prp}
-T {0.3/30 each, 2.6 TOhm at ff_hot, so the pair gives 5.3 (at least 2)} -260 -355 0 0 0.2 0.2 {}
+T {0.3/30 each: with the well on the middle node the pair gives f_low 0.18 Hz at ff_hot on Cf 180 fF (ac bench), about 4.9 TOhm (at least 2)} -260 -355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -60 -400 0 0 {name=MPRp2 l=30u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 -400 0 0 {name=l301 lab=mid_prp}
 C {lab_pin.sym} -40 -400 0 1 {name=l302 lab=mid_prp}
