@@ -4,14 +4,22 @@ CELLS    := salta_input salta_amp salta_bias salta_ref
 NETDIR   := build/netlist
 NETLISTS := $(CELLS:%=$(NETDIR)/%.spice)
 COSIM    := build/cosim/salta_seq_cosim.so
+MODEL    := build/model/salta_channel.osdi
 CONFIG   := signoff/salta.toml
 CORNER   ?= tt
 BENCH    ?= wake
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist cosim typed layout layout-png rules crossings char bench test channel plots clean
+# KLayout's module from the install step's .venv where the given Python lacks it
+export PYTHON_EXE := $(shell $(PYTHON_EXE) -c "import klayout.db" 2>/dev/null && echo $(PYTHON_EXE) || echo $(CURDIR)/.venv/bin/python3)
 
-all: netlist cosim typed layout
+.PHONY: all install netlist cosim model typed layout layout-png rules crossings char bench test channel plots flow seq records clean
+
+all: netlist cosim model typed layout
+
+# packages, tools, flow and kit, the same step as CI's
+install:
+	.ci/install
 
 # leaf netlists from xschem
 netlist: $(NETLISTS)
@@ -27,6 +35,13 @@ $(COSIM): rtl/salta_seq.sv rtl/salta_seq_cosim.v
 	mkdir -p build/cosim
 	cd build/cosim && ngspice vlnggen ../../rtl/salta_seq_cosim.v ../../rtl/salta_seq.sv
 	test -f $(COSIM)
+
+# channel model for OpenVAF
+model: $(MODEL)
+
+$(MODEL): model/salta_channel.va
+	mkdir -p build/model
+	openvaf model/salta_channel.va -o $(MODEL)
 
 # typed-out schematics again, for the rebuilt check against cells/
 typed:
@@ -58,7 +73,7 @@ bench: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # measurement tests, then the whole signoff of every configuration
-test: all
+test: install all
 	tclsh tests/all.tcl
 	tclsh scripts/rules.tcl build/gds/salta_amp.gds salta_amp
 	@echo "open items in signoff/pending:"
@@ -69,12 +84,25 @@ test: all
 	done
 
 # wake and a 40 Hz test signal at typical, gain and a plot of OUT
-channel: all
+channel: install all
 	tclsh scripts/channel.tcl
 
-# the datasheet's curves at typical: OUT of the channel bench and the passband
+# the datasheet's curves at every corner, from runs of their own
 plots: channel
-	tclsh scripts/passband.tcl
+	tclsh scripts/plots.tcl
+
+# long records on the channel model, fitted at every corner, into doc/records.md
+records: all
+	tclsh scripts/records.tcl
+
+# sequencer through the OpenROAD flow, figures on stdout
+flow:
+	tclsh scripts/seq_flow.tcl build/flow
+
+# sequencer benches: the self-checking bench around the model and the Icarus reset test
+seq: cosim
+	tclsh scripts/seq_tb.tcl build/seq_tb
+	tclsh scripts/seq_reset.tcl
 
 clean:
 	rm -rf build

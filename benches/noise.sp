@@ -43,6 +43,10 @@ noise v(out) vdm dec 40 0.5 1k 1
 setplot noise2
 let vn = sqrt(inoise_total^2) * 1e6
 echo "vn_uvrms = $&vn"
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt inoise_spectrum
 .endc
 
 .end

@@ -10,10 +10,13 @@ module salta_seq (
     output logic       ready
 );
 
-    // The reset follower settles to 10 uV at OUT 10.8 us after enable at
-    // ss_cold, so a shorter hold would release an unsettled channel and leave
-    // OUT at a rail. Holds below this count are raised to it.
-    localparam logic [6:0] HOLD_MIN = 7'd10;
+    // The reset follower needs about 11 us after enable at ss_cold. A shorter
+    // hold releases an unsettled channel, and the offset still moving is
+    // multiplied by the closed-loop gain. At 1.1 MHz with enable just ahead
+    // of an edge, a minimum of 10 released after 10.0 us and left 0.94 mV at
+    // OUT, and 11 releases after 10.9 us. Holds below this count are raised
+    // to it.
+    localparam logic [6:0] HOLD_MIN = 7'd11;
 
     logic       enable_meta;
     logic       enable_sync;

@@ -3,6 +3,12 @@
 
 source [file join [file dirname [file normalize [info script]]] bench.tcl]
 
+set plot doc/channel_out.png
+set work build/plots/channel
+
+# delete the old picture before the run
+file delete $plot
+
 # run the channel bench at typical
 set log [::salta::run_bench channel channel tt]
 if {![regexp {gain_db=([-+0-9.eE]+)} $log -> gain]} {
@@ -11,12 +17,15 @@ if {![regexp {gain_db=([-+0-9.eE]+)} $log -> gain]} {
 }
 puts "channel: gain $gain dB at tt"
 
-# plot OUT against time in milliseconds
-set table [::salta::measure::read_table build/signoff/salta.sim.channel/spec/channel/tt/channel.txt]
-set times {}
-foreach t [::salta::measure::column $table time] {
-    lappend times [expr {$t * 1e3}]
+# plot OUT against time
+set failed [catch {
+    set table [::salta::measure::read_table build/signoff/salta.sim.channel/spec/channel/tt/channel.txt]
+    ::salta::plot::write_data [file join $work channel_out.dat] {time_ms out_v} \
+        [::salta::plot::channel_rows $table]
+    ::salta::plot::render scripts/plots/channel_out.gp $plot $work [dict create data $work]
+} message]
+if {$failed} {
+    puts stderr "channel: $message"
+    exit 1
 }
-set plot doc/channel_out.png
-::salta::plot::lines $plot [list [list $times [::salta::measure::column $table v(out)] {200 0 0}]]
-puts "channel: wrote $plot"
+puts "channel: wrote $plot ([file size $plot] bytes)"

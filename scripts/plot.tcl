@@ -1,161 +1,215 @@
-# Small PNG line plots
+# Datasheet curves through gnuplot
 
 namespace eval ::salta::plot {
-    # 3 x 5 digit font, one string of 15 bits per glyph, rows from the top
-    variable font {
-        0 111101101101111  1 010110010010111  2 111001111100111
-        3 111001111001111  4 101101111001001  5 111100111001111
-        6 111100111101111  7 111001001001001  8 111101111101111
-        9 111101111001111  . 000000000000010  - 000000111000000
-    }
+    namespace export write_data passband_rows noise_rows channel_rows \
+        wake_record loop_record deck_vdd render
 }
 
-# Encode an RGB image, a list of rows of {r g b} pixels, as PNG.
-proc ::salta::plot::png {path width height rows} {
-    set raw ""
+# Write rows of numbers as a gnuplot data file, under a comment line that
+# names the columns. The file is written aside and renamed, so a failed
+# write leaves no partial table behind.
+proc ::salta::plot::write_data {path header rows} {
+    if {[llength $rows] == 0} {
+        error "plot: no rows for $path"
+    }
+    set width [llength $header]
+    set lines [list "# [join $header]"]
+    set number 0
     foreach row $rows {
-        append raw \x00
-        foreach pixel $row {
-            append raw [binary format c3 $pixel]
+        incr number
+        if {[llength $row] != $width} {
+            error "plot: row $number for $path has [llength $row] values, not $width"
         }
+        foreach value $row {
+            if {![string is double -strict $value]
+                    || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
+                error "plot: row $number for $path holds '$value', not a finite number"
+            }
+        }
+        lappend lines [join [lmap value $row {format %.10g $value}] " "]
     }
-    set f [open $path wb]
-    puts -nonewline $f \x89PNG\r\n\x1a\n
-    chunk $f IHDR [binary format IIccccc $width $height 8 2 0 0 0]
-    chunk $f IDAT [zlib compress $raw 9]
-    chunk $f IEND ""
+
+    file mkdir [file dirname $path]
+    set partial $path.part
+    set f [open $partial w]
+    puts $f [join $lines \n]
     close $f
+    file rename -force $partial $path
+    return $path
 }
 
-proc ::salta::plot::chunk {channel type data} {
-    puts -nonewline $channel [binary format I [string length $data]]
-    puts -nonewline $channel $type$data
-    puts -nonewline $channel [binary format I [zlib crc32 $type$data]]
+# Raise an error unless every value of a column is above zero, as a
+# logarithmic axis needs
+proc ::salta::plot::check_positive {values what} {
+    foreach value $values {
+        if {$value <= 0} {
+            error "plot: $what $value is not positive, so it has no place on a log axis"
+        }
+    }
 }
 
-# Pick round tick values that span low to high.
-proc ::salta::plot::ticks {low high} {
-    set span [expr {$high - $low}]
-    set step [expr {10 ** floor(log10($span / 4.0))}]
-    foreach factor {1 2 5 10} {
-        if {$span / ($step * $factor) <= 6} {
-            set step [expr {$step * $factor}]
-            break
-        }
-    }
-    set result {}
-    for {set value [expr {ceil($low / $step) * $step}]} {$value <= $high + 1e-9 * $span} \
-            {set value [expr {$value + $step}]} {
-        lappend result [expr {abs($value) < 1e-9 * $span ? 0.0 : $value}]
-    }
-    return $result
+# Gain in dB against frequency from the ac bench's table
+proc ::salta::plot::passband_rows {table} {
+    set freqs [::salta::measure::column $table frequency]
+    set gains [::salta::measure::column $table gain]
+    check_positive $freqs frequency
+    return [lmap f $freqs gain $gains {list $f $gain}]
 }
 
-# Draw one or more curves {xs ys color} and write the PNG. Tick labels
-# are numbers only, so the caption belongs in the document.
-proc ::salta::plot::lines {path curves {width 480} {height 240}} {
-    variable font
-    set left 40
-    set bottom 16
-    set xmin Inf
-    set xmax -Inf
-    set ymin Inf
-    set ymax -Inf
-    foreach curve $curves {
-        lassign $curve xs ys
-        foreach x $xs y $ys {
-            set xmin [expr {min($xmin, $x)}]
-            set xmax [expr {max($xmax, $x)}]
-            set ymin [expr {min($ymin, $y)}]
-            set ymax [expr {max($ymax, $y)}]
-        }
-    }
-    if {$ymax == $ymin} {
-        set ymax [expr {$ymin + 1e-3}]
-    }
-    set margin [expr {0.05 * ($ymax - $ymin)}]
-    set ymin [expr {$ymin - $margin}]
-    set ymax [expr {$ymax + $margin}]
+# Input-referred noise density in nV/sqrt(Hz) from the noise bench's table
+proc ::salta::plot::noise_rows {table} {
+    set freqs [::salta::measure::column $table frequency]
+    set densities [::salta::measure::column $table inoise_spectrum]
+    check_positive $freqs frequency
+    check_positive $densities "noise density"
+    return [lmap f $freqs density $densities {list $f [expr {$density * 1e9}]}]
+}
 
-    # start from a white canvas
-    for {set y 0} {$y < $height} {incr y} {
-        for {set x 0} {$x < $width} {incr x} {
-            set image($x,$y) {255 255 255}
-        }
-    }
-    set plot_width [expr {$width - $left - 8}]
-    set plot_height [expr {$height - $bottom - 8}]
+# OUT in volts against time in milliseconds from the channel bench's table
+proc ::salta::plot::channel_rows {table} {
+    set times [::salta::measure::column $table time]
+    set out [::salta::measure::column $table v(out)]
+    ::salta::measure::check_lengths $times $out
+    return [lmap t $times v $out {list [expr {$t * 1e3}] $v}]
+}
 
-    # draw grid, ticks and labels
-    foreach value [ticks $xmin $xmax] {
-        set column [expr {$left + round(($value - $xmin) / ($xmax - $xmin) * $plot_width)}]
-        for {set y 8} {$y < 8 + $plot_height} {incr y} {
-            set image($column,$y) {225 225 225}
-        }
-        text image [format %g $value] [expr {$column - 6}] [expr {$height - $bottom + 5}]
+# First wake of a wake bench's table. Returns a dict with the release of
+# the amplifier reset and the rise of ready, both in microseconds after the
+# enable edge, and rows of time from that edge (us), OUT (V) and enable,
+# amp_reset and ready as shares of the supply, from before ahead of the edge
+# to after past it. Edges before the enable edge are passed over, because
+# the sequencer's own reset pulses amp_reset at power-up.
+proc ::salta::plot::wake_record {table vdd {before 5e-6} {after 25e-6}} {
+    if {![string is double -strict $vdd] || $vdd <= 0} {
+        error "plot: the supply '$vdd' is no voltage"
     }
-    foreach value [ticks $ymin $ymax] {
-        set row [expr {8 + $plot_height - round(($value - $ymin) / ($ymax - $ymin) * $plot_height)}]
-        for {set x $left} {$x < $left + $plot_width} {incr x} {
-            set image($x,$row) {225 225 225}
-        }
-        text image [format %g $value] 2 [expr {$row - 2}]
-    }
-    for {set x $left} {$x < $left + $plot_width} {incr x} {
-        set image($x,[expr {8 + $plot_height}]) {0 0 0}
-    }
-    for {set y 8} {$y <= 8 + $plot_height} {incr y} {
-        set image($left,$y) {0 0 0}
-    }
+    set threshold [expr {0.5 * $vdd}]
+    set times [::salta::measure::column $table time]
+    set out [::salta::measure::column $table v(out)]
+    set enable [::salta::measure::column $table v(enable)]
+    set reset [::salta::measure::column $table v(x1.rst)]
+    set ready [::salta::measure::column $table v(ready)]
 
-    # draw each curve as joined segments
-    foreach curve $curves {
-        lassign $curve xs ys color
-        set previous {}
-        foreach x $xs y $ys {
-            set column [expr {$left + round(($x - $xmin) / ($xmax - $xmin) * $plot_width)}]
-            set row [expr {8 + $plot_height - round(($y - $ymin) / ($ymax - $ymin) * $plot_height)}]
-            if {$previous ne {}} {
-                lassign $previous pc pr
-                set steps [expr {max(abs($column - $pc), abs($row - $pr), 1)}]
-                for {set k 0} {$k <= $steps} {incr k} {
-                    set cx [expr {$pc + round(($column - $pc) * $k / double($steps))}]
-                    set cy [expr {$pr + round(($row - $pr) * $k / double($steps))}]
-                    set image($cx,$cy) $color
-                }
-            }
-            set previous [list $column $row]
+    # find the edges of the first wake
+    set edge [::salta::measure::first_crossing $times $enable $threshold rise]
+    set release [::salta::measure::first_crossing $times $reset $threshold fall $edge]
+    set ready_time [::salta::measure::first_crossing $times $ready $threshold rise $edge]
+    set start [expr {$edge - $before}]
+    set stop [expr {$edge + $after}]
+    foreach name {release ready} time [list $release $ready_time] {
+        if {$time > $stop} {
+            error [format "plot: %s comes %.3f us after enable, past the %.3f us shown" \
+                $name [expr {($time - $edge) * 1e6}] [expr {$after * 1e6}]]
         }
     }
 
+    # take the rows inside the window
     set rows {}
-    for {set y 0} {$y < $height} {incr y} {
-        set row {}
-        for {set x 0} {$x < $width} {incr x} {
-            lappend row $image($x,$y)
+    foreach t $times v $out e $enable r $reset y $ready {
+        if {$t < $start || $t > $stop} {
+            continue
         }
-        lappend rows $row
+        lappend rows [list [expr {($t - $edge) * 1e6}] $v \
+            [expr {$e / $vdd}] [expr {$r / $vdd}] [expr {$y / $vdd}]]
     }
-    png $path $width $height $rows
+    return [dict create release [expr {($release - $edge) * 1e6}] \
+        ready [expr {($ready_time - $edge) * 1e6}] rows $rows]
 }
 
-# Write a number in the digit font, skipping characters it lacks.
-proc ::salta::plot::text {imageName string x y} {
-    variable font
-    upvar 1 $imageName image
-    foreach char [split $string ""] {
-        if {[dict exists $font $char]} {
-            set bits [dict get $font $char]
-            for {set k 0} {$k < 15} {incr k} {
-                if {[string index $bits $k]} {
-                    set px [expr {$x + $k % 3}]
-                    set py [expr {$y + $k / 3}]
-                    if {[info exists image($px,$py)]} {
-                        set image($px,$py) {0 0 0}
-                    }
-                }
+# Loop gain of the loop bench's table from Tian's two injections, with
+# the crossover (Hz) and phase margin (degrees) of phase_margin. Rows hold
+# frequency, magnitude in dB and phase in degrees, unwrapped from the
+# lowest frequency in the same way, so the margin sits on the curve.
+proc ::salta::plot::loop_record {table} {
+    set freqs [::salta::measure::column $table frequency]
+    check_positive $freqs frequency
+
+    # pair the real and imaginary columns
+    foreach name {v1 i1 v2 i2} prefix {ac1.vx1 ac1.ix1 vx2 ix2} {
+        set $name {}
+        foreach re [::salta::measure::column $table ${prefix}r] \
+                im [::salta::measure::column $table ${prefix}i] {
+            lappend $name [list $re $im]
+        }
+    }
+    set gains [::salta::measure::tian_loop_gain $v1 $i1 $v2 $i2]
+    lassign [::salta::measure::phase_margin $freqs $gains] crossover margin
+
+    # unwrap the phase point by point
+    set pi [expr {acos(-1)}]
+    set rows {}
+    set offset 0.0
+    set previous {}
+    foreach f $freqs gain $gains {
+        lassign $gain re im
+        set phase [expr {atan2($im, $re) * 180 / $pi + $offset}]
+        if {$previous ne {}} {
+            while {$phase - $previous > 180} {
+                set phase [expr {$phase - 360}]
+                set offset [expr {$offset - 360}]
+            }
+            while {$phase - $previous < -180} {
+                set phase [expr {$phase + 360}]
+                set offset [expr {$offset + 360}]
             }
         }
-        incr x 4
+        lappend rows [list $f [expr {20 * log10(hypot($re, $im))}] $phase]
+        set previous $phase
     }
+    return [dict create crossover $crossover margin $margin rows $rows]
+}
+
+# Supply of a run, from the .param line that signoff writes into its deck
+proc ::salta::plot::deck_vdd {path} {
+    if {![file isfile $path]} {
+        error "plot: no run deck $path"
+    }
+    set f [open $path]
+    set deck [read $f]
+    close $f
+    if {![regexp -nocase -line {^\s*\.param\s+vdd\s*=\s*(\S+)} $deck -> vdd]
+            || ![string is double -strict $vdd] || $vdd <= 0} {
+        error "plot: the run deck $path sets no supply vdd"
+    }
+    return $vdd
+}
+
+# Run a gnuplot script that writes the PNG named in its variable output.
+# Variables is a dict of string variables set ahead of the script. The old
+# picture is deleted first and the new one is drawn in the work folder and
+# moved into place only when gnuplot succeeded without a word on stderr, so
+# a failure never leaves a picture of an earlier run.
+proc ::salta::plot::render {script path work variables} {
+    file delete $path
+    if {![file isfile $script]} {
+        error "plot: no gnuplot script $script"
+    }
+    file mkdir $work
+    set drawn [file join $work [file tail $path]]
+    file delete $drawn
+    dict set variables output $drawn
+
+    # pass each variable as a quoted gnuplot string
+    set settings {}
+    dict for {name value} $variables {
+        lappend settings "$name='[string map {' ''} $value]'"
+    }
+    if {[catch {exec gnuplot -e [join $settings "; "] $script} message]} {
+        file delete $drawn
+        error "plot: gnuplot $script failed: $message"
+    }
+
+    # check the picture before it replaces anything
+    if {![file isfile $drawn] || [file size $drawn] == 0} {
+        error "plot: gnuplot $script wrote no picture"
+    }
+    set f [open $drawn rb]
+    set magic [read $f 8]
+    close $f
+    if {$magic ne "\x89PNG\r\n\x1a\n"} {
+        file delete $drawn
+        error "plot: gnuplot $script wrote no PNG"
+    }
+    file rename -force $drawn $path
+    return $path
 }

@@ -1,0 +1,116 @@
+# Long-record measurement tests
+
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file dirname [file normalize [info script]]]] scripts record.tcl]
+namespace import ::salta::record::*
+
+# build a 10 Hz sine with harmonics on an offset with drift and curvature
+proc distorted_sine {second third} {
+    set times {}
+    set values {}
+    for {set n 0} {$n < 5000} {incr n} {
+        set t [expr {$n * 1e-4}]
+        set phase [expr {2 * acos(-1) * 10 * $t}]
+        lappend times $t
+        lappend values [expr {0.3 - 0.2 * $t + 0.05 * $t * $t + sin($phase)
+            + $second * sin(2 * $phase + 0.3) + $third * cos(3 * $phase)}]
+    }
+    return [list $times $values]
+}
+
+test least-squares-line {a line through three points comes back exactly} -body {
+    set fit [least_squares {{1 0} {1 1} {1 2}} {1 3 5}]
+    list [format %.6f [lindex $fit 0]] [format %.6f [lindex $fit 1]]
+} -result {1.000000 2.000000}
+
+test least-squares-singular {two equal basis columns are an error} -body {
+    least_squares {{1 1} {1 1} {2 2}} {1 2 3}
+} -returnCodes error -match glob -result {*singular*}
+
+test least-squares-short {fewer points than coefficients is an error} -body {
+    least_squares {{1 0 0}} {1}
+} -returnCodes error -match glob -result {*points for*}
+
+test harmonics-known {1 % second and 0.5 % third harmonic give 1.118 % THD} -body {
+    lassign [distorted_sine 0.01 0.005] times values
+    set amplitudes [harmonics $times $values 10 5 0 0.4999]
+    list [format %.4f [lindex $amplitudes 0]] [format %.4f [lindex $amplitudes 1]] \
+        [format %.3f [thd $amplitudes]]
+} -result {1.0000 0.0100 1.118}
+
+test harmonics-double {twice the distortion gives twice the THD} -body {
+    lassign [distorted_sine 0.02 0.01] times values
+    format %.3f [thd [harmonics $times $values 10 5 0 0.4999]]
+} -result 2.236
+
+test harmonics-no-window {a window without samples is an error} -body {
+    lassign [distorted_sine 0.01 0.005] times values
+    harmonics $times $values 10 5 2 3
+} -returnCodes error -match glob -result {*rows against*}
+
+test thd-no-harmonic {THD of a fundamental alone is an error} -body {
+    thd {1.0}
+} -returnCodes error -match glob -result {*at least one harmonic*}
+
+test worst-first {the largest value is found when it comes first} -body {
+    worst {a 3.5 b 1.0 c 2.0}
+} -result {a 3.5}
+
+test worst-last {the largest value is found when it comes last} -body {
+    worst {a 1.0 b 2.0 c 3.5}
+} -result {c 3.5}
+
+test worst-garbled {a value that is not a number is an error} -body {
+    worst {a 1.0 b two}
+} -returnCodes error -match glob -result {*not a number*}
+
+test noise-repeats {the same seed draws the same record} -body {
+    expr {[noise_samples 3 1000 200 1e-15 1e-12 0.1] eq [noise_samples 3 1000 200 1e-15 1e-12 0.1]}
+} -result 1
+
+test noise-seed-differs {another seed draws another record} -body {
+    expr {[noise_samples 3 1000 200 1e-15 1e-12 0.1] ne [noise_samples 4 1000 200 1e-15 1e-12 0.1]}
+} -result 1
+
+test noise-white-density {white noise of 1e-14 V^2/Hz reads back within 10 %} -body {
+    set samples [noise_samples 11 1000 32768 1e-14 0 0.1]
+    lassign [welch $samples 1000 1024] freqs densities
+    set mean [expr {[tcl::mathop::+ {*}[lrange $densities 10 400]] / 391.0}]
+    expr {abs($mean / 1e-14 - 1) < 0.1}
+} -result 1
+
+test noise-flicker-slope {flicker noise falls tenfold over a decade within 25 %} -body {
+    set samples [noise_samples 5 1000 65536 0 1e-12 0.05]
+    lassign [welch $samples 1000 4096] freqs densities
+    # average the bins around 5 Hz and around 50 Hz
+    set low 0.0
+    set high 0.0
+    foreach f $freqs s $densities {
+        if {$f > 4 && $f < 6} {set low [expr {$low + $s * $f}]; incr lows}
+        if {$f > 40 && $f < 60} {set high [expr {$high + $s * $f}]; incr highs}
+    }
+    expr {abs(($low / $lows) / ($high / $highs) - 1) < 0.25}
+} -result 1
+
+test noise-bad-rate {a zero rate is an error} -body {
+    noise_samples 1 0 10 1e-15 1e-12 0.1
+} -returnCodes error -match glob -result {*no noise*}
+
+test welch-segment {a segment that is not a power of 2 is an error} -body {
+    welch [lrepeat 2000 0.0] 1000 1000
+} -returnCodes error -match glob -result {*power of 2*}
+
+test welch-short {a record shorter than one segment is an error} -body {
+    welch [lrepeat 100 0.0] 1000 1024
+} -returnCodes error -match glob -result {*for a segment*}
+
+test band-rms-flat {a flat 1e-14 V^2/Hz over 100 Hz is 1 uVrms} -body {
+    format %.4f [expr {1e6 * [band_rms {0 50 100 150} {1e-14 1e-14 1e-14 1e-14} 0 100]}]
+} -result 1.0000
+
+test band-rms-empty {a band outside the spectrum is an error} -body {
+    band_rms {0 50 100} {1 1 1} 500 600
+} -returnCodes error -match glob -result {*no spectrum*}
+
+cleanupTests

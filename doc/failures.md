@@ -72,3 +72,15 @@ Each entry gives what failed, its cause and the fix. Figures come from schematic
 **Resistors missing from the extracted amplifier.** Magic writes `rppd` without the EXTBlock layer (111/0), so LVS found no Rm1 and Rm2. `layout/extblock.py` adds the marker over each resistor cell after Magic writes the GDS.
 
 **Minimum-area and latch-up errors in the first amplifier layout.** The kit's DRC deck found small metal pads under the minimum area, some drawn by the kit's own generators, a latch-up distance error in the input pair's n-well, a thick-oxide width error from thick-oxide ties and spacing errors beside wide dummies. Each was mended in `layout/salta_amp.tcl`, and the deck now finds no error.
+
+## Channel model
+
+**No operating point on the model's X nodes.** The pseudo-resistor conductance, 2π · f_low · Cf = 4.4 fS at tt, lies far below ngspice's current tolerance, so Newton stopped on any voltage at X+ and X−, and the amplifier stages saturated at thousands of volts. The model now writes each X node's charge balance node by node, divided by Cf, so the same element appears as 0.022 per second and the operating point is found without ties.
+
+**Newton stuck in the output clamp.** With the output limited by a tanh, a first step that drove the second stage to 10⁴ V left a slope of zero there and gmin and source stepping both failed. The clamp is now two softplus corners with a slope of 10⁻⁶ beyond the limits, which keeps every step finite.
+
+**A 3 mV drift after the model's first wake.** The model first switched X− to VCM only when `amp_reset` was high. At power-up the sequencer's outputs start low until its own reset, so X− sat at OUT (0 V) and then jumped to VCM through Cin, which left 0.1 mV on the electrode's 47 nF and came back ×100 after release. The transistors' gate logic closes the X-side switches whenever `en` is low or `rst` is high (`gate_x` in `salta_input`), and the model now does the same. Its output drive also follows the bias level, so OUT is not held at 0 V while the bias starts, and X− shares charge with the load as in the transistors.
+
+**Output range read with the reference loaded.** The first gain-of-11 sweep returned its divider to VCM, and the 10 kΩ leg loaded the reference, so the gain read 12.6. The divider now returns to a source of its own in `model/fit_amp.sp`.
+
+**Release kick not carried.** At ff_hot the transistors' OUT leaves the ±1 mV band for less than 1 µs at release, a kick from the switch charge before the two sides cancel. The model's release is a single charge step, so its follower settling reads 4.1 µs against 11.5 µs for the transistors at ff_hot (`settle_us` of the model bench). The wake time, which `ready` sets, agrees within 0.01 %.
