@@ -54,7 +54,7 @@ First review
      - Power-down current taken only from a cold start never fires the start-up, so a bias cell that stays on after a burst reads as off.
      - major
      - The ``powerdown`` bench measures after a full wake and return, with the clock running until ``bias_en`` falls, and from a cold start. The worse is the figure.
-     - ``pd_current`` row; the planted fault that leaves one bias gate unclamped is *not built*
+     - ``pd_current`` row and the planted fault ``tests/faults/bias_kick_ungated.patch``, which leaves the start-up kick switch on in power-down
    * - 9
      - The output-stage tolerance contradicted the gm3 rule, and the output-pole ratio held only at tt.
      - major
@@ -74,7 +74,7 @@ First review
      - A 20 pF Cin is larger than one ``cap_cmim`` may be.
      - minor
      - Cin is several repeated instances, never ``m=``.
-     - the ``salta_input`` schematic; LVS of the drawn cell is *not built*
+     - the ``salta_input`` schematic, and the planted fault ``tests/faults/cin_instance_short.patch``, which the ``model_gain`` row catches. The input network is not drawn, so it has no LVS.
 
 Review of the fixed plan
 ------------------------
@@ -223,3 +223,44 @@ The channel of commit 8dd4010 was run at the crossings of the specification's ra
      - major
      - ``layout/salta_amp.tcl`` draws it in Magic with a common-centroid input pair and dummies, interdigitated mirrors, the Miller networks and substrate ties. ``signoff/salta_amp.toml`` checks DRC, LVS and its phase margin, and every bench of ``signoff/salta.toml`` simulates the extracted amplifier. ``scripts/rules.tcl`` measures LU.b and the wide-metal spacing rule.
      - ``signoff/salta_amp.toml``, ``tests/rules.test``, the layout fault ``tests/faults/layout_swapped_finger.patch``
+
+Review of the model, the sequencer's benches and the flow
+---------------------------------------------------------
+
+These cases were found while the model, the sequencer's self-checking bench, its reset test and its flow were built, by running the channel at the edges of the clock range and by reading the model's wake against the transistors'. No separate reviewers took part in this round. Figures are from the extracted amplifier unless they say model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 5.1
+     - At 1.1 MHz, the top of the datasheet's clock range, with ``enable`` just ahead of a clock edge, the minimum hold of 10 released the reset 10.0 µs after ``enable``. At ss_cold the follower was still ringing there, and the release step was 0.94 mV without mismatch, against 0.10 mV at 1 MHz. With the random part of up to 1 mV it could reach the 2 mV limit.
+     - major
+     - The sequencer's minimum hold is 11 cycles, so the earliest release comes 10.9 µs after ``enable`` (0.09 mV). Every wake at hold 11 or less takes 1 µs longer, 13.5 µs at 1 MHz, and the 3σ wake estimate at ss_cold grows from 98 to 99 µs.
+     - ``wake_fast`` row at every corner and ``release_fast`` row (10 samples at ss_cold, worst 0.90 mV), ``wake_short`` and ``release_short`` rows; the bench's reference reads the minimum from the RTL (``rtl-hold-min`` in ``tests/sequence.test``)
+   * - 5.2
+     - The model's X nodes had no operating point: the pseudo-resistor's 4.4 fS lies below ngspice's current tolerance, so the amplifier stages of the model saturated.
+     - major
+     - The model writes each X node's charge balance divided by Cf. Its output clamp keeps a small slope beyond its limits, so Newton's steps stay finite.
+     - ``model`` bench at every corner, ``model_gain`` row
+   * - 5.3
+     - The model switched X− only on ``rst``. With the sequencer's outputs low before its own reset, X− sat at 0 V at power-up and jumped to VCM through Cin, which left 0.1 mV on the electrode and a 3 mV drift after the first wake.
+     - major
+     - The model closes its X-side switches whenever ``en`` is low or ``rst`` is high, as ``gate_x`` does in ``salta_input``, and its output drive follows the bias level.
+     - ``model_wake`` row, and the release step that the ``model`` bench prints beside the transistors'
+   * - 5.4
+     - With hold at 11 or less both wakes end when ``ready`` rises, so the ``model_wake`` row agrees by construction and cannot see the dynamics inside the reset.
+     - minor
+     - The ``model`` bench also prints the follower's settling with ``ready`` left out, for both. It agrees within 22 % at tt and ss_cold. At ff_hot the transistors' release kick (under 1 µs outside the 1 mV band) is not in the model, which reads 4.1 µs against 12.5 µs. This stays a stated limit of the model.
+     - ``settle_us`` and ``transistor_settle_us`` of the ``model`` bench, printed and not gated; the datasheet's model section
+   * - 5.5
+     - ``rst_n`` releases every register of the sequencer asynchronously, and the RTL has no reset synchroniser. A release close to a clock edge can leave the synchroniser's first flop or the count metastable.
+     - minor
+     - Not fixed. The flow bounds ``rst_n`` and ``enable`` to 10 ns and times no recovery or removal, and the datasheet asks for ``rst_n`` to be released with the clock stopped or well away from a rising edge. A synchronised release is the fix if the SoC needs ``rst_n`` while the clock runs.
+     - ``seq_reset`` row (no unknown output after reset), ``seq_setup`` row; the datasheet's sequencer section
+

@@ -87,11 +87,12 @@ proc ::salta::record::least_squares {rows values} {
 }
 
 # Amplitudes of the first count harmonics of freq over [start, stop]. The
-# fit carries an offset, a slope and a curvature beside them, because the
-# input's offset decays through the lower corner during the record.
-proc ::salta::record::harmonics {times values freq count start stop} {
+# fit carries an offset, a slope and a curvature beside them, and with tau
+# an exponential, because the input's offset decays through the lower
+# corner during the record.
+proc ::salta::record::harmonics {times values freq count start stop {tau {}}} {
     ::salta::measure::check_lengths $times $values
-    if {$freq <= 0 || $count < 1 || $stop <= $start} {
+    if {$freq <= 0 || $count < 1 || $stop <= $start || ($tau ne {} && !($tau > 0))} {
         error "record: no harmonics of $freq Hz, $count of them, over $start to $stop s"
     }
     set middle [expr {0.5 * ($start + $stop)}]
@@ -104,6 +105,9 @@ proc ::salta::record::harmonics {times values freq count start stop} {
         }
         set x [expr {($t - $middle) / $span}]
         set row [list 1.0 $x [expr {$x * $x}]]
+        if {$tau ne {}} {
+            lappend row [expr {exp(-($t - $start) / $tau)}]
+        }
         for {set k 1} {$k <= $count} {incr k} {
             set phase [expr {2 * acos(-1) * $k * $freq * $t}]
             lappend row [expr {sin($phase)}] [expr {cos($phase)}]
@@ -112,10 +116,11 @@ proc ::salta::record::harmonics {times values freq count start stop} {
         lappend points $v
     }
     set fit [least_squares $rows $points]
+    set first [expr {$tau eq {} ? 3 : 4}]
     set amplitudes {}
     for {set k 1} {$k <= $count} {incr k} {
-        set s [lindex $fit [expr {2 * $k + 1}]]
-        set c [lindex $fit [expr {2 * $k + 2}]]
+        set s [lindex $fit [expr {$first + 2 * $k - 2}]]
+        set c [lindex $fit [expr {$first + 2 * $k - 1}]]
         lappend amplitudes [expr {hypot($s, $c)}]
     }
     return $amplitudes

@@ -25,7 +25,7 @@ proc card {corner} {
     foreach {match name value} [regexp -all -inline {(\w+)=([-+0-9.eE]+)} $text] {
         dict set values $name $value
     }
-    foreach name {vdd cin cf out_low out_high ref_ratio noise_white noise_flicker} {
+    foreach name {vdd cin cf f_low out_low out_high ref_ratio noise_white noise_flicker} {
         if {![dict exists $values $name]} {
             error "the card at $path has no $name"
         }
@@ -83,6 +83,7 @@ proc linearity {corner} {
     set level [expr {[dict get $card ref_ratio] * [dict get $card vdd]}]
     set upper [expr {([dict get $card out_high] - $level) / $gain}]
     set lower [expr {($level - [dict get $card out_low]) / $gain}]
+    set tau [expr {1 / (2 * acos(-1) * [dict get $card f_low])}]
     set rows {}
     foreach offset {1e-3 -1e-3} {
         set edge [expr {min($upper - $offset, $lower + $offset)}]
@@ -117,7 +118,7 @@ wrdata $name.txt v(out)
 .end"
             set table [::salta::measure::read_table [file join $folder $name.txt]]
             set harmonics [harmonics [::salta::measure::column $table time] \
-                [::salta::measure::column $table v(out)] 10 5 0.3 0.8]
+                [::salta::measure::column $table v(out)] 10 5 0.3 0.8 $tau]
             set distortion [thd $harmonics]
             set measured [expr {[lindex $harmonics 0] / $gain / $amplitude}]
             puts [format "records: %s linearity, offset %+.1f mV, amplitude %.2f mV, THD %.4f %%" \
@@ -311,7 +312,7 @@ proc report {} {
             foreach row $rows {
                 lassign $row offset amplitude distortion
                 if {($offset > 0) == ($sign eq "up")} {
-                    lappend data [list $amplitude [expr {max($distortion, 1e-6)}]]
+                    lappend data [list $amplitude [expr {max($distortion, 1e-5)}]]
                 }
             }
             ::salta::plot::write_data [file join $::work thd_${corner}_$sign.dat] {amplitude_mv thd_pct} $data
@@ -328,11 +329,13 @@ proc report {} {
     lappend lines "that follows the release at 1 ms. THD takes the second to fifth harmonics of OUT from 0.3 s to 0.8 s, with"
     lappend lines "the offset's decay fitted out. The largest amplitude of each offset is the edge of the input range, the"
     lappend lines "amplitude at which the sine's peak on that offset reaches the model's output limit. The model's output limits"
-    lappend lines "are the amplifier's own rails with 20 mV corners, so its THD near the edge is lower than the transistors'"
-    lappend lines "would be, which lose output gain within about 0.1 V of the rails." ""
+    lappend lines "are the levels at which the extracted amplifier's gain-of-11 sweep loses 10 % of its gain (model bench),"
+    lappend lines "with 20 mV corners. The model does not carry the transistors' gradual loss of gain inside those limits,"
+    lappend lines "so its THD near the edge is a lower bound." ""
     lappend lines "| Corner | Input range below the level at release, mV | above, mV |" "|---|---|---|" {*}$range_rows ""
     lappend lines "| Corner | Offset, mV | Amplitude, mV | Gain against Cin/Cf | THD, % |" "|---|---|---|---|---|" {*}$thd_rows ""
-    lappend lines "![THD against amplitude](record_thd.png)" ""
+    lappend lines "The plot draws THD below 0.00001 % at that floor." ""
+    lappend lines {![THD against amplitude](record_thd.png)} ""
     lappend lines "## Noise" ""
     lappend lines "A 100 s record of seeded noise (seed $::seed), drawn at 8 kHz with the density that the model bench"
     lappend lines "fitted (white plus flicker), enters in the positive lead, because the model's own noise sources are"
@@ -340,10 +343,11 @@ proc report {} {
     lappend lines "Hann segments). The first second after release is left out." ""
     lappend lines "| Corner | Input-referred noise of OUT, 0.5 Hz to 1 kHz, µVrms | Noise of the source alone, µVrms | Samples | Rate, Hz |" \
         "|---|---|---|---|---|" {*}$noise_rows ""
-    lappend lines "![Spectrum of the noise record](record_noise.png)" ""
+    lappend lines {![Spectrum of the noise record](record_noise.png)} ""
     lappend lines "## Burst train" ""
     lappend lines "The sequencer (Verilator, `d_cosim`) wakes the model every 4 ms for 1 s, with `enable` high for 1.2 ms and"
-    lappend lines "hold = 10. The clock runs only around each wake and each power-down. The OUT spread is the range of OUT"
+    lappend lines "hold = 10 on the pins, which the sequencer raises to its minimum of 11 cycles. The clock runs only around each"
+    lappend lines "wake and each power-down, at 1 MHz. The OUT spread is the range of OUT"
     lappend lines "1 ms after each of the 250 enable edges. The power is the supply's average over the whole second." ""
     lappend lines "| Corner | Fastest wake, µs | Slowest wake, µs | OUT spread, mV | Last less first, mV | Average power, µW |" \
         "|---|---|---|---|---|---|" {*}$burst_rows ""
@@ -363,6 +367,10 @@ proc main {arguments} {
     set ::clock_node 0
     if {[lindex $arguments 0] eq "--corner"} {
         corner_records {*}[lrange $arguments 1 2]
+        return
+    }
+    if {[lindex $arguments 0] eq "--report"} {
+        report
         return
     }
     file delete -force $::work

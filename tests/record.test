@@ -44,6 +44,22 @@ test harmonics-double {twice the distortion gives twice the THD} -body {
     format %.3f [thd [harmonics $times $values 10 5 0 0.4999]]
 } -result 2.236
 
+test harmonics-decay {an offset decaying with tau 0.9 s is fitted out with tau given} -body {
+    set times {}
+    set values {}
+    for {set n 0} {$n < 5000} {incr n} {
+        set t [expr {0.3 + $n * 1e-4}]
+        lappend times $t
+        lappend values [expr {0.1 * exp(-($t - 0.3) / 0.9) + 0.01 * sin(2 * acos(-1) * 10 * $t)}]
+    }
+    format %.5f [thd [harmonics $times $values 10 5 0.3 0.7999 0.9]]
+} -result 0.00000
+
+test harmonics-bad-tau {a negative time constant is an error} -body {
+    lassign [distorted_sine 0.01 0.005] times values
+    harmonics $times $values 10 5 0 0.4 -1
+} -returnCodes error -match glob -result {*no harmonics*}
+
 test harmonics-no-window {a window without samples is an error} -body {
     lassign [distorted_sine 0.01 0.005] times values
     harmonics $times $values 10 5 2 3

@@ -1,8 +1,8 @@
 # SALTA
 
-SALTA is a duty-cycled ECG front end for IHP SG13G2 at 1.2 V: one capacitively coupled channel with 40 dB of gain, which a wake sequencer switches on for each sample burst and which settles 12.5 µs after `enable`. It is analog IP: xschem schematics of four blocks on the kit's devices, a hand-written top netlist, and a synthesisable SystemVerilog sequencer that runs inside ngspice through `d_cosim` and Verilator.
+SALTA is a duty-cycled ECG front end for IHP SG13G2 at 1.2 V: one capacitively coupled channel with 40 dB of gain, which a wake sequencer switches on for each sample burst and which settles 13.5 µs after `enable`. It is analog IP: xschem schematics of four blocks on the kit's devices, a hand-written top netlist, and a synthesisable SystemVerilog sequencer that runs inside ngspice through `d_cosim` and Verilator.
 
-The amplifier is drawn (`layout/salta_amp.tcl`, Magic), clean in the kit's DRC and LVS, and every bench simulates its extracted netlist. The input network, the bias and the reference are simulated as schematics. The behavioural model is not built, and the sequencer has not been through the OpenROAD flow. `signoff/pending` lists all that is open. The datasheet is `doc/datasheet.md`.
+The amplifier is drawn (`layout/salta_amp.tcl`, Magic), clean in the kit's DRC and LVS, and every bench simulates its extracted netlist. The input network, the bias and the reference are simulated as schematics. A Verilog-A model of the channel (`model/salta_channel.va`, OpenVAF) is fitted at each corner from block runs and carries the records that are too long for CI. The sequencer has a self-checking bench around that model, a reset test in Icarus and a run through the kit's OpenROAD flow. `signoff/pending` is empty. The datasheet is `doc/datasheet.md`, the port from the 5 V original is described in `doc/port_note.md`, and the long records are in `doc/records.md`.
 
 ## Block diagram
 
@@ -29,6 +29,8 @@ The amplifier is drawn (`layout/salta_amp.tcl`, Magic), clean in the kit's DRC a
 | `salta_ref` | `cells/salta_ref.sch` (typed out by `cells/bias_ref.tcl`) | gated `rhigh` divider for VCM = 0.2 · VDD, `cap_cmim` filter, keep-alive divider |
 | `salta_seq` | `rtl/salta_seq.sv`, `rtl/salta_seq_cosim.v` | wake sequencer and its `d_cosim` wrapper |
 | top | `netlist/salta_channel.spice` | the four blocks, the co-simulated sequencer and its `sg13g2_buf_1` drivers |
+| model | `model/salta_channel.va`, `model/salta_channel_model.spice` | continuous-time Verilog-A model of the channel, and the same top with the model in place of the blocks |
+| flow | `flow/config.mk`, `flow/salta_seq.sdc`, `scripts/seq_flow.tcl` | the sequencer through the kit's stock OpenROAD flow |
 
 ## Thick-oxide devices at X
 
@@ -82,15 +84,17 @@ Both stretch goals are met where the specification sets them: input noise of 3.5
     make channel    # the main job: a wake and a 40 Hz test signal at typical; prints the gain, writes doc/channel_out.png
     make test       # tcltest suites, the layout rule check, then `signoff run` on each configuration in signoff/
 
-Other targets: `make netlist` (leaf netlists from xschem into `build/netlist`), `make cosim` (the Verilator model through `ngspice vlnggen`), `make layout` (the amplifier's GDS from its Magic script), `make rules` (LU.b and wide-metal spacing on it), `make layout-png` (its picture), `make typed` (the typed-out schematics again, for the rebuilt check), `make crossings` (every block's bench at the crossings of the ranges, written to `doc/crossings.md`, outside CI), `make bench BENCH=wake CORNER=ss_cold` (one bench at one corner), `make char DECK=char/pseudo_r.sp CORNER=ff_hot` (one characterisation deck), `make plots` (the datasheet's curves), `make clean`. CI runs `.ci/run`, which installs what it needs, builds everything from source and runs `make test`.
+Both first run `.ci/install`, the same install step as CI. It installs the Debian packages that the build uses (Tcl with tcllib, make, g++, zlib, git, Python with venv, Perl and gnuplot-nox), checks the tools that no package manager serves (ngspice, xschem, Verilator, Magic, OpenVAF, Icarus, Yosys, OpenROAD with ORFS in `$FLOW_HOME`, signoff) and the kit in `$PDK_ROOT`, and puts KLayout's Python module in `.venv` if `$PYTHON_EXE` lacks it. It needs root or sudo for the packages.
+
+Other targets: `make netlist` (leaf netlists from xschem into `build/netlist`), `make cosim` (the Verilator model through `ngspice vlnggen`), `make model` (the Verilog-A model through OpenVAF), `make layout` (the amplifier's GDS from its Magic script), `make rules` (LU.b and wide-metal spacing on it), `make layout-png` (its picture), `make typed` (the typed-out schematics again, for the rebuilt check), `make seq` (the sequencer's self-checking bench and reset test), `make flow` (the sequencer through OpenROAD), `make records` (the model fitted at every corner and the long records, written to `doc/records.md`, about 10 minutes), `make plots` (the datasheet's curves at every corner), `make crossings` (every block's bench at the crossings of the ranges, written to `doc/crossings.md`, outside CI), `make bench BENCH=wake CORNER=ss_cold` (one bench at one corner), `make char DECK=char/pseudo_r.sp CORNER=ff_hot` (one characterisation deck), `make clean`. CI runs `.ci/run`, which runs the install step, builds everything from source and runs `make test`.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It runs every bench of `signoff/salta.toml` at tt, ss_cold and ff_hot, with fixed-seed mismatch runs for CMRR, the release step, the droop and the power, and holds each figure to the specification's limits in `signoff/salta.limits.toml`, a locked copy. Only a run whose last line is SIGNOFF PASS is signed off. Until everything in `signoff/pending` is built and met, the run ends SIGNOFF OPEN.
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It runs every bench of `signoff/salta.toml` at tt, ss_cold and ff_hot, with fixed-seed mismatch runs for CMRR, the release step, the droop and the power, and holds each figure to the specification's limits in `signoff/salta.limits.toml`, a locked copy. The `model` bench fits the Verilog-A model at each corner and runs it against the transistors. The logic benches (`seq_tb`, `seq_reset`, `seq_flow`) run once, because no analog corner bears on them. Only a run whose last line is SIGNOFF PASS is signed off.
 
 `signoff/salta_amp.toml` judges the drawn amplifier alone: DRC, LVS, extraction, its phase margin and a planted layout fault.
 
-CI time on this machine: 1462 s (24 minutes) for `.ci/run` on a clean clone with an empty HOME (commit ef17c32, 8 cores, with a few single benches running beside it). Most of it is the mismatch runs of the wake, droop and CMRR benches on the extracted amplifier. The specification aims at 30 minutes.
+CI time on this machine: @@CITIME@@ for `.ci/run` on a clean clone with an empty HOME (commit @@CI@@, 8 cores). Most of it is the mismatch runs of the wake, droop and CMRR benches on the extracted amplifier, the model bench and the planted faults. The specification aims at 30 minutes.
 
 ## Layout of the repository
 
@@ -99,10 +103,12 @@ CI time on this machine: 1462 s (24 minutes) for `.ci/run` on a clean clone with
 | `cells/` | schematics and symbols, and the scripts that typed out the regular ones |
 | `layout/` | the amplifier's Magic layout script and its marker-layer step |
 | `netlist/` | the hand-written channel top |
+| `model/` | the Verilog-A channel model, its top netlist and the model bench's block decks |
+| `flow/` | the sequencer's ORFS configuration and constraints |
 | `rtl/` | the sequencer and its co-simulation wrapper |
 | `benches/` | ngspice decks of the signoff benches |
 | `char/` | characterisation decks: device facts and block checks |
-| `scripts/` | Tcl: netlisting, characterisation runner, waveform measurements, plots |
+| `scripts/` | Tcl: netlisting, characterisation runner, waveform measurements, model fit, records, sequencer benches and flow, plots; gnuplot scripts in `scripts/plots/` |
 | `tests/` | tcltest suites; `tests/cases/` holds inputs written here |
 | `signoff/` | signoff configuration, locked limits, pending list |
 | `doc/` | datasheet, design review table, failure notes, plots |

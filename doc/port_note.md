@@ -61,9 +61,13 @@ The approximation uses the simulated gm of M1 and M14 from the same run, the dra
 | Frequency of 135° lag, schematic, MHz | 8.33 | 7.56 | 8.31 |
 | PM from Equation 16, degrees | 85.4 | 85.6 | 85.3 |
 | Phase margin, schematic, degrees | 76.0 | 76.5 | 75.6 |
-| Dominant pole, extracted, Hz | EXTRACTED_P1 |
-| Second pole from the phase at unity gain, extracted, MHz | EXTRACTED_P2 |
-| Unity-gain frequency, extracted, kHz | EXTRACTED_FU |
-| Phase margin, extracted, degrees | EXTRACTED_PM |
+| Dominant pole, extracted, Hz | 3.08 | 2.18 | 5.27 |
+| Second pole from the phase at unity gain, extracted, MHz | 2.35 | 1.92 | 2.83 |
+| Unity-gain frequency, extracted, kHz | 539 | 419 | 680 |
+| Phase margin, extracted, degrees | 77.1 | 77.7 | 76.5 |
 
-The two poles land within 20 % of the approximation at every corner, except the output pole at ff_hot, which is 20 % lower. The approximation overestimates the unity-gain frequency by about 30 %, because gm1/Cm1 ignores the charge that the first stage's output node shares with the feedforward device's gate. It also overestimates the phase margin by about 10°. The two poles alone leave 4° of lag at unity gain, and the rest comes from pole-zero pairs that the paper takes as cancelled. The likeliest is the first-stage mirror node, which carries the gates of M3, M4 and M13 (about 2,000 µm² of gate at L = 30 µm). A hand estimate puts its pole near 1 MHz with the mirror's zero at twice that, which adds roughly 10° at 542 kHz. This is an estimate from the gate area, and no simulation isolates that node. The margin that the reset loop needs is measured directly, in any case: 72 to 74° in the `loop` bench and 77 to 80° on the extracted amplifier alone (`amp_pm`).
+The dominant pole lands within 16 % of the approximation at every corner. The output pole, read where the lag reaches 135°, lands within 6 % at tt and 3 % at ss_cold, and 20 % low at ff_hot. The approximation overestimates the unity-gain frequency by 25 to 35 %, and the phase margin by about 9°.
+
+The two poles alone leave 4° of lag beyond 90° at unity gain, against 14° simulated, so the rest comes from pole-zero pairs that the paper takes as cancelled. That is also why the second pole of the two-pole fit on the extracted amplifier, which takes all of that lag, lies near 2 MHz rather than near the 135° point. The likeliest pair is the first-stage mirror node, which carries the gates of M3, M4 and M13 (about 2,000 µm² of gate at L = 30 µm). A hand estimate puts its pole near 1 MHz with the mirror's zero at twice that, which adds roughly 10° at 542 kHz. This is an estimate from the gate area, and no simulation here isolates that node. The same node and the gates of M10 and M15 on the first stage's output may also explain why gm1/Cm1 reads high, and this note does not separate the two. The margin that the channel needs is measured directly in any case: 72 to 74° in the reset loop (`loop` bench) and 77 to 80° on the extracted amplifier alone (`amp_pm` bench of `signoff/salta_amp.toml`).
+
+The schematic runs and the model bench runs named above were made on commit 96eaa98.
