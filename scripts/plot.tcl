@@ -194,7 +194,9 @@ proc ::salta::plot::render {script path work variables} {
     dict for {name value} $variables {
         lappend settings "$name='[string map {' ''} $value]'"
     }
-    if {[catch {exec gnuplot -e [join $settings "; "] $script} message]} {
+    # Run in a UTF-8 locale whatever the caller's, because the scripts hold
+    # degree and root signs that gnuplot converts through iconv.
+    if {[catch {exec env LC_ALL=C.UTF-8 gnuplot -e [join $settings "; "] $script} message]} {
         file delete $drawn
         error "plot: gnuplot $script failed: $message"
     }
