@@ -38,7 +38,7 @@ Every device whose gate or diffusion touches the floating nodes X+ and X− is a
 
 ## Results
 
-The figures below come from the `.ci/run` of commit ef17c32 on a clean clone (2026-12-25), which ran `signoff run` on every configuration, and from the runs named in the last rows. In every bench the amplifier is its extracted layout (Magic, capacitance only) and the input network, bias, reference and kit buffers are schematics, which signoff reports as "met on the schematic". The sequencer holds the reset for 10 cycles of 1 MHz. Rows marked "project" are the project's own, beside the specification's.
+The figures below come from the `signoff run` in the `.ci/run` of commit 5bcc883 on a clean clone (2026-12-25), where all 37 items of the specification check passed, and from the runs named in the last rows. That run failed on one planted fault, which was then moved to the other side of the input network (`doc/failures.md`). In every bench the amplifier is its extracted layout (Magic, capacitance only) and the input network, bias, reference and kit buffers are schematics, which signoff reports as "met on the schematic". The sequencer holds the reset for at least 11 cycles of 1 MHz. Rows marked "project" are the project's own, beside the specification's.
 
 | Row | Run that made it | Kind | tt | ss_cold | ff_hot | Limit |
 |---|---| --- |---|---|---|---|
@@ -49,35 +49,44 @@ The figures below come from the `.ci/run` of commit ef17c32 on a clean clone (20
 | input noise, µVrms | `noise` bench | extracted amplifier, other blocks schematic | 3.54 | 3.60 | 4.09 | ≤ 7; stretch 4 at tt |
 | CMRR at 50 Hz, one electrode doubled, worst of 20 mismatch samples, dB | `cmrr` bench | extracted amplifier, other blocks schematic | 78.9 | 77.8 | 77.9 | ≥ 50 |
 | the same at ff, 1.08 V, 70 °C, dB (project) | `cmrr` bench at ff_hot with vdd = 1.08 | extracted amplifier, other blocks schematic | | | 79.1 | ≥ 50 |
-| the same without mismatch, from 100 mVpp of common mode after a wake, dB (project) | `cmrr_tran` bench, run on its own with `signoff sim` on commit 748771c | extracted amplifier, other blocks schematic | 81.4 | 80.3 | 79.9 | ≥ 50 |
+| the same without mismatch, from 100 mVpp of common mode after a wake, dB (project) | `cmrr_tran` bench | extracted amplifier, other blocks schematic | 81.4 | 80.3 | 79.9 | ≥ 50 |
 | PSRR at 50 Hz, input-referred, dB (project) | `psrr` bench | extracted amplifier, other blocks schematic | 71.0 | 68.7 | 72.2 | ≥ 60 |
 | the same from 10 mVpp after a wake, dB (project) | `psrr_tran` bench | extracted amplifier, other blocks schematic | 71.0 | 68.7 | 72.2 | ≥ 60 |
 | power, µW | `power` bench | extracted amplifier, other blocks schematic | 65.7 | | | ≤ 110 at tt |
 | power, worst of 20 mismatch samples, µW (project) | `power` bench | extracted amplifier, other blocks schematic | 69.3 | | | ≤ 110 at tt |
 | power-down current, µA | `powerdown` bench, worse of cold start and after a wake | extracted amplifier, other blocks schematic | 0.089 | 0.057 | 0.232 | ≤ 1 |
-| wake time, µs | `wake` bench, both wakes | extracted amplifier, other blocks schematic | 12.5 | 12.5 | 12.5 | ≤ 100; stretch 50 |
-| wake time with hold = 0 on the pins, µs (project) | `wake_short` bench | extracted amplifier, other blocks schematic | 12.5 | 12.5 | 12.5 | ≤ 100 |
-| release step with hold = 0, mV (project) | `wake_short` bench | extracted amplifier, other blocks schematic | 0.089 | 0.099 | 0.43 | ≤ 2 |
+| wake time, µs | `wake` bench, both wakes | extracted amplifier, other blocks schematic | 13.5 | 13.5 | 13.5 | ≤ 100; stretch 50 |
+| wake time with hold = 0 on the pins, µs (project) | `wake_short` bench | extracted amplifier, other blocks schematic | 13.5 | 13.5 | 13.5 | ≤ 100 |
+| release step with hold = 0, mV (project) | `wake_short` bench | extracted amplifier, other blocks schematic | 0.10 | 0.32 | 0.43 | ≤ 2 |
+| wake time at 1.1 MHz, enable just ahead of an edge, µs (project) | `wake_fast` bench | extracted amplifier, other blocks schematic | 11.8 | 11.8 | 11.8 | ≤ 100 |
 | wake time with hold = 127 on the pins, µs (project) | `wake_long` bench | extracted amplifier, other blocks schematic | 129.5 | 129.5 | 129.5 | ≤ 147 |
-| wake after a long power-down, one electrode doubled, µs (project) | `wake_unequal` bench | extracted amplifier, other blocks schematic | 12.5 | 12.5 | 12.5 | ≤ 100 |
-| wake 10 ms after a 300 mV electrode step in power-down, µs (project) | `wake_estep` bench | extracted amplifier, other blocks schematic | 12.5 | 12.5 | 12.5 | ≤ 100 |
+| wake after a long power-down, one electrode doubled, µs (project) | `wake_unequal` bench | extracted amplifier, other blocks schematic | 13.5 | 13.5 | 13.5 | ≤ 100 |
+| wake 10 ms after a 300 mV electrode step in power-down, µs (project) | `wake_estep` bench | extracted amplifier, other blocks schematic | 13.5 | 13.5 | 13.5 | ≤ 100 |
 | reset-loop phase margin, degrees | `loop` bench | extracted amplifier, other blocks schematic | 74.0 | 72.4 | 74.0 | ≥ 50 |
 | bias start-up, worse of enable edge and supply ramp, µs | `startup` bench | extracted amplifier, other blocks schematic | 9.72 | 9.74 | 9.69 | ≤ 20 |
 | net DC current into X, fA (project) | `leak` bench | extracted amplifier, other blocks schematic | 0.042 | 0.020 | 0.056 | ≤ 10 |
 | X+ − VCM, mV (project) | `leak` bench | extracted amplifier, other blocks schematic | 0.70 | 4.35 | 0.12 | ≤ 20 |
 | X− − OUT, mV (project) | `leak` bench | extracted amplifier, other blocks schematic | 6.06 | 0.39 | 0.27 | ≤ 20 |
-| OUT level after a repeated reset, released on a 2 mV R peak, mV (project) | `release_peak` bench | extracted amplifier, other blocks schematic | 0.004 | 0.27 | 0.005 | ≤ 2 |
-| amplifier alone, unity-gain phase margin on 10 pF, degrees | `amp_pm` bench of `signoff/salta_amp.toml`, extracted | extracted amplifier alone | 78.9 | 80.1 | 77.4 | ≥ 50 |
-| 3σ wake estimate from frozen release noise, µs | `char/reset_noise.sp` per corner, with f_high from the `ac` bench | schematic amplifier, `.noise` estimate | 78 | 98 | 64 | estimate, not a row |
+| OUT level after a repeated reset, released on a 2 mV R peak, mV (project) | `release_peak` bench | extracted amplifier, other blocks schematic | 0.001 | 0.090 | 0.005 | ≤ 2 |
+| model's wake against the transistors', % | `model` bench | model, and transistors with the extracted amplifier, other blocks schematic | 0.001 | 0.001 | 0.001 | ≤ 20 |
+| model's gain, one lead driven, dB (project) | `model` bench | model | 39.99 | 40.00 | 39.99 | 39 to 41 |
+| sequencer's self-checking bench, failed checks | `seq_tb` bench, once | RTL in Verilator around the model | 0 | | | 0 |
+| unknown outputs after reset | `seq_reset` bench, once | RTL in Icarus | 0 | | | 0 |
+| worst setup slack, slow and fast corners, 5 % derate, ns | `seq_flow` bench, once | routed sequencer, OpenSTA | 9.08 | | | ≥ 0 |
+| worst hold slack, slow and fast corners, 5 % derate, ns | `seq_flow` bench, once | routed sequencer, OpenSTA | 0.114 | | | ≥ 0 |
+| routing violations | `seq_flow` bench, once | routed sequencer | 0 | | | 0 |
+| amplifier alone, unity-gain phase margin on 10 pF, degrees | `amp_pm` bench of `signoff/salta_amp.toml`, in the `.ci/run` of commit 0fa0873 (the amplifier has not changed since) | extracted amplifier alone | 78.9 | 80.1 | 77.4 | ≥ 50 |
+| 3σ wake estimate from frozen release noise, µs | `char/reset_noise.sp` per corner, with f_high from the `ac` bench and the release step of `wake_short` | schematic amplifier, `.noise` estimate | 78.6 | 99.6 | 65.3 | estimate, not a row |
 
-The leakage figures and the drops computed from them lie near the solver's current resolution (about 1e-17 A) and are bounds rather than measurements. The amplifier's layout is 134 µm × 344 µm (46,068 µm²), with zero DRC errors in the kit's deck and an LVS match. `scripts/rules.tcl` measures the amplifier's worst N+ distance to a substrate tie as 16.4 µm (LU.b, at most 20 µm) and finds no wide-metal spacing violation.
+The leakage figures and the drops computed from them lie near the solver's current resolution (about 1e-17 A) and are bounds rather than measurements. The amplifier's layout is 134 µm × 344 µm (46,068 µm²), with zero DRC errors in the kit's deck and an LVS match. `scripts/rules.tcl` measures the amplifier's worst N+ distance to a substrate tie as 16.4 µm (LU.b, at most 20 µm) and finds no wide-metal spacing violation. The sequencer routes to 106 cells on a 141 µm × 145 µm die. The model's wake agrees by construction, because both wakes end when `ready` rises; the datasheet's model section compares the settling inside the reset as well.
 
 | Mismatch row, worst of its fixed-seed samples | Run | Kind | tt | ss_cold | ff_hot | Limit |
 |---|---| --- |---|---|---|---|
-| release step, 20 samples, mV (project) | `wake` bench, both wakes | extracted amplifier, other blocks schematic | 1.03 | 1.03 | 1.08 | ≤ 2 |
+| release step, 20 samples, mV (project) | `wake` bench, both wakes | extracted amplifier, other blocks schematic | 1.03 | 1.09 | 1.08 | ≤ 2 |
+| release step at 1.1 MHz, earliest release, 10 samples, mV (project) | `wake_fast` bench | extracted amplifier, other blocks schematic | | 0.90 | | ≤ 2 |
 | step kept 100 ms after ±1 mV, worst sign, 10 samples, % (project) | `droop` bench | extracted amplifier, other blocks schematic | 99.7 | 99.8 | 92.6 | ≥ 73 |
 
-Both stretch goals are met where the specification sets them: input noise of 3.54 µVrms at typical (goal 4) and a worst wake of 12.5 µs (goal 50).
+Both stretch goals are met where the specification sets them: input noise of 3.54 µVrms at typical (goal 4) and a worst wake of 13.5 µs (goal 50).
 
 ## Commands
 

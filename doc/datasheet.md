@@ -2,7 +2,7 @@
 
 IHP SG13G2, 1.2 V. The amplifier is drawn and every transistor figure below simulates its extracted layout (Magic, capacitance only). The input network, bias, reference and the kit's buffers are schematics, with junction areas and estimated wire loads. Figures marked "model" come from the channel's Verilog-A model, fitted at the same corner.
 
-Figures name the run that made them. "sim BENCH" means `signoff sim signoff/salta.toml BENCH --corner CORNER`, as `signoff run` made it in the `.ci/run` of commit @@CI@@ (2026-12-25). `make test` reruns all of them. "char DECK" means `tclsh scripts/char.tcl char/DECK.sp CORNER`, run on commit 96eaa98. "records" means `make records` on commit 96eaa98, whose results are in `doc/records.md`.
+Figures name the run that made them. "sim BENCH" means `signoff sim signoff/salta.toml BENCH --corner CORNER`, as `signoff run` made it in the `.ci/run` of commit 5bcc883 (2026-12-25), where all 37 specification items passed. `make test` reruns all of them. "char DECK" means `tclsh scripts/char.tcl char/DECK.sp CORNER`, run on commit 96eaa98. "records" means `make records` on commit 96eaa98, whose results are in `doc/records.md`.
 
 ## Description
 
@@ -42,12 +42,12 @@ The reset follower needs about 11 µs after `enable` at ss_cold. The sequencer t
 | High −3 dB corner, Hz | 6407 | 4713 | 8548 | ≥ 250 | sim ac |
 | Input noise 0.5 Hz to 1 kHz, µVrms | 3.54 | 3.60 | 4.09 | ≤ 7 (stretch 4 at tt) | sim noise |
 | CMRR at 50 Hz, one electrode doubled, worst of 20 mismatch samples, dB | 78.9 | 77.8 | 77.9 | ≥ 50 | sim cmrr |
-| CMRR at 50 Hz from 100 mVpp of common mode after a wake, no mismatch, dB | 81.4 | 80.3 | 79.9 | ≥ 50 | sim cmrr_tran (commit 748771c) |
+| CMRR at 50 Hz from 100 mVpp of common mode after a wake, no mismatch, dB | 81.4 | 80.3 | 79.9 | ≥ 50 | sim cmrr_tran |
 | PSRR at 50 Hz on `vdd`, input-referred, dB | 71.0 | 68.7 | 72.2 | ≥ 60 | sim psrr, sim psrr_tran |
 | Analog supply power, µW | 65.7 | | | ≤ 110 at tt | sim power |
 | Power-down supply current, µA | 0.089 | 0.057 | 0.232 | ≤ 1 | sim powerdown |
-| Wake time, enable to OUT within 1 mV, hold 11 or less, µs | @@WAKE_TT@@ | @@WAKE_SS@@ | @@WAKE_FF@@ | ≤ 100 (stretch 50) | sim wake |
-| Wake time at 1.1 MHz, earliest release, µs | @@FAST_TT@@ | @@FAST_SS@@ | @@FAST_FF@@ | ≤ 100 | sim wake_fast |
+| Wake time, enable to OUT within 1 mV, hold 11 or less, µs | 13.50 | 13.50 | 13.50 | ≤ 100 (stretch 50) | sim wake |
+| Wake time at 1.1 MHz, earliest release, µs | 11.84 | 11.84 | 11.84 | ≤ 100 | sim wake_fast |
 | Wake time, hold 127, µs | 129.5 | 129.5 | 129.5 | | sim wake_long |
 | Reset-loop phase margin, 10 pF load, degrees | 74.0 | 72.4 | 74.0 | ≥ 50 | sim loop |
 | Bias start-up, worse of enable edge and supply ramp, µs | 9.72 | 9.74 | 9.69 | ≤ 20 | sim startup |
@@ -56,7 +56,7 @@ The bias starts in 0.22 µs from an enable edge at tt (0.23 µs at ss_cold, 0.19
 
 ## Schematic against extracted
 
-Each figure below was run twice on the design of commit ef17c32, when the minimum hold was still 10 cycles, so its wake and release rows show a release 1 µs earlier than now: once with every block as its schematic (`signoff sim signoff/salta.toml BENCH --schematic --samples 0`) and once with the amplifier's extracted layout (the `.ci/run` above, and `--samples 0` for the CMRR, release and droop figures without mismatch). Only the amplifier is drawn, so only its parasitics differ.
+Each figure below was run twice on the design of commit ef17c32, when the minimum hold was still 10 cycles, so its wake and release rows show a release 1 µs earlier than now: once with every block as its schematic (`signoff sim signoff/salta.toml BENCH --schematic --samples 0`) and once with the amplifier's extracted layout (the `.ci/run` of that commit, and `--samples 0` for the CMRR, release and droop figures without mismatch). Only the amplifier is drawn, so only its parasitics differ.
 
 | Figure | tt, schematic | tt, extracted | ss_cold, schematic | ss_cold, extracted | ff_hot, schematic | ff_hot, extracted |
 |---|---|---|---|---|---|---|
@@ -84,10 +84,10 @@ The sequencer enables the bias and the reference, holds the amplifier in reset a
 
 | | tt | ss_cold | ff_hot | Limit | Run |
 |---|---|---|---|---|---|
-| Deterministic release step at OUT, no mismatch, mV | @@REL_TT@@ | @@REL_SS@@ | @@REL_FF@@ | | sim wake_short (the same hold of 11) |
-| Deterministic release step, worst of 20 mismatch samples, mV | @@RELM_TT@@ | @@RELM_SS@@ | @@RELM_FF@@ | ≤ 2 | sim wake |
-| Release step at 1.1 MHz, earliest release, worst of 10 mismatch samples, mV | | @@RELF_SS@@ | | ≤ 2 | sim wake_fast |
-| ±1 mV step kept 100 ms later, worst sign and of 10 mismatch samples, % | @@DROOP_TT@@ | @@DROOP_SS@@ | @@DROOP_FF@@ | ≥ 73 | sim droop |
+| Deterministic release step at OUT, no mismatch, mV | 0.10 | 0.32 | 0.43 | | sim wake_short (the same hold of 11) |
+| Deterministic release step, worst of 20 mismatch samples, mV | 1.03 | 1.09 | 1.08 | ≤ 2 | sim wake |
+| Release step at 1.1 MHz, earliest release, worst of 10 mismatch samples, mV | | 0.90 | | ≤ 2 | sim wake_fast |
+| ±1 mV step kept 100 ms later, worst sign and of 10 mismatch samples, % | 99.7 | 99.8 | 92.6 | ≥ 73 | sim droop |
 
 The step depends on where in the follower's last ringing the release falls. At ss_cold without mismatch it was 0.94 mV for a release 10.0 µs after `enable` (a minimum hold of 10 at 1.1 MHz), 0.09 mV at 10.9 µs, 0.10 mV at 11.0 and 11.5 µs and 0.31 to 0.32 mV at 11.8 and 12.5 µs. Every case is well inside the 2 mV limit once the release comes 10.9 µs or more after `enable`.
 
@@ -96,25 +96,25 @@ The release also freezes a random charge: kT/C of both floating nodes and the am
 | | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Frozen release step at OUT, mV rms (estimate) | 4.56 | 4.15 | 5.25 |
-| 3σ wake estimate, ready + τcl · ln((3σ + deterministic step) / 1 mV), µs | 79 | 99 | 65 |
+| 3σ wake estimate, ready + τcl · ln((3σ + deterministic step) / 1 mV), µs | 78.6 | 99.6 | 65.3 |
 
-The 3σ estimate stays under 100 µs only with the shortest hold. Use `hold` at 11 or less.
+The 3σ estimate stays under 100 µs only with the shortest hold, and at ss_cold only just. Use `hold` at 11 or less. It is an estimate from `.noise`, not a transient, and no row holds it.
 
 ## Input range
 
 The channel stores the input level at release, so its input range is relative to that level, not to the ECG baseline. OUT rests at VCM = 0.2 · VDD, and the amplifier keeps its closed-loop gain to within 10 % from 5 mV to 1.19 V at its output (the model bench's gain-of-11 sweep on the extracted amplifier, `model/fit_amp.sp`). That gives an input range of −2.1 to −2.6 mV below and +8.6 to +10.5 mV above the level at release over the corners (records, Linearity). Within 1 mV of the edges the model's THD of a 10 Hz sine stays under 0.04 % (records). The model does not carry the transistors' gradual loss of gain near the limits, so that figure is a lower bound there.
 
-A wake released on the 2 mV peak of an R wave sends OUT about 200 mV down when the ECG returns to its baseline (sim release_peak), which is about as far as OUT goes. On its own the channel recovers from a clipped output only with the pseudo-resistor's time constant R · Cf, which is seconds at tt and longer at ss_cold. When OUT reaches its lower limit, repeat the reset: take `enable` low and high again. This brings OUT back within @@PEAK_WORST@@ mV of the first wake's level (sim release_peak).
+A wake released on the 2 mV peak of an R wave sends OUT about 200 mV down when the ECG returns to its baseline (sim release_peak), which is about as far as OUT goes. On its own the channel recovers from a clipped output only with the pseudo-resistor's time constant R · Cf, which is seconds at tt and longer at ss_cold. When OUT reaches its lower limit, repeat the reset: take `enable` low and high again. This brings OUT back within 0.09 mV of the first wake's level (sim release_peak).
 
 A ±1 mV differential step after a wake keeps at least the share in the table above 100 ms later, equal for both signs, because each pseudo-resistor is two elements back to back in one n-well on their middle node.
 
 ## Electrode steps
 
-A step on an electrode charges the electrode's own capacitance through Cin. A 300 mV step with the 51 kΩ ∥ 47 nF model leaves 20 pF / 47 nF · 300 mV = 128 µV there, which relaxes with 51 kΩ · 47 nF = 2.4 ms, awake or asleep. A step just before a wake therefore delays the wake to about 0.73 ms at tt, and no setting of the channel shortens that. A step 10 ms before the wake leaves the wake at @@ESTEP@@ µs (sim wake_estep).
+A step on an electrode charges the electrode's own capacitance through Cin. A 300 mV step with the 51 kΩ ∥ 47 nF model leaves 20 pF / 47 nF · 300 mV = 128 µV there, which relaxes with 51 kΩ · 47 nF = 2.4 ms, awake or asleep. A step just before a wake therefore delays the wake to about 0.73 ms at tt, and no setting of the channel shortens that. A step 10 ms before the wake leaves the wake at 13.5 µs (sim wake_estep).
 
 ## Power-down
 
-With `enable` low the bias and amplifier gates are clamped off, the gated divider is open at both ends, the keep-alive divider holds VCM, X+ and X− are held at VCM, and OUT is pulled to VSS. The electrodes see no step at a wake, however unequal they are, except at the first wake after power-up (sim wake_unequal: @@UNEQUAL@@ µs with one electrode doubled). The power-down current is the worse of a cold start and the state after a full wake and return.
+With `enable` low the bias and amplifier gates are clamped off, the gated divider is open at both ends, the keep-alive divider holds VCM, X+ and X− are held at VCM, and OUT is pulled to VSS. The electrodes see no step at a wake, however unequal they are, except at the first wake after power-up (sim wake_unequal: 13.5 µs with one electrode doubled). The power-down current is the worse of a cold start and the state after a full wake and return.
 
 ## Thick-oxide devices at X
 

@@ -84,3 +84,5 @@ Each entry gives what failed, its cause and the fix. Figures come from schematic
 **Output range read with the reference loaded.** The first gain-of-11 sweep returned its divider to VCM, and the 10 kΩ leg loaded the reference, so the gain read 12.6. The divider now returns to a source of its own in `model/fit_amp.sp`.
 
 **Release kick not carried.** At ff_hot the transistors' OUT leaves the ±1 mV band for less than 1 µs at release, a kick from the switch charge before the two sides cancel. The model's release is a single charge step, so its follower settling reads 4.1 µs against 11.5 µs for the transistors at ff_hot (`settle_us` of the model bench). The wake time, which `ready` sets, agrees within 0.01 %.
+
+**A planted Cin fault on the wrong side.** The first planted circuit fault shorted one of the four Cin+ instances. It moved the model's gain by only 0.05 dB, because X+ is a capacitive divider of Cin+ against Cf+ and the gain is set by Cin− over Cf−, so `signoff run` reported the fault as not caught. The fault now shorts one Cin− instance, which takes the gain to about 37.6 dB.
