@@ -103,7 +103,7 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 
 `signoff/salta_amp.toml` judges the drawn amplifier alone: DRC, LVS, extraction, its phase margin and a planted layout fault.
 
-CI time on this machine: @@CITIME@@ for `.ci/run` on a clean clone with an empty HOME (commit @@CI@@, 8 cores). Most of it is the mismatch runs of the wake, droop and CMRR benches on the extracted amplifier, the model bench and the planted faults. The specification aims at 30 minutes.
+CI time on this machine: 1384 s (23 minutes) for `.ci/run` on a clean clone with an empty HOME (commit 5bcc883, 8 cores). That run stopped at its first failed configuration, a planted fault that was not caught, so it left out the faults' last minute and `signoff/salta_amp.toml`, which took about 3 minutes in earlier runs. Most of the time is the mismatch runs of the wake, droop and CMRR benches on the extracted amplifier, the model bench at three corners and the planted faults. The specification aims at 30 minutes.
 
 ## Layout of the repository
 

@@ -2,7 +2,7 @@
 
 IHP SG13G2, 1.2 V. The amplifier is drawn and every transistor figure below simulates its extracted layout (Magic, capacitance only). The input network, bias, reference and the kit's buffers are schematics, with junction areas and estimated wire loads. Figures marked "model" come from the channel's Verilog-A model, fitted at the same corner.
 
-Figures name the run that made them. "sim BENCH" means `signoff sim signoff/salta.toml BENCH --corner CORNER`, as `signoff run` made it in the `.ci/run` of commit 5bcc883 (2026-12-25), where all 37 specification items passed. `make test` reruns all of them. "char DECK" means `tclsh scripts/char.tcl char/DECK.sp CORNER`, run on commit 96eaa98. "records" means `make records` on commit 96eaa98, whose results are in `doc/records.md`.
+Figures name the run that made them. "sim BENCH" means `signoff sim signoff/salta.toml BENCH --corner CORNER`, as `signoff run` made it in the `.ci/run` of commit 5bcc883 (2026-12-25), where all 37 specification items passed. `make test` reruns all of them. "char DECK" means `tclsh scripts/char.tcl char/DECK.sp CORNER`, run on commit 1f63d13. "records" means `make records` on commit 96eaa98, whose results are in `doc/records.md`.
 
 ## Description
 
@@ -197,7 +197,7 @@ The `model_gain` row holds the model's gain at every corner, and the planted fau
 
 ## Curves
 
-`make plots` runs the benches behind these curves at tt, ss_cold and ff_hot (`signoff sim signoff/salta.toml ac noise wake loop --samples 0`, into `build/plots/runs`) and draws them with gnuplot. `make channel` draws the first one at tt. All of them were made on commit 96eaa98 and are transistor simulations with the extracted amplifier.
+`make plots` runs the benches behind these curves at tt, ss_cold and ff_hot (`signoff sim signoff/salta.toml ac noise wake loop --samples 0`, into `build/plots/runs`) and draws them with gnuplot. `make channel` draws the first one at tt. All of them were made on commit 1f63d13 and are transistor simulations with the extracted amplifier.
 
 OUT during a wake and a 40 Hz, 1 mVpp differential test signal at tt (sim channel):
 

@@ -1,6 +1,6 @@
 # Port note: the DMCNR-DFC amplifier at 1.2 V
 
-SALTA's amplifier keeps the topology of Zhou et al., "Three-stage Amplifier Adopting Dual-miller with Nulling-resistor and Dual-feedforward Techniques" (Section 3, Figures 3 and 4): a high-gain first stage, a push-pull second stage whose pull-up is the feedforward stage Aa (M13), a push-pull output stage whose pull-down is the feedforward stage Af (M15), and two Miller capacitors, each with its own nulling resistor. The device names M1 to M15 are the paper's. The paper's amplifier was simulated in a 0.35 µm BCD process at 5 V with 100 pF ∥ 25 kΩ of load (its Section 4 and Table 1). This note says what changed for SG13G2 at 1.2 V and why, and checks the paper's two-pole approximation against the simulated amplifier.
+SALTA's amplifier keeps the topology of Zhou et al., "Three-stage Amplifier Adopting Dual-miller with Nulling-resistor and Dual-feedforward Techniques" (Section 3, Figures 3 and 4): a high-gain first stage, a push-pull second stage whose pull-down is the feedforward stage Aa (M13, driven from the first-stage mirror), a push-pull output stage whose pull-down is the feedforward stage Af (M15, driven from the first stage's output), and two Miller capacitors, each with its own nulling resistor. The device names M1 to M15 are the paper's. The paper's amplifier was simulated in a 0.35 µm BCD process at 5 V with 100 pF ∥ 25 kΩ of load (its Section 4 and Table 1). This note says what changed for SG13G2 at 1.2 V and why, and checks the paper's two-pole approximation against the simulated amplifier.
 
 ## What changed
 
@@ -70,4 +70,4 @@ The dominant pole lands within 16 % of the approximation at every corner. The ou
 
 The two poles alone leave 4° of lag beyond 90° at unity gain, against 14° simulated, so the rest comes from pole-zero pairs that the paper takes as cancelled. That is also why the second pole of the two-pole fit on the extracted amplifier, which takes all of that lag, lies near 2 MHz rather than near the 135° point. The likeliest pair is the first-stage mirror node, which carries the gates of M3, M4 and M13 (about 2,000 µm² of gate at L = 30 µm). A hand estimate puts its pole near 1 MHz with the mirror's zero at twice that, which adds roughly 10° at 542 kHz. This is an estimate from the gate area, and no simulation here isolates that node. The same node and the gates of M10 and M15 on the first stage's output may also explain why gm1/Cm1 reads high, and this note does not separate the two. The margin that the channel needs is measured directly in any case: 72 to 74° in the reset loop (`loop` bench) and 77 to 80° on the extracted amplifier alone (`amp_pm` bench of `signoff/salta_amp.toml`).
 
-The schematic runs and the model bench runs named above were made on commit 96eaa98.
+The schematic runs named above were made on commit 1f63d13, and the model bench runs on commit 96eaa98, where `make records` ran them. The amplifier and its bias did not change between the two.
