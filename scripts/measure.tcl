@@ -6,7 +6,60 @@ namespace eval ::salta::measure {
         wake_time release_step sine_amplitude \
         tian_loop_gain phase_margin \
         wake_figures startup_figures loop_figures gain_figures psrr_figures \
-        rejection_figures
+        rejection_figures finite solve step_response step_figures follower_figures
+}
+
+# True for a number that is neither nan nor infinite
+proc ::salta::measure::finite {value} {
+    return [expr {[string is double -strict $value]
+        && ![catch {expr {abs($value) < Inf}} small] && $small}]
+}
+
+# Solve the square system matrix(i,j) x(j) = right(i) of size by Gaussian
+# elimination with partial pivoting. Both are dicts keyed "i,j" and i.
+# Raises an error on a singular system.
+proc ::salta::measure::solve {size matrix right} {
+    for {set k 0} {$k < $size} {incr k} {
+        set pivot $k
+        for {set i [expr {$k + 1}]} {$i < $size} {incr i} {
+            if {abs([dict get $matrix $i,$k]) > abs([dict get $matrix $pivot,$k])} {
+                set pivot $i
+            }
+        }
+        if {abs([dict get $matrix $pivot,$k]) < 1e-300} {
+            error "measure: the system is singular"
+        }
+        if {$pivot != $k} {
+            for {set j 0} {$j < $size} {incr j} {
+                set swap [dict get $matrix $k,$j]
+                dict set matrix $k,$j [dict get $matrix $pivot,$j]
+                dict set matrix $pivot,$j $swap
+            }
+            set swap [dict get $right $k]
+            dict set right $k [dict get $right $pivot]
+            dict set right $pivot $swap
+        }
+        for {set i [expr {$k + 1}]} {$i < $size} {incr i} {
+            set factor [expr {[dict get $matrix $i,$k] / [dict get $matrix $k,$k]}]
+            for {set j $k} {$j < $size} {incr j} {
+                dict set matrix $i,$j [expr {[dict get $matrix $i,$j] - $factor * [dict get $matrix $k,$j]}]
+            }
+            dict set right $i [expr {[dict get $right $i] - $factor * [dict get $right $k]}]
+        }
+    }
+    set x {}
+    for {set i [expr {$size - 1}]} {$i >= 0} {incr i -1} {
+        set sum [dict get $right $i]
+        for {set j [expr {$i + 1}]} {$j < $size} {incr j} {
+            set sum [expr {$sum - [dict get $matrix $i,$j] * [dict get $x $j]}]
+        }
+        dict set x $i [expr {$sum / [dict get $matrix $i,$i]}]
+    }
+    set result {}
+    for {set i 0} {$i < $size} {incr i} {
+        lappend result [dict get $x $i]
+    }
+    return $result
 }
 
 # Read an ngspice wrdata table written with wr_singlescale and wr_vecnames.
@@ -48,7 +101,7 @@ proc ::salta::measure::read_table {path} {
             if {![string is double -strict $value]} {
                 error "measure: $path row $row holds '$value', not a number"
             }
-            if {[catch {expr {abs($value) < Inf}} finite] || !$finite} {
+            if {![finite $value]} {
                 error "measure: $path row $row holds '$value', not a finite number"
             }
             dict lappend table $name $value
@@ -282,41 +335,19 @@ proc ::salta::measure::sine_amplitude {times values freq start stop} {
         error "measure: only $count samples between $start and $stop"
     }
 
-    # solve by Gaussian elimination with partial pivoting
-    for {set k 0} {$k < 4} {incr k} {
-        set pivot $k
-        for {set i [expr {$k + 1}]} {$i < 4} {incr i} {
-            if {abs($normal($i,$k)) > abs($normal($pivot,$k))} {
-                set pivot $i
-            }
-        }
-        if {$normal($pivot,$k) == 0} {
-            error "measure: the samples cannot fix a sine at $freq Hz"
-        }
+    # solve the normal equations
+    set matrix {}
+    set vector {}
+    for {set i 0} {$i < 4} {incr i} {
+        dict set vector $i $right($i)
         for {set j 0} {$j < 4} {incr j} {
-            set swap $normal($k,$j)
-            set normal($k,$j) $normal($pivot,$j)
-            set normal($pivot,$j) $swap
-        }
-        set swap $right($k)
-        set right($k) $right($pivot)
-        set right($pivot) $swap
-        for {set i [expr {$k + 1}]} {$i < 4} {incr i} {
-            set factor [expr {$normal($i,$k) / $normal($k,$k)}]
-            for {set j $k} {$j < 4} {incr j} {
-                set normal($i,$j) [expr {$normal($i,$j) - $factor * $normal($k,$j)}]
-            }
-            set right($i) [expr {$right($i) - $factor * $right($k)}]
+            dict set matrix $i,$j $normal($i,$j)
         }
     }
-    for {set i 3} {$i >= 0} {incr i -1} {
-        set sum $right($i)
-        for {set j [expr {$i + 1}]} {$j < 4} {incr j} {
-            set sum [expr {$sum - $normal($i,$j) * $x($j)}]
-        }
-        set x($i) [expr {$sum / $normal($i,$i)}]
+    if {[catch {solve 4 $matrix $vector} x]} {
+        error "measure: the samples cannot fix a sine at $freq Hz"
     }
-    return [expr {hypot($x(2), $x(3))}]
+    return [expr {hypot([lindex $x 2], [lindex $x 3])}]
 }
 
 # Complex helpers on {re im} pairs
@@ -597,4 +628,90 @@ proc ::salta::measure::rejection_figures {table vdd source name source_name {fre
         [format "%s = %.4f" $source_name [expr {20 * log10($ripple_out / $ripple)}]] \
         [format "differential_gain_db = %.4f" [expr {20 * log10($gain)}]] \
         [format "%s = %.4f" $name [expr {20 * log10($ripple / $referred)}]]]
+}
+
+# Response to a step at step_time, up to stop: the level just before it
+# (mean of before), the level at stop, the step's gain against the input
+# step, the 10 to 90 % rise time and the overshoot past the final level
+# in percent of the step.
+proc ::salta::measure::step_response {times values step_time stop input_step {before 20e-6}} {
+    check_lengths $times $values
+    if {$input_step == 0} {
+        error "measure: an input step of zero"
+    }
+    set sum 0.0
+    set count 0
+    foreach t $times v $values {
+        if {$t >= $step_time - $before && $t < $step_time} {
+            set sum [expr {$sum + $v}]
+            incr count
+        }
+    }
+    if {$count == 0} {
+        error "measure: no samples before the step at $step_time s"
+    }
+    set initial [expr {$sum / $count}]
+    set final [value_at $times $values $stop]
+    set change [expr {$final - $initial}]
+    if {$change == 0 || ($change > 0) != ($input_step > 0)} {
+        error "measure: the output moved [expr {$change * 1e3}] mV for an input step of [expr {$input_step * 1e3}] mV"
+    }
+    set direction [expr {$change > 0 ? "rise" : "fall"}]
+    set t10 [first_crossing $times $values [expr {$initial + 0.1 * $change}] $direction $step_time]
+    set t90 [first_crossing $times $values [expr {$initial + 0.9 * $change}] $direction $step_time]
+    set peak 0.0
+    foreach t $times v $values {
+        if {$t >= $step_time && $t <= $stop} {
+            set past [expr {($v - $final) / $change}]
+            if {$past > $peak} {
+                set peak $past
+            }
+        }
+    }
+    return [dict create initial $initial final $final gain [expr {$change / $input_step}] \
+        rise [expr {$t90 - $t10}] overshoot_pct [expr {100 * $peak}]]
+}
+
+# Gain and equivalent upper corner of each differential step after a wake.
+# Steps is a list of {name time stop} and the input is v(bodyp) - v(bodyn).
+proc ::salta::measure::step_figures {table vdd steps} {
+    set times [column $table time]
+    set out [column $table v(out)]
+    first_crossing $times [column $table v(ready)] [expr {0.5 * $vdd}] rise
+    set input {}
+    foreach p [column $table v(bodyp)] n [column $table v(bodyn)] {
+        lappend input [expr {$p - $n}]
+    }
+    set lines {}
+    foreach {name time stop} $steps {
+        set step [expr {[value_at $times $input $stop] - [value_at $times $input [expr {$time - 1e-6}]]}]
+        set response [step_response $times $out $time $stop $step]
+        set gain [dict get $response gain]
+        if {$gain <= 0} {
+            error "step: the $name step has a gain of $gain"
+        }
+        lappend lines [format "step %s: %+.3f mV in, %+.2f mV out, rise %.2f us, overshoot %.2f %%" \
+            $name [expr {$step * 1e3}] [expr {($gain * $step) * 1e3}] \
+            [expr {[dict get $response rise] * 1e6}] [dict get $response overshoot_pct]]
+        lappend lines [format "gain_%s_db = %.4f" $name [expr {20 * log10($gain)}]]
+        lappend lines [format "f_high_%s_hz = %.1f" $name [expr {log(9) / (2 * acos(-1) * [dict get $response rise])}]]
+    }
+    return $lines
+}
+
+# Overshoot of a follower's rising and falling steps on in, in percent
+proc ::salta::measure::follower_figures {table steps} {
+    set times [column $table time]
+    set out [column $table v(out)]
+    set input [column $table v(in)]
+    set lines {}
+    foreach {name time stop} $steps {
+        set step [expr {[value_at $times $input $stop] - [value_at $times $input [expr {$time - 1e-9}]]}]
+        set response [step_response $times $out $time $stop $step 0.5e-6]
+        lappend lines [format "step %s: %+.1f mV, gain %.4f, rise %.3f us, overshoot %.2f %%" \
+            $name [expr {$step * 1e3}] [dict get $response gain] \
+            [expr {[dict get $response rise] * 1e6}] [dict get $response overshoot_pct]]
+        lappend lines [format "overshoot_%s_pct = %.3f" $name [dict get $response overshoot_pct]]
+    }
+    return $lines
 }

@@ -1,5 +1,7 @@
 # Datasheet curves through gnuplot
 
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
 namespace eval ::salta::plot {
     namespace export write_data passband_rows noise_rows channel_rows \
         wake_record loop_record deck_vdd render
@@ -21,8 +23,7 @@ proc ::salta::plot::write_data {path header rows} {
             error "plot: row $number for $path has [llength $row] values, not $width"
         }
         foreach value $row {
-            if {![string is double -strict $value]
-                    || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
+            if {![::salta::measure::finite $value]} {
                 error "plot: row $number for $path holds '$value', not a finite number"
             }
         }

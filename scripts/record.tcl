@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 package require math::fourier
 
 namespace eval ::salta::record {
-    namespace export least_squares harmonics thd worst noise_samples welch band_rms
+    namespace export least_squares harmonics thd worst noise_samples welch band_rms read_card
 }
 
 # Solve the normal equations of a linear least-squares fit. Each row is the
@@ -43,45 +43,17 @@ proc ::salta::record::least_squares {rows values} {
         }
     }
 
-    # eliminate with partial pivoting
-    for {set k 0} {$k < $size} {incr k} {
-        set pivot $k
-        for {set i [expr {$k + 1}]} {$i < $size} {incr i} {
-            if {abs($matrix($i,$k)) > abs($matrix($pivot,$k))} {
-                set pivot $i
-            }
-        }
-        if {abs($matrix($pivot,$k)) < 1e-300} {
-            error "record: the fit is singular"
-        }
-        if {$pivot != $k} {
-            for {set j 0} {$j < $size} {incr j} {
-                set swap $matrix($k,$j)
-                set matrix($k,$j) $matrix($pivot,$j)
-                set matrix($pivot,$j) $swap
-            }
-            set swap $right($k)
-            set right($k) $right($pivot)
-            set right($pivot) $swap
-        }
-        for {set i [expr {$k + 1}]} {$i < $size} {incr i} {
-            set factor [expr {$matrix($i,$k) / $matrix($k,$k)}]
-            for {set j $k} {$j < $size} {incr j} {
-                set matrix($i,$j) [expr {$matrix($i,$j) - $factor * $matrix($k,$j)}]
-            }
-            set right($i) [expr {$right($i) - $factor * $right($k)}]
-        }
-    }
-    set result {}
-    for {set i [expr {$size - 1}]} {$i >= 0} {incr i -1} {
-        set sum $right($i)
-        for {set j [expr {$i + 1}]} {$j < $size} {incr j} {
-            set sum [expr {$sum - $matrix($i,$j) * $coefficient($j)}]
-        }
-        set coefficient($i) [expr {$sum / $matrix($i,$i)}]
-    }
+    # solve them
+    set system {}
+    set vector {}
     for {set i 0} {$i < $size} {incr i} {
-        lappend result $coefficient($i)
+        dict set vector $i $right($i)
+        for {set j 0} {$j < $size} {incr j} {
+            dict set system $i,$j $matrix($i,$j)
+        }
+    }
+    if {[catch {::salta::measure::solve $size $system $vector} result]} {
+        error "record: the fit is singular"
     }
     return $result
 }
@@ -269,4 +241,29 @@ proc ::salta::record::band_rms {freqs densities low high} {
         error "record: no spectrum between $low and $high Hz"
     }
     return [expr {sqrt($sum)}]
+}
+
+# Read a model card that the model bench wrote. Returns its text and a dict
+# of its parameters, vdd among them, and fails when one that the records
+# need is missing.
+proc ::salta::record::read_card {path} {
+    if {![file isfile $path]} {
+        error "no model card at $path"
+    }
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set values {}
+    foreach {match name value} [regexp -all -inline {(\w+)=([-+0-9.eE]+)} $text] {
+        if {![::salta::measure::finite $value]} {
+            error "the card at $path sets $name to '$value'"
+        }
+        dict set values $name $value
+    }
+    foreach name {vdd cin cf f_low out_low out_high ref_ratio noise_white noise_flicker} {
+        if {![dict exists $values $name]} {
+            error "the card at $path has no $name"
+        }
+    }
+    return [list $text $values]
 }

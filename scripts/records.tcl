@@ -14,23 +14,7 @@ set seed 20261225
 
 # Read the card of the model bench's run at one corner
 proc card {corner} {
-    set path [file join $::fits spec model $corner model.inc]
-    if {![file isfile $path]} {
-        error "no model card at $path"
-    }
-    set f [open $path]
-    set text [read $f]
-    close $f
-    set values {}
-    foreach {match name value} [regexp -all -inline {(\w+)=([-+0-9.eE]+)} $text] {
-        dict set values $name $value
-    }
-    foreach name {vdd cin cf f_low out_low out_high ref_ratio noise_white noise_flicker} {
-        if {![dict exists $values $name]} {
-            error "the card at $path has no $name"
-        }
-    }
-    return [list $text $values]
+    return [read_card [file join $::fits spec model $corner model.inc]]
 }
 
 # Write the start-up file and the card into a run folder

@@ -1,5 +1,7 @@
 # SALTA sequencer checks
 
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
 namespace eval ::salta::sequence {
     namespace export reference_reset reference_step check reset_count
     variable hold_min {}
@@ -141,8 +143,7 @@ proc ::salta::sequence::check {path args} {
                 error "sequence: $path row $row has [llength $fields] fields, not $width"
             }
             foreach value $fields {
-                if {![string is double -strict $value]
-                        || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
+                if {![::salta::measure::finite $value]} {
                     error "sequence: $path row $row holds '$value', not a finite number"
                 }
             }

@@ -376,4 +376,103 @@ test complex-zero {a division by zero fails} -body {
     ::salta::measure::cdiv {1 0} {0 0}
 } -returnCodes error -match glob -result {*complex zero*}
 
+# shared helpers
+
+test finite-known {numbers are finite, nan, inf and words are not} -body {
+    list [finite 1.5e-3] [finite nan] [finite -Inf] [finite abc]
+} -result {1 0 0 0}
+
+test solve-known {a 2 x 2 system with a known answer} -body {
+    lmap value [solve 2 {0,0 2.0 0,1 1.0 1,0 1.0 1,1 3.0} {0 5.0 1 10.0}] {format %.6f $value}
+} -result {1.000000 3.000000}
+
+test solve-pivot {a zero on the diagonal needs the row swap} -body {
+    lmap value [solve 2 {0,0 0.0 0,1 1.0 1,0 1.0 1,1 0.0} {0 2.0 1 3.0}] {format %.6f $value}
+} -result {3.000000 2.000000}
+
+test solve-singular {a singular system is an error} -body {
+    solve 2 {0,0 1.0 0,1 2.0 1,0 2.0 1,1 4.0} {0 1.0 1 2.0}
+} -returnCodes error -match glob -result {*singular*}
+
+# step responses
+
+# build a first-order step of amplitude step with tau, and an optional
+# second-order overshoot of peak (a share of the step)
+proc step_record {step tau {peak 0.0} {dt 1e-6}} {
+    set times {}
+    set values {}
+    for {set n 0} {$n <= round(4e-3 / $dt)} {incr n} {
+        set t [expr {$n * $dt}]
+        lappend times $t
+        if {$t < 1e-3} {
+            lappend values 0.24
+        } else {
+            set x [expr {($t - 1e-3) / $tau}]
+            lappend values [expr {0.24 + $step * (1 - exp(-$x)) + $step * $peak * exp(-$x / 3) * sin($x)}]
+        }
+    }
+    return [list $times $values]
+}
+
+test step-response-known {a 25 us first-order rise has tau ln 9 from 10 to 90 %} -body {
+    lassign [step_record 0.8 25e-6] times values
+    set response [step_response $times $values 1e-3 3e-3 8e-3]
+    list [format %.2f [dict get $response gain]] [format %.1f [expr {[dict get $response rise] * 1e6}]] \
+        [format %.2f [dict get $response overshoot_pct]]
+} -result {100.00 54.9 0.00}
+
+test step-response-falling {a falling step gives the same gain and rise} -body {
+    lassign [step_record -0.18 25e-6] times values
+    set response [step_response $times $values 1e-3 3e-3 -1.8e-3]
+    list [format %.2f [dict get $response gain]] [format %.1f [expr {[dict get $response rise] * 1e6}]]
+} -result {100.00 54.9}
+
+test step-response-overshoot {a ringing step shows its overshoot} -body {
+    lassign [step_record 0.1 10e-6 0.6] times values
+    expr {[dict get [step_response $times $values 1e-3 3e-3 0.1] overshoot_pct] > 10}
+} -result 1
+
+test step-response-wrong-sign {an output that moves against the input is an error} -body {
+    lassign [step_record 0.1 25e-6] times values
+    step_response $times $values 1e-3 3e-3 -1e-3
+} -returnCodes error -match glob -result {*moved*}
+
+test step-response-no-step {an input step of zero is an error} -body {
+    lassign [step_record 0.1 25e-6] times values
+    step_response $times $values 1e-3 3e-3 0
+} -returnCodes error -match glob -result {*of zero*}
+
+test step-figures-known {gain and corner of a 100 x step with tau 25 us} -body {
+    lassign [step_record 0.8 25e-6] times out
+    set table [dict create time $times v(out) $out v(ready) {} v(bodyp) {} v(bodyn) {}]
+    foreach t $times {
+        dict lappend table v(ready) [expr {$t < 0.5e-3 ? 0.0 : 1.2}]
+        dict lappend table v(bodyp) [expr {$t < 1e-3 ? 0.0 : 4e-3}]
+        dict lappend table v(bodyn) [expr {$t < 1e-3 ? 0.0 : -4e-3}]
+    }
+    set lines [step_figures $table 1.2 {up 1e-3 3e-3}]
+    lrange $lines 1 end
+} -result {{gain_up_db = 40.0000} {f_high_up_hz = 6366.2}}
+
+test step-figures-no-ready {a record in which ready never rises is an error} -body {
+    lassign [step_record 0.8 25e-6] times out
+    set table [dict create time $times v(out) $out v(ready) [lrepeat [llength $times] 0.0] \
+        v(bodyp) [lrepeat [llength $times] 0.0] v(bodyn) [lrepeat [llength $times] 0.0]]
+    step_figures $table 1.2 {up 1e-3 3e-3}
+} -returnCodes error -match glob -result {*no rising crossing*}
+
+test follower-figures-known {a ringing follower shows overshoot and a first-order one none} -body {
+    lassign [step_record 0.1 10e-6 0.6 0.1e-6] times up
+    set in {}
+    foreach t $times v $up {
+        lappend in [expr {$t < 1e-3 ? 0.24 : 0.34}]
+    }
+    set table [dict create time $times v(in) $in v(out) $up]
+    set ringing [lindex [follower_figures $table {up 1e-3 3e-3}] 1]
+    lassign [step_record 0.1 10e-6 0.0 0.1e-6] times smooth
+    set table [dict create time $times v(in) $in v(out) $smooth]
+    set clean [lindex [follower_figures $table {up 1e-3 3e-3}] 1]
+    list [expr {[lindex $ringing 2] > 10}] $clean
+} -result {1 {overshoot_up_pct = 0.000}}
+
 cleanupTests

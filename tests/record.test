@@ -129,4 +129,17 @@ test band-rms-empty {a band outside the spectrum is an error} -body {
     band_rms {0 50 100} {1 1 1} 500 600
 } -returnCodes error -match glob -result {*no spectrum*}
 
+test read-card-known {the typical card gives its supply and Cin} -body {
+    lassign [read_card [file join [file dirname [file normalize [info script]]] cases record_card.inc]] text values
+    list [dict get $values vdd] [dict get $values cin]
+} -result {1.2 1.99929e-11}
+
+test read-card-missing-parameter {a card without noise_white is an error} -body {
+    read_card [file join [file dirname [file normalize [info script]]] cases record_card_short.inc]
+} -returnCodes error -match glob -result {*has no noise_white*}
+
+test read-card-missing {a missing card is an error} -body {
+    read_card /nonexistent/model.inc
+} -returnCodes error -match glob -result {no model card*}
+
 cleanupTests

@@ -59,6 +59,8 @@ Each entry gives what failed, its cause and the fix. Figures come from schematic
 
 **A short hold left OUT at a rail with `ready` high.** At 1 MHz, hold = 0 put OUT 0.96 V above VCM at every corner, and holds of 3 to 7 stuck or left millivolts at ss_cold. The reset follower settles to 10 µV at OUT 10.8 µs after `enable` at ss_cold. The sequencer now raises any hold below 10 cycles to 10, and the `wake_short` bench runs with hold = 0 on the pins.
 
+**An early release at the fastest clock.** At 1.1 MHz with `enable` just ahead of a clock edge, the minimum hold of 10 cycles released the reset 10.0 µs after `enable`. At ss_cold the follower was still ringing then, and the release step was 0.94 mV without mismatch against 0.10 mV at 1 MHz (`wake_fast` bench). The minimum hold is now 11, which releases 10.9 µs after `enable` at the earliest (0.09 mV), and every wake at the shortest hold takes 13.5 µs instead of 12.5 µs.
+
 **Planted clamp faults that changed nothing.** Leaving out either pmos clamp of the bias (MCL1 on vpc or MCL2 on vbp) left the power-down current at 0.22 µA at ff_hot, because MSW1 and the remaining clamps still cut every path. The planted circuit fault ties the gate of the start-up kick switch MSU3 to vss instead, which draws 5.7 to 10.7 µA in power-down.
 
 **Sequencer outputs unknown after reset in co-simulation.** The Verilator model reacts to the asynchronous reset only on a falling edge of `rst_n`, so a bench that starts with `rst_n` low leaves the flops at their power-up value. Every bench starts with `rst_n` high and pulses it low from 0.1 µs to 0.3 µs.
@@ -86,3 +88,11 @@ Each entry gives what failed, its cause and the fix. Figures come from schematic
 **Release kick not carried.** At ff_hot the transistors' OUT leaves the ±1 mV band for less than 1 µs at release, a kick from the switch charge before the two sides cancel. The model's release is a single charge step, so its follower settling reads 4.1 µs against 11.5 µs for the transistors at ff_hot (`settle_us` of the model bench). The wake time, which `ready` sets, agrees within 0.01 %.
 
 **A planted Cin fault on the wrong side.** The first planted circuit fault shorted one of the four Cin+ instances. It moved the model's gain by only 0.05 dB, because X+ is a capacitive divider of Cin+ against Cf+ and the gain is set by Cin− over Cf−, so `signoff run` reported the fault as not caught. The fault now shorts one Cin− instance, which takes the gain to about 37.6 dB.
+
+## Benches and records
+
+**False THD from a decaying offset.** At ff_hot the lower corner of 0.18 Hz lets the ±1 mV offset of the linearity record decay with τ = 0.88 s during the fitted window, and an offset, slope and curvature did not absorb it. The fit read 0.08 % of THD at 0.1 mV, falling as the amplitude rose, which is the mark of a fixed residual. The fit now carries the exponential with τ = 1/(2π · f_low) from the card, and the same record reads under 0.0001 %.
+
+**Curves that failed in an empty environment.** CI runs with no locale, and gnuplot then could not convert the degree and root signs of the plot scripts, which the plot step takes as a failure. gnuplot now runs under `LC_ALL=C.UTF-8`.
+
+**Poles from `.pz`.** A pole-zero analysis of the amplifier returned hundreds of poles near 100 MHz and two near zero from the DC servo, none of them the output pole. The port note reads the second pole where the open loop's lag reaches 135° instead (`char/amp_poles.sp`).
