@@ -242,7 +242,7 @@ These cases were found while the model, the sequencer's self-checking bench, its
      - At 1.1 MHz, the top of the datasheet's clock range, with ``enable`` just ahead of a clock edge, the minimum hold of 10 released the reset 10.0 µs after ``enable``. At ss_cold the follower was still ringing there, and the release step was 0.94 mV without mismatch, against 0.10 mV at 1 MHz. With the random part of up to 1 mV it could reach the 2 mV limit.
      - major
      - The sequencer's minimum hold is 11 cycles, so the earliest release comes 10.9 µs after ``enable`` (0.09 mV). Every wake at hold 11 or less takes 1 µs longer, 13.5 µs at 1 MHz. The later release at 1 MHz also lands on a larger deterministic step at ss_cold (0.32 mV against 0.10 mV), so the 3σ wake estimate there grows from 98 to 99.6 µs, just under the limit. It is an estimate from ``.noise``, and no row holds it.
-     - ``wake_fast`` row at every corner and ``release_fast`` row (10 samples at ss_cold, worst 0.90 mV), ``wake_short`` and ``release_short`` rows; the bench's reference reads the minimum from the RTL (``rtl-hold-min`` in ``tests/sequence.test``)
+     - ``wake_fast`` row at every corner and ``release_fast`` row (10 samples at every corner, worst 0.91 mV), ``wake_short`` and ``release_short`` rows; the bench's reference reads the minimum from the RTL (``rtl-hold-min`` in ``tests/sequence.test``)
    * - 5.2
      - The model's X nodes had no operating point: the pseudo-resistor's 4.4 fS lies below ngspice's current tolerance, so the amplifier stages of the model saturated.
      - major
@@ -263,4 +263,9 @@ These cases were found while the model, the sequencer's self-checking bench, its
      - minor
      - Not fixed. The flow bounds ``rst_n`` and ``enable`` to 10 ns and times no recovery or removal, and the datasheet asks for ``rst_n`` to be released with the clock stopped or well away from a rising edge. A synchronised release is the fix if the SoC needs ``rst_n`` while the clock runs.
      - ``seq_reset`` row (no unknown output after reset), ``seq_setup`` row; the datasheet's sequencer section
+   * - 5.6
+     - The upper corner and the follower's phase margin were small-signal figures only, and no bench drove the channel near the edges of its input range on transistors.
+     - minor
+     - The ``steps`` bench applies +8 mV, back to 0 and −1.8 mV after a wake and measures the gain and the upper corner from each rise (39.97 to 39.99 dB, 4706 to 8605 Hz). The ``amp_step`` bench steps the drawn amplifier's follower 100 mV up and down (overshoot 2.1 to 3.7 %).
+     - ``step_gain_up``, ``step_gain_down``, ``step_f_high_up`` and ``step_f_high_down`` rows; ``amp_overshoot_up`` and ``amp_overshoot_down`` rows of ``signoff/salta_amp.toml``
 

@@ -38,7 +38,7 @@ Every device whose gate or diffusion touches the floating nodes X+ and X− is a
 
 ## Results
 
-The figures below come from the `signoff run` in the `.ci/run` of commit 5bcc883 on a clean clone (2026-12-25), where all 37 items of the specification check passed, and from the runs named in the last rows. That run failed on one planted fault, which was then moved to the other side of the input network (`doc/failures.md`). In every bench the amplifier is its extracted layout (Magic, capacitance only) and the input network, bias, reference and kit buffers are schematics, which signoff reports as "met on the schematic". The sequencer holds the reset for at least 11 cycles of 1 MHz. Rows marked "project" are the project's own, beside the specification's.
+The figures below come from the `signoff run` in the `.ci/run` of commit d64c6da on a clean clone (2026-12-25), which ended SIGNOFF PASS on both configurations, unless a row names another run. Rows marked "27811de" were added after it and come from `signoff sim signoff/salta.toml BENCH --corner tt,ss_cold,ff_hot` (or `signoff/salta_amp.toml`) on commit 27811de. In every bench the amplifier is its extracted layout (Magic, capacitance only) and the input network, bias, reference and kit buffers are schematics, which signoff reports as "met on the schematic". The sequencer holds the reset for at least 11 cycles of 1 MHz. Rows marked "project" are the project's own, beside the specification's.
 
 | Row | Run that made it | Kind | tt | ss_cold | ff_hot | Limit |
 |---|---| --- |---|---|---|---|
@@ -59,6 +59,9 @@ The figures below come from the `signoff run` in the `.ci/run` of commit 5bcc883
 | wake time with hold = 0 on the pins, µs (project) | `wake_short` bench | extracted amplifier, other blocks schematic | 13.5 | 13.5 | 13.5 | ≤ 100 |
 | release step with hold = 0, mV (project) | `wake_short` bench | extracted amplifier, other blocks schematic | 0.10 | 0.32 | 0.43 | ≤ 2 |
 | wake time at 1.1 MHz, enable just ahead of an edge, µs (project) | `wake_fast` bench | extracted amplifier, other blocks schematic | 11.8 | 11.8 | 11.8 | ≤ 100 |
+| gain of a +8 mV step after a wake, near the upper edge of the range, dB (project) | `steps` bench, 27811de | extracted amplifier, other blocks schematic | 39.99 | 39.99 | 39.98 | 39 to 41 |
+| gain of a −1.8 mV step after a wake, near the lower edge of the range, dB (project) | `steps` bench, 27811de | extracted amplifier, other blocks schematic | 39.98 | 39.98 | 39.97 | 39 to 41 |
+| upper corner from the rise of the +8 mV and −1.8 mV steps, worse of the two, Hz (project) | `steps` bench, 27811de | extracted amplifier, other blocks schematic | 6396 | 4706 | 8521 | ≥ 250 |
 | wake time with hold = 127 on the pins, µs (project) | `wake_long` bench | extracted amplifier, other blocks schematic | 129.5 | 129.5 | 129.5 | ≤ 147 |
 | wake after a long power-down, one electrode doubled, µs (project) | `wake_unequal` bench | extracted amplifier, other blocks schematic | 13.5 | 13.5 | 13.5 | ≤ 100 |
 | wake 10 ms after a 300 mV electrode step in power-down, µs (project) | `wake_estep` bench | extracted amplifier, other blocks schematic | 13.5 | 13.5 | 13.5 | ≤ 100 |
@@ -75,15 +78,16 @@ The figures below come from the `signoff run` in the `.ci/run` of commit 5bcc883
 | worst setup slack, slow and fast corners, 5 % derate, ns | `seq_flow` bench, once | routed sequencer, OpenSTA | 9.08 | | | ≥ 0 |
 | worst hold slack, slow and fast corners, 5 % derate, ns | `seq_flow` bench, once | routed sequencer, OpenSTA | 0.114 | | | ≥ 0 |
 | routing violations | `seq_flow` bench, once | routed sequencer | 0 | | | 0 |
-| amplifier alone, unity-gain phase margin on 10 pF, degrees | `amp_pm` bench of `signoff/salta_amp.toml`, in the `.ci/run` of commit 0fa0873 (the amplifier has not changed since) | extracted amplifier alone | 78.9 | 80.1 | 77.4 | ≥ 50 |
-| 3σ wake estimate from frozen release noise, µs | `char/reset_noise.sp` per corner, with f_high from the `ac` bench and the release step of `wake_short` | schematic amplifier, `.noise` estimate | 78.6 | 99.6 | 65.3 | estimate, not a row |
+| amplifier alone, unity-gain phase margin on 10 pF, degrees | `amp_pm` bench of `signoff/salta_amp.toml` | extracted amplifier alone | 78.9 | 80.1 | 77.4 | ≥ 50 |
+| amplifier alone, overshoot of 100 mV follower steps on 10 pF, worse of up and down, % (project) | `amp_step` bench of `signoff/salta_amp.toml`, 27811de | extracted amplifier alone | 3.0 | 2.4 | 3.7 | ≤ 20 |
+| 3σ wake estimate from frozen release noise, µs | `char/reset_noise.sp` per corner on commit 1f63d13, with f_high from the `ac` bench and the release step of `wake_short` | schematic amplifier, `.noise` estimate | 78.6 | 99.6 | 65.3 | estimate, not a row |
 
 The leakage figures and the drops computed from them lie near the solver's current resolution (about 1e-17 A) and are bounds rather than measurements. The amplifier's layout is 134 µm × 344 µm (46,068 µm²), with zero DRC errors in the kit's deck and an LVS match. `scripts/rules.tcl` measures the amplifier's worst N+ distance to a substrate tie as 16.4 µm (LU.b, at most 20 µm) and finds no wide-metal spacing violation. The sequencer routes to 106 cells on a 141 µm × 145 µm die. The model's wake agrees by construction, because both wakes end when `ready` rises; the datasheet's model section compares the settling inside the reset as well.
 
 | Mismatch row, worst of its fixed-seed samples | Run | Kind | tt | ss_cold | ff_hot | Limit |
 |---|---| --- |---|---|---|---|
 | release step, 20 samples, mV (project) | `wake` bench, both wakes | extracted amplifier, other blocks schematic | 1.03 | 1.09 | 1.08 | ≤ 2 |
-| release step at 1.1 MHz, earliest release, 10 samples, mV (project) | `wake_fast` bench | extracted amplifier, other blocks schematic | | 0.90 | | ≤ 2 |
+| release step at 1.1 MHz, earliest release, 10 samples, mV (project) | `wake_fast` bench (tt and ff_hot 27811de) | extracted amplifier, other blocks schematic | 0.91 | 0.90 | 0.71 | ≤ 2 |
 | step kept 100 ms after ±1 mV, worst sign, 10 samples, % (project) | `droop` bench | extracted amplifier, other blocks schematic | 99.7 | 99.8 | 92.6 | ≥ 73 |
 
 Both stretch goals are met where the specification sets them: input noise of 3.54 µVrms at typical (goal 4) and a worst wake of 13.5 µs (goal 50).
@@ -103,7 +107,7 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 
 `signoff/salta_amp.toml` judges the drawn amplifier alone: DRC, LVS, extraction, its phase margin and a planted layout fault.
 
-CI time on this machine: 1384 s (23 minutes) for `.ci/run` on a clean clone with an empty HOME (commit 5bcc883, 8 cores). That run stopped at its first failed configuration, a planted fault that was not caught, so it left out the faults' last minute and `signoff/salta_amp.toml`, which took about 3 minutes in earlier runs. Most of the time is the mismatch runs of the wake, droop and CMRR benches on the extracted amplifier, the model bench at three corners and the planted faults. The specification aims at 30 minutes.
+CI time on this machine: 1214 s (20 minutes) for `.ci/run` on a clean clone with an empty HOME (commit d64c6da, 8 cores). Most of it is the mismatch runs of the wake, droop and CMRR benches on the extracted amplifier, the model bench at three corners and the planted faults. The specification aims at 30 minutes.
 
 ## Layout of the repository
 

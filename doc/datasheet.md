@@ -2,7 +2,7 @@
 
 IHP SG13G2, 1.2 V. The amplifier is drawn and every transistor figure below simulates its extracted layout (Magic, capacitance only). The input network, bias, reference and the kit's buffers are schematics, with junction areas and estimated wire loads. Figures marked "model" come from the channel's Verilog-A model, fitted at the same corner.
 
-Figures name the run that made them. "sim BENCH" means `signoff sim signoff/salta.toml BENCH --corner CORNER`, as `signoff run` made it in the `.ci/run` of commit 5bcc883 (2026-12-25), where all 37 specification items passed. `make test` reruns all of them. "char DECK" means `tclsh scripts/char.tcl char/DECK.sp CORNER`, run on commit 1f63d13. "records" means `make records` on commit 96eaa98, whose results are in `doc/records.md`.
+Figures name the run that made them. "sim BENCH" means `signoff sim signoff/salta.toml BENCH --corner CORNER`, as `signoff run` made it in the `.ci/run` of commit d64c6da (2026-12-25), which ended SIGNOFF PASS, or for the steps, the follower's steps and the fast-clock release at tt and ff_hot as `signoff sim` made it on commit 27811de. `make test` reruns all of them. "char DECK" means `tclsh scripts/char.tcl char/DECK.sp CORNER`, run on commit 1f63d13. "records" means `make records` on commit 96eaa98, whose results are in `doc/records.md`.
 
 ## Description
 
@@ -50,6 +50,9 @@ The reset follower needs about 11 µs after `enable` at ss_cold. The sequencer t
 | Wake time at 1.1 MHz, earliest release, µs | 11.84 | 11.84 | 11.84 | ≤ 100 | sim wake_fast |
 | Wake time, hold 127, µs | 129.5 | 129.5 | 129.5 | | sim wake_long |
 | Reset-loop phase margin, 10 pF load, degrees | 74.0 | 72.4 | 74.0 | ≥ 50 | sim loop |
+| Gain of a +8 mV and of a −1.8 mV step after a wake, worse of the two, dB | 39.98 | 39.98 | 39.97 | 39 to 41 | sim steps |
+| Upper corner from the steps' rise, ln 9 / (2π t_rise), worse of the two, Hz | 6396 | 4706 | 8521 | ≥ 250 | sim steps |
+| Overshoot of the amplifier alone as a follower on 10 pF, 100 mV up and down, worse, % | 3.0 | 2.4 | 3.7 | ≤ 20 | `amp_step` of `signoff/salta_amp.toml` |
 | Bias start-up, worse of enable edge and supply ramp, µs | 9.72 | 9.74 | 9.69 | ≤ 20 | sim startup |
 
 The bias starts in 0.22 µs from an enable edge at tt (0.23 µs at ss_cold, 0.19 µs at ff_hot). The 9.7 µs figure is the start with the supply, which ramps in 10 µs.
@@ -86,8 +89,10 @@ The sequencer enables the bias and the reference, holds the amplifier in reset a
 |---|---|---|---|---|---|
 | Deterministic release step at OUT, no mismatch, mV | 0.10 | 0.32 | 0.43 | | sim wake_short (the same hold of 11) |
 | Deterministic release step, worst of 20 mismatch samples, mV | 1.03 | 1.09 | 1.08 | ≤ 2 | sim wake |
-| Release step at 1.1 MHz, earliest release, worst of 10 mismatch samples, mV | | 0.90 | | ≤ 2 | sim wake_fast |
+| Release step at 1.1 MHz, earliest release, worst of 10 mismatch samples, mV | 0.91 | 0.90 | 0.71 | ≤ 2 | sim wake_fast |
 | ±1 mV step kept 100 ms later, worst sign and of 10 mismatch samples, % | 99.7 | 99.8 | 92.6 | ≥ 73 | sim droop |
+
+Every other value that the pins accept was run on transistors at its extremes: hold = 0 and 127 on the pins (sim wake_short, sim wake_long), 1.1 MHz with the earliest release (sim wake_fast), and a power-down after a long one with one electrode doubled (sim wake_unequal). Every hold from 0 to 127, a one-cycle `enable`, power-downs of 1 and 3 cycles and `rst_n` pulses were run on the model (sim seq_tb). A slower clock only lengthens the hold.
 
 The step depends on where in the follower's last ringing the release falls. At ss_cold without mismatch it was 0.94 mV for a release 10.0 µs after `enable` (a minimum hold of 10 at 1.1 MHz), 0.09 mV at 10.9 µs, 0.10 mV at 11.0 and 11.5 µs and 0.31 to 0.32 mV at 11.8 and 12.5 µs. Every case is well inside the 2 mV limit once the release comes 10.9 µs or more after `enable`.
 
