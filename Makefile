@@ -49,16 +49,23 @@ typed:
 	tclsh cells/salta_amp.tcl build/typed
 
 # amplifier layout from its Magic script
+# Magic exits with 0 after an error in the script, so the old GDS is removed first and must be written again.
 layout:
+	rm -f build/gds/salta_amp.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/salta_amp.tcl
+	test -f build/gds/salta_amp.gds
 
 # picture of the amplifier layout for the documents
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/gds/salta_amp.gds doc/salta_amp_layout.png 400
 
-# latch-up and wide-metal spacing on the amplifier layout
+# layout rules of our own and the kit's antenna deck on the amplifier
+# Density is left to the chip's fill, because every minimum-density rule fails on a block.
 rules: layout
 	tclsh scripts/rules.tcl build/gds/salta_amp.gds salta_amp
+	tclsh scripts/antenna.tcl build/gds/salta_amp.gds salta_amp build/rules/antenna
+	tclsh scripts/centroid.tcl build/gds/salta_amp.gds salta_amp
+	@echo "rules: density is left to the chip's fill, because every minimum-density rule fails on a block"
 
 # shortest benches at the crossings of the ranges, outside CI, into doc/crossings.md
 crossings: all
@@ -75,7 +82,7 @@ bench: all
 # measurement tests, then the whole signoff of every configuration
 test: install all
 	tclsh tests/all.tcl
-	tclsh scripts/rules.tcl build/gds/salta_amp.gds salta_amp
+	$(MAKE) rules
 	@echo "open items in signoff/pending:"
 	@cat signoff/pending
 	for config in signoff/*.toml; do \

@@ -34,6 +34,9 @@ set load_stack {D M13 M3 tap M13 M4 M13 tap M13 M4 M13 tap M3 M13 D}
 set sink_stack {D M15 M15 M15 M15 M10 M15 M15 M15 M15 D}
 set mirror_stack {D M11 M12 M12 M11 D}
 
+# compensation capacitors from the bottom up, each with the net of its top plate
+set capacitors {Cm1 c1 Cm2 c2}
+
 set output [file join build gds salta_amp.gds]
 
 # terminal nets: drain gate source
@@ -60,8 +63,8 @@ array set nets {
     Mcout {out enb vss}
 }
 
-# channel trunks, west to east
-set trunks {vss vdd tail inp inn v1 n1d n2d v2 out c1 c2 vbp en enb}
+# channel trunks, west to east, c1 and c2 last to reach the capacitors' top plates
+set trunks {vss vdd tail inp inn v1 n1d n2d v2 out vbp en enb c1 c2}
 set ports {inp inn out vbp vbn en vdd vss}
 
 # geometry of the kit's MOS generator
@@ -72,6 +75,13 @@ set pad_high 0.30
 set poly_end 0.37
 set item_gap 0.8
 set stack_x 0
+
+# n-well edge to the centre of the pair's guard ring, which puts 2.1 um
+# between the pair's well and the vdd well (NW.b1 asks 1.8 um)
+set guard_gap 1.05
+
+# Ant.b, largest ratio of metal to gate area
+set antenna_ratio 200
 
 namespace path ::tcl::mathfunc
 
@@ -110,11 +120,21 @@ proc device {kind name x y params} {
     return $name
 }
 
-# metal3 from x to the trunk of net at height y
-proc stub {net x y {half 0.15}} {
+# metal3 from x to the trunk of net at height y, or metal5 when lifted
+proc stub {net x y {half 0.15} {lift 0}} {
     set trunk [dict get $::trunk_x $net]
-    rect metal3 $x [expr {$y - $half}] $trunk [expr {$y + $half}]
-    via via3 $trunk $y metal3 metal4 0.1 0.2
+    if {$lift} {
+        set hop [expr {$x + 0.75}]
+        rect metal3 $x [expr {$y - $half}] [expr {$hop + 0.2}] [expr {$y + $half}]
+        via via3 $hop $y metal3 metal4 0.1 0.2
+        via via4 $hop $y {} metal5 0.1 0.2
+        rect metal5 $hop [expr {$y - 0.15}] $trunk [expr {$y + 0.15}]
+        via via4 $trunk $y metal4 metal5 0.1 0.2
+        lappend ::lifted $y
+    } else {
+        rect metal3 $x [expr {$y - $half}] $trunk [expr {$y + $half}]
+        via via3 $trunk $y metal3 metal4 0.1 0.2
+    }
     dict lappend ::taps $net $y
 }
 
@@ -275,7 +295,17 @@ proc stack {kind x y units nf tie_kind x1 x2} {
     set stub_y [expr {$top + $::item_gap + 0.15}]
     rect metal2 [expr {$gx - 0.1}] $via_y [expr {$gx + 0.1}] [expr {$stub_y + 0.15}]
     via via2 $gx $stub_y metal2 metal3 0.1 0.15
-    stub [lindex $::nets([lindex $last 0]) 1] [expr {$gx - 0.15}] $stub_y
+
+    # Lift the gate stub to metal5 when its metal3 run would exceed half of
+    # Ant.b's ratio on this stack's gates, because metal3 joins the gates to
+    # their trunk before any other gate shares the charge.
+    set gate_net [lindex $::nets([lindex $last 0]) 1]
+    set gate_area 0.0
+    foreach item $real {
+        set gate_area [expr {$gate_area + [lindex $item 2] * $nf * $length}]
+    }
+    set run [expr {([dict get $::trunk_x $gate_net] - $gx + 0.15) * 0.3}]
+    stub $gate_net [expr {$gx - 0.15}] $stub_y 0.15 [expr {$run > $gate_area * $::antenna_ratio / 2.0}]
     set top [expr {$stub_y + 0.15}]
 
     # sources down to the tie below, and onto any tie strip inside
@@ -429,7 +459,18 @@ proc pair {x y rows} {
         via via2 $right $ty {} metal3
     }
     rect nwell [expr {$left - 0.8}] [expr {$bottom - 0.8}] [expr {$right + 0.8}] [expr {$top + 0.8}]
-    return [list [expr {$top + 0.8}] $right]
+
+    # contacted guard ring to vss around the well
+    set ring_left [expr {$left - 0.8 - $::guard_gap}]
+    set ring_right [expr {$right + 0.8 + $::guard_gap}]
+    set ring_bottom [expr {$bottom - 0.8 - $::guard_gap}]
+    set ring_top [expr {$top + 0.8 + $::guard_gap}]
+    tie p $ring_left $ring_right $ring_bottom
+    tie p $ring_left $ring_right $ring_top
+    tie_column p $ring_left [expr {$ring_bottom - 0.15}] [expr {$ring_top + 0.15}]
+    tie_column p $ring_right [expr {$ring_bottom - 0.15}] [expr {$ring_top + 0.15}]
+    ring_tap vss $ring_right $ring_bottom
+    return [list [expr {$ring_top + 0.15}] $ring_right]
 }
 
 # nulling resistor, its bar-less guard ring tied to vss
@@ -463,10 +504,11 @@ proc ring_tap {net x y} {
 load salta_amp -silent
 set serial 0
 set taps [dict create]
+set lifted {}
 
 # channel position from the widest block
 set pair_units [expr {[string length [lindex $pair_rows 0]] + 2}]
-set pair_half [expr {$pair_units / 2.0 * 2 * ([lindex $size(M1) 1] + $contact_gap) + 2.5}]
+set pair_half [expr {$pair_units / 2.0 * 2 * ([lindex $size(M1) 1] + $contact_gap) + 2.5 + $guard_gap + 0.95}]
 set stack_half [expr {[lindex $size(M3) 1] / 2.0 + 3}]
 set channel_x [grid [expr {[max $pair_half $stack_half] + 2.0}]]
 set trunk_x [dict create]
@@ -501,23 +543,34 @@ set pmos [list \
 lassign [region sg13_lv_pmos n 0 [expr {$y + 3}] $pmos well] y ring_x ring_y
 ring_tap vdd $ring_x $ring_y
 
-# input pair on top, in its own well
-lassign [pair 0 [expr {$y + 3}] $pair_rows] y
+# input pair on top, in its own well inside a guard ring
+# The vdd well ends 0.6 um above the PMOS region's top, and the pair's well
+# starts 0.8 um below its own bottom.
+lassign [pair 0 [expr {$y + 0.6 + 2 * $guard_gap + 0.8}] $pair_rows] y
 
-# compensation capacitors east of the channel, fed through metal5 and TopMetal1
-set cap_x [expr {[dict get $trunk_x [lindex $trunks end]] + 6}]
+# Compensation capacitors over the resistors and NMOS stacks, their east
+# edge just west of the first top-plate trunk. The bottom plates (Metal5,
+# out) cover the other trunks, and out reaches them through a via4 from its
+# trunk.
+set cap_east [expr {[min {*}[lmap {name net} $capacitors {dict get $trunk_x $net}]] - 1.2}]
 set cap_y 0
-foreach name {Cm1 Cm2} top_net {c1 c2} {
+foreach {name top_net} $capacitors {
     lassign $size($name) w l
-    set cx [expr {$cap_x + $w / 2.0 + 0.6}]
+    set cx [expr {$cap_east - $w / 2.0 - 0.6}]
     set cy [expr {$cap_y + $l / 2.0 + 0.6}]
     device cap_cmim [string tolower x$name] $cx $cy [list w $w l $l wmax 75 lmax 75]
+    if {[dict get $trunk_x out] < $cx - $w / 2.0 + 1} {
+        error "salta_amp: the out trunk misses the bottom plate of $name"
+    }
+    foreach y $lifted {
+        if {$y > $cap_y - 1 && $y < $cap_y + $l + 2.2} {
+            error "salta_amp: a metal5 gate stub at y = $y runs under $name"
+        }
+    }
 
     # bottom plate to out
     set oy [expr {$cy - $l / 4.0}]
-    set ox [dict get $trunk_x out]
-    via via4 $ox $oy metal4 metal5 0.1 0.2
-    rect metal5 $ox [expr {$oy - 1}] [expr {$cx - $w / 2.0}] [expr {$oy + 1}]
+    via via4 [dict get $trunk_x out] $oy metal4 metal5 0.1 0.2
     dict lappend taps out $oy
 
     # top plate to the resistor
@@ -526,21 +579,23 @@ foreach name {Cm1 Cm2} top_net {c1 c2} {
     via via4 $tx $ty metal4 metal5 0.1 0.2
     rect metal5 [expr {$tx - 0.5}] [expr {$ty - 0.5}] [expr {$tx + 1.5}] [expr {$ty + 0.5}]
     via via5 [expr {$tx + 0.9}] $ty {} {} 0.31
-    rect metal6 [expr {$tx - 0.1}] [expr {$ty - 1.0}] $cx [expr {$ty + 1.0}]
+    rect metal6 $cx [expr {$ty - 1.0}] [expr {$tx + 1.9}] [expr {$ty + 1.0}]
     dict lappend taps $top_net $ty
     set cap_y [expr {$cap_y + $l + 4}]
 }
 
-# trunks, with the ports labelled at their top ends
+# trunks, each labelled at its top end, the ports made pins
+# Inner nets are labelled too, so that scripts/centroid.tcl can find the
+# matched devices by their nets.
 foreach net $trunks {
     set x [dict get $trunk_x $net]
     set ys [dict get $taps $net]
     set y1 [expr {[min {*}$ys] - 0.2}]
     set y2 [expr {[max {*}$ys] + 0.2}]
     rect metal4 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+    box [um [expr {$x - 0.2}]] [um [expr {$y2 - 0.4}]] [um [expr {$x + 0.2}]] [um $y2]
+    label $net c metal4
     if {$net in $ports} {
-        box [um [expr {$x - 0.2}]] [um [expr {$y2 - 0.4}]] [um [expr {$x + 0.2}]] [um $y2]
-        label $net c metal4
         port make
     }
 }

@@ -1,13 +1,29 @@
 # Layout rule measurements
 
 namespace eval ::salta::rules {
-    namespace export read_gds flatten combine band_rects areas edges wide_rects \
-        wide_space lub check
+    namespace export read_gds flatten labels combine band_rects areas edges wide_rects \
+        wide_space lub netlist net_at net_name well_space centroids centroid_check \
+        antenna_report antenna check
 
     # GDS layer/datatype of the kit's drawing layers (layers_def.drc, sg13g2.map)
     variable layers {
-        Activ 1/0 pSD 14/0 nSD_block 7/21 NWell 31/0 PWell_block 46/21 IND 27/0
-        Metal1 8/0 Metal2 10/0 Metal3 30/0 Metal4 50/0 Metal5 67/0 TopMetal2 134/0
+        Activ 1/0 pSD 14/0 nSD_block 7/21 NWell 31/0 PWell_block 46/21 IND 27/0 GatPoly 5/0
+        Cont 6/0 Metal1 8/0 Via1 19/0 Metal2 10/0 Via2 29/0 Metal3 30/0 Via3 49/0 Metal4 50/0
+        Via4 66/0 Metal5 67/0 TopVia1 125/0 TopMetal1 126/0 TopVia2 133/0 TopMetal2 134/0
+    }
+
+    # text layers that name the metal under a label
+    variable label_layers {
+        Metal1 8/25 Metal2 10/25 Metal3 30/25 Metal4 50/25 Metal5 67/25 TopMetal1 126/25
+        TopMetal2 134/25
+    }
+
+    # conductors, and the cuts joining them: cut, layers below, layer above
+    variable conductors {poly diffusion Metal1 Metal2 Metal3 Metal4 Metal5 TopMetal1 TopMetal2}
+    variable cuts {
+        Cont {poly diffusion} Metal1   Via1 Metal1 Metal2   Via2 Metal2 Metal3
+        Via3 Metal3 Metal4   Via4 Metal4 Metal5   TopVia1 Metal5 TopMetal1
+        TopVia2 TopMetal1 TopMetal2
     }
 
     # wide-metal spacing in um: rule, layer, width over, run over, space (sg13g2_tech_default.json)
@@ -23,6 +39,9 @@ namespace eval ::salta::rules {
     # LU.b reach in um, and the accuracy of the distance it reports
     variable lub_limit 20.0
     variable lub_accuracy 0.005
+
+    # NW.b1, n-well space between different nets in um
+    variable nwell_space 1.8
 }
 
 # GDS reading
@@ -91,7 +110,7 @@ proc ::salta::rules::read_gds {path} {
                     8 boundary 9 path 10 sref 11 aref 12 text 21 node 45 box
                 } $type] mirror 0 angle 0.0 magnification 1.0]
             }
-            13 - 14 - 16 - 18 - 19 - 22 - 26 - 27 - 28 - 46 {
+            13 - 14 - 16 - 18 - 19 - 22 - 25 - 26 - 27 - 28 - 46 {
                 if {$element eq {}} {
                     error "rules: $where: record $type outside an element"
                 }
@@ -101,6 +120,7 @@ proc ::salta::rules::read_gds {path} {
                     16 {binary scan $body I* value; dict set element xy $value}
                     18 {dict set element name [string trimright $body \0]}
                     19 {binary scan $body SS columns rows; dict set element colrow [list $columns $rows]}
+                    25 {dict set element string [string trimright $body \0]}
                     26 {binary scan $body Su value; dict set element mirror [expr {($value >> 15) & 1}]}
                     27 {dict set element magnification [gds_real $body]}
                     28 {dict set element angle [gds_real $body]}
@@ -202,6 +222,35 @@ proc ::salta::rules::flatten {cells top} {
         }
     }
     return $shapes
+}
+
+# Return the labels of the top cell as {text layer x y}, in database units.
+# Labels inside placed cells are left out, so device pins name no nets.
+proc ::salta::rules::labels {cells top} {
+    variable label_layers
+    set wanted [dict create]
+    dict for {name key} $label_layers {
+        dict set wanted $key $name
+    }
+    set result {}
+    foreach element [dict get $cells $top] {
+        if {[dict get $element kind] ne "text"} {
+            continue
+        }
+        if {![dict exists $element layer] || ![dict exists $element datatype]} {
+            error "rules: cell $top has a label without a layer"
+        }
+        set key [dict get $element layer]/[dict get $element datatype]
+        if {![dict exists $wanted $key]} {
+            continue
+        }
+        if {![dict exists $element string] || [string trim [dict get $element string]] eq {}} {
+            error "rules: cell $top has a label without text on layer $key"
+        }
+        lappend result [list [dict get $element string] [dict get $wanted $key] \
+            {*}[lrange [dict get $element xy] 0 1]]
+    }
+    return $result
 }
 
 proc ::salta::rules::flatten_cell {cells cell wanted above} {
@@ -583,6 +632,457 @@ proc ::salta::rules::wide_space {bands rule width run space {wide_bands {}}} {
     return [dict values $found]
 }
 
+# Connectivity
+#
+# Nets are built from drawn conductors only: poly, diffusion cut by poly,
+# every metal, and the cuts between them. A channel never joins its source
+# and drain, and neither the substrate nor a well joins anything. Pieces
+# that carry the same label text are one net, as LVS joins them. Labels
+# come from the top cell alone.
+
+# Index rectangles in squares of size, each entry {rect id}.
+proc ::salta::rules::index_rects {index rects id size} {
+    foreach rect $rects {
+        lassign $rect x0 y0 x1 y1
+        for {set i [bucket $x0 $size]} {$i <= [bucket $x1 $size]} {incr i} {
+            for {set j [bucket $y0 $size]} {$j <= [bucket $y1 $size]} {incr j} {
+                dict lappend index $i,$j [list $rect $id]
+            }
+        }
+    }
+    return $index
+}
+
+# Return the id of the first entry of index whose rectangle holds x y, or -1.
+proc ::salta::rules::index_at {index x y size} {
+    set key [bucket $x $size],[bucket $y $size]
+    if {![dict exists $index $key]} {
+        return -1
+    }
+    foreach entry [dict get $index $key] {
+        lassign $entry rect id
+        lassign $rect x0 y0 x1 y1
+        if {$x >= $x0 && $x <= $x1 && $y >= $y0 && $y <= $y1} {
+            return $id
+        }
+    }
+    return -1
+}
+
+proc ::salta::rules::find {parent id} {
+    while {[lindex $parent $id] != $id} {
+        set id [lindex $parent $id]
+    }
+    return $id
+}
+
+# Build the nets of flattened shapes and top-cell labels. Return a dict:
+# index (conductor -> squares), net (piece -> net id), names (net id ->
+# label texts), contacted (pieces of diffusion under a contact), size.
+proc ::salta::rules::netlist {shapes labels} {
+    variable conductors
+    variable cuts
+    set size 2000
+
+    # conductor pieces
+    set layers [dict create poly [dict get $shapes GatPoly] diffusion [band_rects [combine \
+        [dict create Activ [dict get $shapes Activ] GatPoly [dict get $shapes GatPoly]] \
+        {$in(Activ) && !$in(GatPoly)}]]]
+    foreach layer [lrange $conductors 2 end] {
+        dict set layers $layer [dict get $shapes $layer]
+    }
+    set index [dict create]
+    set parent {}
+    foreach layer $conductors {
+        set squares [dict create]
+        foreach area [areas [combine [dict create layer [dict get $layers $layer]] {$in(layer)}]] {
+            set squares [index_rects $squares $area [llength $parent] $size]
+            lappend parent [llength $parent]
+        }
+        dict set index $layer $squares
+    }
+
+    # join pieces through the cuts
+    set contacted [dict create]
+    foreach {cut below above} $cuts {
+        foreach rect [dict get $shapes $cut] {
+            lassign $rect x0 y0 x1 y1
+            set x [expr {($x0 + $x1) / 2}]
+            set y [expr {($y0 + $y1) / 2}]
+            set upper [index_at [dict get $index $above] $x $y $size]
+            foreach layer $below {
+                set lower [index_at [dict get $index $layer] $x $y $size]
+                if {$lower < 0} {
+                    continue
+                }
+                if {$layer eq "diffusion"} {
+                    dict set contacted $lower 1
+                }
+                if {$upper >= 0} {
+                    lset parent [find $parent $lower] [find $parent $upper]
+                }
+                break
+            }
+        }
+    }
+
+    # join pieces that share a label, and name the nets
+    set first [dict create]
+    foreach label $labels {
+        lassign $label text layer x y
+        if {![dict exists $index $layer]} {
+            continue
+        }
+        set piece [index_at [dict get $index $layer] $x $y $size]
+        if {$piece < 0} {
+            continue
+        }
+        if {[dict exists $first $text]} {
+            lset parent [find $parent $piece] [find $parent [dict get $first $text]]
+        } else {
+            dict set first $text $piece
+        }
+    }
+    set net {}
+    for {set id 0} {$id < [llength $parent]} {incr id} {
+        lappend net [find $parent $id]
+    }
+    set names [dict create]
+    dict for {text piece} $first {
+        dict lappend names [lindex $net $piece] $text
+    }
+    return [dict create index $index net $net names $names contacted $contacted size $size]
+}
+
+# Return the net id of the conductor at x y, or -1.
+proc ::salta::rules::net_at {netlist layer x y} {
+    set piece [index_at [dict get $netlist index $layer] $x $y [dict get $netlist size]]
+    if {$piece < 0} {
+        return -1
+    }
+    return [lindex [dict get $netlist net] $piece]
+}
+
+# Return the label texts of a net joined by slashes, or net<id> when it has none.
+proc ::salta::rules::net_name {netlist net} {
+    if {[dict exists $netlist names $net]} {
+        return [join [lsort [dict get $netlist names $net]] /]
+    }
+    return net$net
+}
+
+# NW.b1
+#
+# A well takes the nets of its taps, which are n+ diffusion pieces inside
+# it with a contact on them. A well without such a tap is a net of its own.
+
+proc ::salta::rules::rect_distance {a b} {
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    return [expr {hypot(max($bx0 - $ax1, $ax0 - $bx1, 0), max($by0 - $ay1, $ay0 - $by1, 0))}]
+}
+
+proc ::salta::rules::bbox {rects} {
+    set box [lindex $rects 0]
+    foreach rect $rects {
+        foreach i {0 1} j {2 3} {
+            lset box $i [expr {min([lindex $box $i], [lindex $rect $i])}]
+            lset box $j [expr {max([lindex $box $j], [lindex $rect $j])}]
+        }
+    }
+    return $box
+}
+
+# Check NW.b1. Return {wells smallest_dbu violations}, smallest being the
+# least space between wells on different nets (Inf without such a pair),
+# each violation {distance_dbu box names} or {joined box names} for a well
+# whose taps are on more than one net.
+proc ::salta::rules::well_space {shapes netlist dbu} {
+    variable nwell_space
+    set wells [areas [combine [dict create NWell [dict get $shapes NWell]] {$in(NWell)}]]
+    set size [dict get $netlist size]
+    set squares [dict create]
+    set count [llength $wells]
+    for {set k 0} {$k < $count} {incr k} {
+        set squares [index_rects $squares [lindex $wells $k] $k $size]
+        set nets($k) {}
+    }
+
+    # nets of the contacted taps
+    set sets [dict create]
+    foreach name {Activ GatPoly pSD NWell} {
+        dict set sets $name [dict get $shapes $name]
+    }
+    foreach tap [band_rects [combine $sets {$in(Activ) && !$in(GatPoly) && !$in(pSD) && $in(NWell)}]] {
+        lassign $tap x0 y0 x1 y1
+        set x [expr {($x0 + $x1) / 2}]
+        set y [expr {($y0 + $y1) / 2}]
+        set well [index_at $squares $x $y $size]
+        set piece [index_at [dict get $netlist index diffusion] $x $y $size]
+        if {$well < 0 || $piece < 0 || ![dict exists $netlist contacted $piece]} {
+            continue
+        }
+        lappend nets($well) [lindex [dict get $netlist net] $piece]
+    }
+
+    set names {}
+    set joined {}
+    for {set k 0} {$k < $count} {incr k} {
+        set nets($k) [lsort -integer -unique $nets($k)]
+        set label [lmap net $nets($k) {net_name $netlist $net}]
+        if {![llength $label]} {
+            set label [list "no tap"]
+        }
+        lappend names [join $label ", "]
+        if {[llength $nets($k)] > 1} {
+            lappend joined [list joined [bbox [lindex $wells $k]] [lindex $names end]]
+        }
+    }
+
+    # every pair of wells without a common net
+    set limit [expr {$nwell_space / $dbu}]
+    set smallest Inf
+    set violations {}
+    for {set a 0} {$a < $count} {incr a} {
+        set box_a [bbox [lindex $wells $a]]
+        for {set b [expr {$a + 1}]} {$b < $count} {incr b} {
+            set common 0
+            foreach net $nets($a) {
+                if {$net in $nets($b)} {
+                    set common 1
+                }
+            }
+            if {$common} {
+                continue
+            }
+            set box_b [bbox [lindex $wells $b]]
+            set apart [rect_distance $box_a $box_b]
+            if {$apart >= $limit && $apart >= $smallest} {
+                continue
+            }
+            set distance Inf
+            foreach rect_a [lindex $wells $a] {
+                foreach rect_b [lindex $wells $b] {
+                    set distance [expr {min($distance, [rect_distance $rect_a $rect_b])}]
+                }
+            }
+            set smallest [expr {min($smallest, $distance)}]
+            if {$distance < $limit} {
+                set pair [lsort [list [lindex $names $a] [lindex $names $b]]]
+                set box [bbox [list $box_a $box_b]]
+                lappend violations [list $distance $box $pair]
+            }
+        }
+    }
+    set violations [lsort -index 0 -real [lsort -index 1 [lsort -index 2 $violations]]]
+    return [list $count $smallest [concat [lsort -index 1 $joined] $violations]]
+}
+
+# Centroids
+#
+# A device is every channel (GatPoly over Activ) whose gate is on its gate
+# net and whose two sides are on its two diffusion nets, so shorted dummies
+# and the other devices of a shared gate line drop out by their nets.
+
+# Return {name {x y area count} ...} for devices {name {gate {net net}} ...},
+# x and y being the gate-area centroid in database units.
+proc ::salta::rules::centroids {shapes netlist devices} {
+    set found [dict create]
+    dict for {name spec} $devices {
+        dict set found $name {0.0 0.0 0.0 0}
+    }
+    set sets [dict create Activ [dict get $shapes Activ] GatPoly [dict get $shapes GatPoly]]
+    foreach channel [areas [combine $sets {$in(Activ) && $in(GatPoly)}]] {
+        lassign [bbox $channel] x0 y0 x1 y1
+        set x [expr {($x0 + $x1) / 2}]
+        set y [expr {($y0 + $y1) / 2}]
+        set gate [net_at $netlist poly $x $y]
+        set sides {}
+        foreach {px py} [list [expr {$x0 - 1}] $y [expr {$x1 + 1}] $y $x [expr {$y0 - 1}] $x [expr {$y1 + 1}]] {
+            set net [net_at $netlist diffusion $px $py]
+            if {$net >= 0} {
+                lappend sides [net_name $netlist $net]
+            }
+        }
+        if {$gate < 0 || [llength $sides] != 2} {
+            continue
+        }
+        set gate [net_name $netlist $gate]
+        set sides [lsort $sides]
+        dict for {name spec} $devices {
+            lassign $spec gate_net side_nets
+            if {$gate ne $gate_net || $sides ne [lsort $side_nets]} {
+                continue
+            }
+            lassign [dict get $found $name] sx sy total count
+            foreach rect $channel {
+                lassign $rect rx0 ry0 rx1 ry1
+                set area [expr {double($rx1 - $rx0) * ($ry1 - $ry0)}]
+                set sx [expr {$sx + $area * ($rx0 + $rx1) / 2.0}]
+                set sy [expr {$sy + $area * ($ry0 + $ry1) / 2.0}]
+                set total [expr {$total + $area}]
+            }
+            dict set found $name [list $sx $sy $total [incr count]]
+        }
+    }
+
+    set result [dict create]
+    dict for {name sums} $found {
+        lassign $sums sx sy total count
+        if {!$count} {
+            error "rules: no channel of $name (gate [lindex [dict get $devices $name] 0],\
+                diffusion [lindex [dict get $devices $name] 1]) in the layout"
+        }
+        dict set result $name [list [expr {$sx / $total}] [expr {$sy / $total}] $total $count]
+    }
+    return $result
+}
+
+# Check the centroids of matched devices in one cell. Devices are
+# {name {gate {net net}} ...}, pairs a flat list of names two by two, the
+# tolerance in um. Return {lines figures failed}; the figure
+# centroid_offset_um is the worst pair.
+proc ::salta::rules::centroid_check {path top devices pairs tolerance} {
+    lassign [read_gds $path] dbu cells
+    set shapes [flatten $cells $top]
+    set found [centroids $shapes [netlist $shapes [labels $cells $top]] $devices]
+
+    set lines {}
+    dict for {name values} $found {
+        lassign $values x y area count
+        lappend lines "centroid: $name at [um $x $dbu] [um $y $dbu] um,\
+            [format %.3f [expr {$area * $dbu * $dbu}]] um2 of gate in $count channels"
+    }
+    set worst 0.0
+    set failed 0
+    set figures {}
+    foreach {first second} $pairs {
+        foreach name [list $first $second] {
+            if {![dict exists $found $name]} {
+                error "rules: the pair $first $second names $name, which has no device entry"
+            }
+        }
+        lassign [dict get $found $first] x1 y1
+        lassign [dict get $found $second] x2 y2
+        set offset [expr {hypot($x1 - $x2, $y1 - $y2) * $dbu}]
+        set worst [expr {max($worst, $offset)}]
+        lappend figures centroid_${first}_${second}_um [format %.3f $offset]
+        if {$offset > $tolerance} {
+            set failed 1
+            lappend lines "centroid: $first and $second are [format %.3f $offset] um apart,\
+                beyond the common-centroid tolerance of $tolerance um"
+        }
+    }
+    return [list $lines [concat [list centroid_offset_um [format %.3f $worst]] $figures] $failed]
+}
+
+# Antennas
+
+# cumulative ratio named in the report for each rule's layer
+namespace eval ::salta::rules {
+    variable antenna_ratios {
+        Metal1 m1_ratio Metal2 sum_m1_m2 Metal3 sum_m1_m3 Metal4 sum_m1_m4 Metal5 sum_m1_m5
+        TopMetal1 sum_m1_tm1 TopMetal2 sum_m1_tm2 Via1 sum_v1 Via2 sum_v1_v2 Via3 sum_v1_v3
+        Via4 sum_v1_v4 TopVia1 sum_v1_tv1 TopVia2 sum_v1_tv2
+    }
+}
+
+# Read a report of the kit's antenna.drc. Return its violations as
+# {rule polygon ratio}, the ratio empty for rules without one. The report
+# must end, list the deck's first and last rules and hold an items
+# section, so a run that stopped early is an error.
+proc ::salta::rules::antenna_report {path} {
+    variable antenna_ratios
+    if {![file isfile $path] || ![file readable $path]} {
+        error "rules: cannot read $path"
+    }
+    set f [open $path r]
+    fconfigure $f -encoding utf-8
+    set text [read $f]
+    close $f
+    if {![regexp {^\s*<\?xml[^>]*\?>\s*<report-database>} $text]
+            || ![regexp {</report-database>\s*$} $text]} {
+        error "rules: $path is not a whole KLayout report"
+    }
+    foreach rule {Ant.a Ant.b_Metal1 Ant.b_TopMetal2 Ant.d_TopVia2 Ant.g Ant.i} {
+        if {[string first <name>$rule</name> $text] < 0} {
+            error "rules: $path has no $rule rule, so the deck did not finish"
+        }
+    }
+    if {[regexp {<items\s*/>} $text]} {
+        return {}
+    }
+    if {![regexp {<items>(.*)</items>} $text - body]} {
+        error "rules: $path has no items section"
+    }
+
+    set result {}
+    set items [regexp -all -inline {<item>.*?</item>} $body]
+    if {[string trim [regsub -all {<item>.*?</item>} $body {}]] ne {}} {
+        error "rules: $path has text between its items"
+    }
+    foreach item $items {
+        if {![regexp {<category>'?([^<']+)'?</category>} $item - rule]} {
+            error "rules: $path has an item without a rule"
+        }
+        set polygon {}
+        regexp {<value>polygon: \(([^)]*)\)</value>} $item - polygon
+        set ratio {}
+        set layer [lindex [split $rule _] end]
+        if {[dict exists $antenna_ratios $layer]} {
+            set tag [dict get $antenna_ratios $layer]
+            if {![regexp "<value>\\\[#$tag\\\] float: (\[-+0-9.eE\]+)</value>" $item - ratio]
+                    || ![string is double -strict $ratio]} {
+                error "rules: $path has no $tag in its $rule item"
+            }
+        }
+        lappend result [list $rule $polygon $ratio]
+    }
+    return $result
+}
+
+# Run the kit's antenna deck on one cell, on one thread, in folder.
+# Return {lines figures failed}.
+proc ::salta::rules::antenna {path top folder} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        error "rules: PDK_ROOT is not set, so the kit's antenna deck cannot be found"
+    }
+    set deck [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech drc rule_decks antenna.drc]
+    if {![file isfile $deck]} {
+        error "rules: the kit has no antenna deck at $deck"
+    }
+    if {![file isfile $path]} {
+        error "rules: cannot read $path"
+    }
+    if {[auto_execok klayout] eq {}} {
+        error "rules: klayout is not on the PATH"
+    }
+
+    # run the deck, with no old report left to read
+    file mkdir $folder
+    set report [file join $folder antenna.lyrdb]
+    set log [file join $folder antenna.log]
+    file delete -force $report $log
+    if {[catch {exec klayout -b -r $deck -rd input=[file normalize $path] -rd topcell=$top \
+            -rd report=[file normalize $report] -rd log=[file normalize $log] -rd threads=1 \
+            >& [file join $folder klayout.out]} message]} {
+        error "rules: the antenna deck failed on $path ($message), see [file join $folder klayout.out]"
+    }
+
+    set violations [antenna_report $report]
+    set lines {}
+    foreach violation $violations {
+        lassign $violation rule polygon ratio
+        set line "$rule: gate at ($polygon)"
+        if {$ratio ne {}} {
+            append line ", ratio [format %.1f $ratio]"
+        }
+        lappend lines $line
+    }
+    return [list $lines [list antenna_violations [llength $violations]] [expr {[llength $violations] > 0}]]
+}
+
 # LU.b
 
 proc ::salta::rules::bucket {value size} {
@@ -672,7 +1172,7 @@ proc ::salta::rules::near_ties {bbox ties} {
 # Check LU.b. Return {areas worst_dbu violations}, each violation
 # {distance_dbu bbox}. N+ and ties follow the kit's deck: N+ is Activ
 # without pSD or nSD_block, a tie is Activ with pSD, both in p-well (neither
-# NWell nor PWell_block).
+# NWell nor PWell_block). Only a tie with a contact on it counts.
 proc ::salta::rules::lub {shapes dbu} {
     variable lub_limit
     variable lub_accuracy
@@ -681,7 +1181,26 @@ proc ::salta::rules::lub {shapes dbu} {
         dict set sets $name [dict get $shapes $name]
     }
     set nplus [combine $sets {$in(Activ) && !$in(pSD) && !$in(nSD_block) && !$in(NWell) && !$in(PWell_block)}]
-    set ties [band_rects [combine $sets {$in(Activ) && $in(pSD) && !$in(NWell) && !$in(PWell_block)}]]
+
+    # keep the ties under a contact
+    set size 2000
+    set squares [dict create]
+    set pieces [areas [combine $sets {$in(Activ) && $in(pSD) && !$in(NWell) && !$in(PWell_block)}]]
+    for {set k 0} {$k < [llength $pieces]} {incr k} {
+        set squares [index_rects $squares [lindex $pieces $k] $k $size]
+    }
+    set contacted [dict create]
+    foreach rect [dict get $shapes Cont] {
+        lassign $rect x0 y0 x1 y1
+        set piece [index_at $squares [expr {($x0 + $x1) / 2}] [expr {($y0 + $y1) / 2}] $size]
+        if {$piece >= 0} {
+            dict set contacted $piece 1
+        }
+    }
+    set ties {}
+    foreach piece [dict keys $contacted] {
+        lappend ties {*}[lindex $pieces $piece]
+    }
 
     set limit [expr {$lub_limit / $dbu}]
     set accuracy [expr {$lub_accuracy / $dbu}]
@@ -747,6 +1266,7 @@ proc ::salta::rules::box_um {box dbu} {
 proc ::salta::rules::check {path top} {
     variable wide_rules
     variable lub_limit
+    variable nwell_space
     lassign [read_gds $path] dbu cells
 
     set shapes [flatten $cells $top]
@@ -765,14 +1285,32 @@ proc ::salta::rules::check {path top} {
     foreach violation $violations {
         lassign $violation distance bbox
         if {$distance == Inf} {
-            lappend lines "LU.b: N+ area at [box_um $bbox $dbu] um has no substrate tie"
+            lappend lines "LU.b: N+ area at [box_um $bbox $dbu] um has no contacted substrate tie"
         } else {
             lappend lines "LU.b: N+ area at [box_um $bbox $dbu] um reaches\
-                [um $distance $dbu] um from a substrate tie (limit $lub_limit)"
+                [um $distance $dbu] um from a contacted substrate tie (limit $lub_limit)"
         }
     }
     set figures [list lub_areas $count lub_violations [llength $violations] \
         lub_worst_um [um $worst $dbu]]
+
+    # NW.b1
+    set netlist [netlist $shapes [labels $cells $top]]
+    lassign [well_space $shapes $netlist $dbu] wells smallest well_violations
+    foreach violation $well_violations {
+        lassign $violation distance bbox names
+        if {$distance eq "joined"} {
+            lappend lines "NW.b1: n-well at [box_um $bbox $dbu] um has taps on $names"
+        } else {
+            lappend lines "NW.b1: n-wells on [join $names " and "] are [um $distance $dbu] um apart\
+                within [box_um $bbox $dbu] um (limit $nwell_space)"
+        }
+    }
+    set space inf
+    if {$smallest != Inf} {
+        set space [um $smallest $dbu]
+    }
+    lappend figures nwell_wells $wells nwell_violations [llength $well_violations] nwell_space_um $space
 
     # wide-metal spacing
     set found {}
@@ -804,7 +1342,7 @@ proc ::salta::rules::check {path top} {
     lappend figures wide_space_violations [llength $found] \
         wide_space_shortfall_um [format %.3f $shortfall]
 
-    set failed [expr {[llength $violations] + [llength $found] > 0}]
+    set failed [expr {[llength $violations] + [llength $found] + [llength $well_violations] > 0}]
     return [list $lines $figures $failed]
 }
 

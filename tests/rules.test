@@ -46,7 +46,7 @@ test rules-kit-numbers {the rule values are the kit's deck values} -body {
     close $f
     set kit {}
     foreach key {M1_e_w M1_e_cr M1_e M1_f_w M1_f_cr M1_f Mn_e_w Mn_e_cr Mn_e Mn_f_w Mn_f_cr Mn_f
-            TM2_bR_w TM2_bR_cr TM2_bR LU_b} {
+            TM2_bR_w TM2_bR_cr TM2_bR LU_b NW_b1} {
         if {![regexp "\"$key\":\\s*(\[0-9.\]+)" $json - value]} {
             error "no $key in the kit's rule values"
         }
@@ -58,7 +58,7 @@ test rules-kit-numbers {the rule values are the kit's deck values} -body {
             lappend ours [expr {double($width)}] [expr {double($run)}] [expr {double($space)}]
         }
     }
-    lappend ours [expr {double($::salta::rules::lub_limit)}]
+    lappend ours [expr {double($::salta::rules::lub_limit)}] [expr {double($::salta::rules::nwell_space)}]
     expr {$ours eq $kit ? "same" : "kit $kit, script $ours"}
 } -result same
 
@@ -68,8 +68,10 @@ test rules-kit-layers {the layer numbers are the kit's deck numbers} -body {
     set deck [read $f]
     close $f
     set names {Activ activ_drw pSD psd_drw nSD_block nsd_block NWell nwell_drw PWell_block pwell_block
-        IND ind_drw Metal1 metal1_drw Metal2 metal2_drw Metal3 metal3_drw Metal4 metal4_drw
-        Metal5 metal5_drw TopMetal2 topmetal2_drw}
+        IND ind_drw GatPoly gatpoly_drw Cont cont_drw Metal1 metal1_drw Via1 via1_drw Metal2 metal2_drw
+        Via2 via2_drw Metal3 metal3_drw Via3 via3_drw Metal4 metal4_drw Via4 via4_drw
+        Metal5 metal5_drw TopVia1 topvia1_drw TopMetal1 topmetal1_drw TopVia2 topvia2_drw
+        TopMetal2 topmetal2_drw}
     set wrong {}
     foreach {name variable} $names {
         if {![regexp "\\m$variable = get_polygons\\((\\d+), (\\d+)\\)" $deck - number datatype]
@@ -80,15 +82,31 @@ test rules-kit-layers {the layer numbers are the kit's deck numbers} -body {
     set wrong
 } -result {}
 
+test rules-kit-labels {the label layers are the kit's text layers} -body {
+    set f [open [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech drc rule_decks \
+        layers_def.drc]]
+    set deck [read $f]
+    close $f
+    set wrong {}
+    dict for {name key} $::salta::rules::label_layers {
+        set variable [string tolower $name]_text
+        if {![regexp "\\m$variable = labels\\((\\d+), (\\d+)\\)" $deck - number datatype]
+                || $key ne "$number/$datatype"} {
+            lappend wrong $name
+        }
+    }
+    set wrong
+} -result {}
+
 # LU.b
 
 test rules-clean {a clean layout passes with its own figures} -body {
     figures clean
-} -result {lub_areas 2 lub_violations 0 lub_worst_um 4.123 wide_space_violations 0 wide_space_shortfall_um 0.000 failed 0}
+} -result {lub_areas 2 lub_violations 0 lub_worst_um 4.123 nwell_wells 2 nwell_violations 0 nwell_space_um 23.000 wide_space_violations 0 wide_space_shortfall_um 0.000 failed 0}
 
 test rules-lub-far {an N+ area reaching 25 um from the only tie is flagged with that distance} -body {
     list [figure lub_far lub_violations] [figure lub_far lub_worst_um] [violations lub_far]
-} -result {1 25.000 {{LU.b: N+ area at 25.000 0.000 26.000 1.000 um reaches 25.000 um from a substrate tie (limit 20.0)}}}
+} -result {1 25.000 {{LU.b: N+ area at 25.000 0.000 26.000 1.000 um reaches 25.000 um from a contacted substrate tie (limit 20.0)}}}
 
 test rules-lub-strip {a strip that starts near the tie and reaches 25 um is flagged} -body {
     list [figure lub_strip lub_violations] [figure lub_strip lub_worst_um]
@@ -119,11 +137,148 @@ test rules-lub-wells {N+ inside NWell or under PWell_block is left out} -body {
 
 test rules-lub-notie {N+ without any tie fails with an infinite distance} -body {
     list [figure lub_notie lub_worst_um] [figure lub_notie failed] [violations lub_notie]
-} -result {inf 1 {{LU.b: N+ area at 0.000 0.000 1.000 1.000 um has no substrate tie}}}
+} -result {inf 1 {{LU.b: N+ area at 0.000 0.000 1.000 1.000 um has no contacted substrate tie}}}
+
+test rules-lub-uncontacted {p+ without a contact 2 um from N+ is no tie, so the contacted one 25 um away counts} -body {
+    list [figure lub_uncontacted lub_worst_um] [figure lub_uncontacted failed] [violations lub_uncontacted]
+} -result {25.000 1 {{LU.b: N+ area at 25.000 0.000 26.000 1.000 um reaches 25.000 um from a contacted substrate tie (limit 20.0)}}}
 
 test rules-lub-hierarchy {placed, rotated, mirrored and arrayed cells are flattened} -body {
     lmap line [violations lub_hierarchy] {lindex $line 10}
 } -result {54.231 52.498 51.196 31.000 26.000}
+
+# NW.b1
+
+test rules-nw-close {wells on different nets 1.6 um apart are flagged with that space} -body {
+    list [figure nw_close nwell_space_um] [figure nw_close failed] [violations nw_close]
+} -result {1.600 1 {{NW.b1: n-wells on a and b are 1.600 um apart within 0.000 0.000 9.600 4.000 um (limit 1.8)}}}
+
+test rules-nw-clear {wells on different nets 1.8 um apart pass} -body {
+    list [figure nw_clear nwell_space_um] [figure nw_clear nwell_violations] [figure nw_clear failed]
+} -result {1.800 0 0}
+
+test rules-nw-same {wells on one net 1 um apart pass} -body {
+    list [figure nw_same nwell_wells] [figure nw_same nwell_space_um] [figure nw_same failed]
+} -result {2 inf 0}
+
+test rules-nw-notap {a well whose tap has no contact is on a net of its own} -body {
+    violations nw_notap
+} -result {{NW.b1: n-wells on a and no tap are 1.600 um apart within 0.000 0.000 9.600 4.000 um (limit 1.8)}}
+
+test rules-nw-joined {a well with taps on two nets is flagged} -body {
+    list [figure nw_joined failed] [violations nw_joined]
+} -result {1 {{NW.b1: n-well at 0.000 0.000 4.000 14.000 um has taps on a, b}}}
+
+test rules-nw-order {spaces of 1.6 and 1.7 um give the same smallest and lines in either order} -body {
+    set forward [list [figures nw_two] [violations nw_two]]
+    set backward [list [figures nw_two_reversed] [violations nw_two_reversed]]
+    list [expr {$forward eq $backward}] [dict get [lindex $forward 0] nwell_space_um] \
+        [dict get [lindex $forward 0] nwell_violations]
+} -result {1 1.600 2}
+
+test rules-nw-blank {a label without text is an error} -body {
+    figures nw_blank
+} -returnCodes error -match glob -result {rules: cell top has a label without text*}
+
+# Centroids
+
+set devices {P {g {s p}} Q {g {s q}}}
+
+proc centroid {name {devices {P {g {s p}} Q {g {s q}}}} {pairs {P Q}}} {
+    return [::salta::rules::centroid_check [file join $::cases rules_$name.gds] top $devices $pairs 0.05]
+}
+
+test rules-centroid-mirror {units drawn PQQP share one centroid and pass} -body {
+    lassign [centroid centroid_mirror] lines figures failed
+    list $figures $failed
+} -result {{centroid_offset_um 0.000 centroid_P_Q_um 0.000} 0}
+
+test rules-centroid-slip {units slipped to PPQQ are 8 um apart and fail, the shorted dummy left out} -body {
+    lassign [centroid centroid_slip] lines figures failed
+    list [lsearch -all -inline -glob $lines "*channels"] $figures $failed
+} -result {{{centroid: P at 3.000 0.500 um, 0.400 um2 of gate in 2 channels} {centroid: Q at 11.000 0.500 um, 0.400 um2 of gate in 2 channels}} {centroid_offset_um 8.000 centroid_P_Q_um 8.000} 1}
+
+test rules-centroid-weighted {channels weigh by gate area} -body {
+    lassign [centroid centroid_weighted] lines figures failed
+    list [lindex $lines 0] [dict get $figures centroid_offset_um]
+} -result {{centroid: P at 4.000 0.000 um, 0.600 um2 of gate in 2 channels} 0.000}
+
+test rules-centroid-order {offsets of 4 and 3 um give the same worst in either order of shapes and pairs} -body {
+    set devices {P {g {s p}} Q {g {s q}} R {h {s r}} T {h {s t}}}
+    set results {}
+    foreach name {centroid_two centroid_two_reversed} {
+        foreach pairs {{P Q R T} {R T P Q}} {
+            lassign [centroid $name $devices $pairs] lines figures failed
+            lappend results [list [dict get $figures centroid_offset_um] $failed]
+        }
+    }
+    lsort -unique $results
+} -result {{4.000 1}}
+
+test rules-centroid-missing-device {a device with no channel is an error, not a pass} -body {
+    centroid centroid_mirror {P {g {s p}} Q {g {s nokit}}}
+} -returnCodes error -match glob -result {rules: no channel of Q *}
+
+test rules-centroid-missing-file {a missing layout is an error} -body {
+    centroid missing
+} -returnCodes error -match glob -result {rules: cannot read *}
+
+test rules-centroid-command {the command line fails on a missing layout and on a wrong cell} -body {
+    set centroid [file join $root scripts centroid.tcl]
+    set results {}
+    foreach arguments [list [list [file join $cases rules_missing.gds] top] \
+            [list [file join $cases rules_centroid_mirror.gds] nokit] {}] {
+        lappend results [catch {exec [info nameofexecutable] $centroid {*}$arguments 2>@1}]
+    }
+    set results
+} -result {1 1 1}
+
+# Antennas
+
+foreach {name result} {
+    clean {}
+    empty_items {}
+    violation {{Ant.b_Metal3 {-0.065,202.85;-0.065,203.15;0.065,203.15;0.065,202.85} 322.158974359}}
+} {
+    test rules-antenna-report-$name "the $name antenna report is read" -body {
+        ::salta::rules::antenna_report [file join $cases antenna_$name.lyrdb]
+    } -result $result
+}
+
+foreach {name pattern} {
+    cut {rules: * is not a whole KLayout report}
+    no_items {rules: * has no items section}
+    no_rules {rules: * has no Ant.a rule, so the deck did not finish}
+    no_ratio {rules: * has no sum_m1_m3 in its Ant.b_Metal3 item}
+    missing {rules: cannot read *}
+} {
+    test rules-antenna-report-$name "the $name antenna report is an error" -body {
+        ::salta::rules::antenna_report [file join $cases antenna_$name.lyrdb]
+    } -returnCodes error -match glob -result $pattern
+}
+
+test rules-antenna-deck {the kit's deck flags 0.039 um2 of gate on 10 um2 of Metal1 and passes 5 um2} -body {
+    set results {}
+    foreach name {antenna_long antenna_short} {
+        lassign [::salta::rules::antenna [file join $cases rules_$name.gds] top \
+            [file join $cases $name]] lines figures failed
+        lappend results [lindex $lines 0] $figures $failed
+    }
+    set results
+} -result {{Ant.b_Metal1: gate at (0.435,0;0.435,0.3;0.565,0.3;0.565,0), ratio 256.4} {antenna_violations 7} 1 {} {antenna_violations 0} 0}
+
+test rules-antenna-missing {a missing layout is an error, not a clean report} -body {
+    ::salta::rules::antenna [file join $cases rules_missing.gds] top [file join $cases antenna_missing]
+} -returnCodes error -match glob -result {rules: cannot read *}
+
+test rules-antenna-nokit {a kit folder without the deck is an error} -body {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [file join $cases nokit]
+    catch {::salta::rules::antenna [file join $cases rules_antenna_long.gds] top \
+        [file join $cases antenna_nokit]} message
+    set ::env(PDK_ROOT) $saved
+    set message
+} -match glob -result {rules: the kit has no antenna deck at *}
 
 # Wide-metal spacing
 
@@ -205,7 +360,7 @@ test rules-input-metal-only {a layout without Activ is an error, not a pass} -bo
 test rules-command-clean {the command line passes a clean layout} -body {
     lassign [command [file join $cases rules_clean.gds] top] status output
     list $status [lsearch -all -inline -glob [split $output \n] "*violations = *"]
-} -result {0 {{lub_violations = 0} {wide_space_violations = 0}}}
+} -result {0 {{lub_violations = 0} {nwell_violations = 0} {wide_space_violations = 0}}}
 
 test rules-command-violation {the command line fails on a violation and prints it} -body {
     lassign [command [file join $cases rules_m2_close.gds] top] status output

@@ -9,8 +9,10 @@
 namespace eval ::rules_cases {
     variable layers {
         Activ {1 0} pSD {14 0} NWell {31 0} PWell_block {46 21} nSD_block {7 21} IND {27 0}
-        Metal1 {8 0} Metal2 {10 0} Metal3 {30 0} Metal4 {50 0} Metal5 {67 0} TopMetal2 {134 0}
+        GatPoly {5 0} Cont {6 0} Metal1 {8 0} Metal2 {10 0} Metal3 {30 0} Metal4 {50 0}
+        Metal5 {67 0} TopMetal2 {134 0}
     }
+    variable text_layers {Metal1 {8 25} Metal2 {10 25} Metal4 {50 25}}
     variable cases [dict create]
 }
 
@@ -63,6 +65,12 @@ proc ::rules_cases::polygon {layer args} {
     return [record 8 0][record 13 2 [binary format S $number]][record 14 2 [binary format S $datatype]][record 16 3 [binary format I* [dbu [concat $args [lrange $args 0 1]]]]][record 17 0]
 }
 
+proc ::rules_cases::label {layer x y string} {
+    variable text_layers
+    lassign [dict get $text_layers $layer] number texttype
+    return [record 12 0][record 13 2 [binary format S $number]][record 22 2 [binary format S $texttype]][record 16 3 [binary format I* [dbu [list $x $y]]]][record 25 6 [text $string]][record 17 0]
+}
+
 proc ::rules_cases::place {cell x y {angle 0} {mirror 0}} {
     set strans [record 26 1 [binary format S [expr {$mirror ? 0x8000 : 0}]]]
     if {$angle != 0} {
@@ -100,14 +108,42 @@ proc ::rules_cases::case {name cells} {
 
 # a tie and an N+ area 2 um beside it, and a narrow Metal1 stub, far below
 proc ::rules_cases::base {} {
-    return [list \
-        [box Activ -40 -40 -39 -39] [box pSD -40.2 -40.2 -38.8 -38.8] \
-        [box Activ -37 -40 -36 -39] [box Metal1 -40 -36 -39.8 -35]]
+    return [concat [tie -40 -40 -39 -39] [list \
+        [box Activ -37 -40 -36 -39] [box Metal1 -40 -36 -39.8 -35]]]
 }
 
+# contacted substrate tie
 proc ::rules_cases::tie {x0 y0 x1 y1} {
+    set x [expr {($x0 + $x1) / 2.0}]
+    set y [expr {($y0 + $y1) / 2.0}]
     return [list [box Activ $x0 $y0 $x1 $y1] \
-        [box pSD [expr {$x0 - 0.2}] [expr {$y0 - 0.2}] [expr {$x1 + 0.2}] [expr {$y1 + 0.2}]]]
+        [box pSD [expr {$x0 - 0.2}] [expr {$y0 - 0.2}] [expr {$x1 + 0.2}] [expr {$y1 + 0.2}]] \
+        [box Cont [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]]]
+}
+
+# n-well of 4 um square at x y with a contacted tap labelled net
+proc ::rules_cases::well {x y net} {
+    return [list [box NWell $x $y [expr {$x + 4}] [expr {$y + 4}]] \
+        [box Activ [expr {$x + 1.5}] [expr {$y + 1.5}] [expr {$x + 2.5}] [expr {$y + 2.5}]] \
+        [box Cont [expr {$x + 1.92}] [expr {$y + 1.92}] [expr {$x + 2.08}] [expr {$y + 2.08}]] \
+        [box Metal1 [expr {$x + 1.5}] [expr {$y + 1.5}] [expr {$x + 2.5}] [expr {$y + 2.5}]] \
+        [label Metal1 [expr {$x + 2}] [expr {$y + 2}] $net]]
+}
+
+# MOS of width w at x y: diffusion 2 um long, a vertical gate in its middle,
+# each terminal contacted and labelled
+proc ::rules_cases::mos {x y w gate left right} {
+    set top [expr {$y + $w}]
+    set middle [expr {$y + $w / 2.0}]
+    set elements [list [box Activ $x $y [expr {$x + 2}] $top] \
+        [box GatPoly [expr {$x + 0.9}] [expr {$y - 0.3}] [expr {$x + 1.1}] [expr {$top + 0.6}]]]
+    foreach cx [list [expr {$x + 0.4}] [expr {$x + 1}] [expr {$x + 1.6}]] \
+            cy [list $middle [expr {$top + 0.4}] $middle] net [list $left $gate $right] {
+        lappend elements [box Cont [expr {$cx - 0.08}] [expr {$cy - 0.08}] [expr {$cx + 0.08}] [expr {$cy + 0.08}]] \
+            [box Metal1 [expr {$cx - 0.15}] [expr {$cy - 0.15}] [expr {$cx + 0.15}] [expr {$cy + 0.15}]] \
+            [label Metal1 $cx $cy $net]
+    }
+    return $elements
 }
 
 # Cases
@@ -132,7 +168,7 @@ namespace eval ::rules_cases {
 
     # LU.b: the farthest point lies inside the area, neither at its centre nor a corner
     case lub_between [list top [concat [base] [tie 0 0 1 1] [list [box Activ 2 0 60 1]] \
-        [list [box pSD 51 -0.2 52 1.2]]]]
+        [list [box pSD 51 -0.2 52 1.2] [box Cont 51.42 0.42 51.58 0.58]]]]
 
     # LU.b: two violations, 25 and 30 um, written in both orders
     set elements [concat [tie 0 0 1 1] [list [box Activ 25 0 26 1] [box Activ 0 30 1 31]] [base]]
@@ -202,6 +238,58 @@ namespace eval ::rules_cases {
     case tm2_ind [list top [concat [base] [list \
         [box TopMetal2 0 0 6 60] [box TopMetal2 10 0 12 60] [box IND -5 -5 17 65]]]]
 
+    # LU.b: an uncontacted p+ island 2 um from an N+ area 25 um from the contacted tie
+    case lub_uncontacted [list top [concat [base] [tie 0 0 1 1] [list \
+        [box Activ 25 0 26 1] [box Activ 28 0 29 1] [box pSD 27.8 -0.2 29.2 1.2]]]]
+
+    # NW.b1: wells on a and b 1.6 um apart, then 1.8 um
+    case nw_close [list top [concat [base] [well 0 0 a] [well 5.6 0 b]]]
+    case nw_clear [list top [concat [base] [well 0 0 a] [well 5.8 0 b]]]
+
+    # NW.b1: two wells on a, 1 um apart and joined by Metal1
+    case nw_same [list top [concat [base] [well 0 0 a] [well 5 0 a] [list [box Metal1 2.5 1.5 6.5 2.5]]]]
+
+    # NW.b1: a well whose tap has no contact, 1.6 um from a well on a
+    case nw_notap [list top [concat [base] [well 0 0 a] [lrange [well 5.6 0 b] 0 1]]]
+
+    # NW.b1: one well tapped on a and on b
+    case nw_joined [list top [concat [base] [well 0 0 a] [lrange [well 0 10 b] 1 end] \
+        [list [box NWell 0 0 4 14]]]]
+
+    # NW.b1: spaces of 1.6 and 1.7 um between three wells, written in both orders
+    set elements [concat [well 0 0 a] [well 5.6 0 b] [well 11.3 0 c] [base]]
+    case nw_two [list top $elements]
+    case nw_two_reversed [list top [lreverse $elements]]
+
+    # NW.b1: a label with no text
+    case nw_blank [list top [concat [base] [well 0 0 a] [list [label Metal1 7 2 ""]]]]
+
+    # centroids: P and Q interleaved PQQP, so both sit at x = 7
+    case centroid_mirror [list top [concat [base] \
+        [mos 0 0 1 g s p] [mos 4 0 1 g s q] [mos 8 0 1 g q s] [mos 12 0 1 g p s]]]
+
+    # centroids: the same units slipped to PPQQ, 8 um apart, beside a shorted dummy
+    case centroid_slip [list top [concat [base] \
+        [mos 0 0 1 g s p] [mos 4 0 1 g s p] [mos 8 0 1 g s q] [mos 12 0 1 g s q] [mos 16 0 1 s s s]]]
+
+    # centroids: P of widths 2 and 1 centred at x 1 and 10 weighs in at x = 4, where Q's single unit sits
+    case centroid_weighted [list top [concat [base] \
+        [mos 0 -1 2 g s p] [mos 9 -0.5 1 g s p] [mos 3 -1.5 3 g s q]]]
+
+    # centroids: pairs P/Q 4 um and R/T 3 um apart, written in both orders
+    set elements [concat [base] [mos 0 0 1 g s p] [mos 4 0 1 g s q] \
+        [mos 0 10 1 h s r] [mos 0 13 1 h s t]]
+    case centroid_two [list top $elements]
+    case centroid_two_reversed [list top [lreverse $elements]]
+
+    # antenna: a 0.13 um x 0.3 um gate on 10 um2 of Metal1 (ratio 256), then on 5 um2 (128)
+    foreach name {antenna_long antenna_short} length {10 5} {
+        case $name [list top [list \
+            [box Activ 0 0 1 0.3] [box GatPoly 0.435 -0.2 0.565 1.0] \
+            [box GatPoly 0.35 0.6 0.65 1.0] [box Cont 0.42 0.72 0.58 0.88] \
+            [box Metal1 0 0.65 $length 1.65]]]
+    }
+
     # wiring without any device
     case metal_only [list top [list [box Metal1 0 0 1 2] [box Metal2 0 0 1 2]]]
 
@@ -227,4 +315,30 @@ foreach {name data} [list truncated [string range $clean 0 [expr {[string length
     puts -nonewline $f $data
     close $f
 }
-puts "rules_cases: wrote [expr {[dict size $::rules_cases::cases] + 3}] layouts to $folder"
+
+# antenna reports: clean, one violation, cut short, without items, without the deck's rules
+set rules {Ant.a Ant.c Ant.b_Metal1 Ant.e_Metal1 Ant.b_Metal3 Ant.b_TopMetal2 Ant.d_TopVia2 Ant.g Ant.h Ant.i}
+set head "<?xml version=\"1.0\" encoding=\"utf-8\"?>\n<report-database>\n <categories>\n"
+foreach rule $rules {
+    append head "  <category>\n   <name>$rule</name>\n   <description>7.1 $rule</description>\n  </category>\n"
+}
+append head " </categories>\n <cells>\n  <cell>\n   <name>top</name>\n  </cell>\n </cells>\n"
+set item "  <item>\n   <category>'Ant.b_Metal3'</category>\n   <cell>top</cell>\n   <values>\n\
+    <value>polygon: (-0.065,202.85;-0.065,203.15;0.065,203.15;0.065,202.85)</value>\n\
+    <value>\[#m3_ratio\] float: 302.641025641</value>\n\
+    <value>\[#sum_m1_m3\] float: 322.158974359</value>\n   </values>\n  </item>\n"
+set reports [dict create \
+    clean "$head <items>\n </items>\n</report-database>\n" \
+    empty_items "$head <items/>\n</report-database>\n" \
+    violation "$head <items>\n$item </items>\n</report-database>\n" \
+    cut [string range "$head <items>\n$item </items>\n</report-database>\n" 0 end-40] \
+    no_items "$head</report-database>\n" \
+    no_rules "<?xml version=\"1.0\" encoding=\"utf-8\"?>\n<report-database>\n <items>\n </items>\n</report-database>\n" \
+    no_ratio "$head <items>\n[string map {sum_m1_m3 other} $item] </items>\n</report-database>\n"]
+dict for {name text} $reports {
+    set f [open [file join $folder antenna_$name.lyrdb] w]
+    puts -nonewline $f $text
+    close $f
+}
+puts "rules_cases: wrote [expr {[dict size $::rules_cases::cases] + 3}] layouts and\
+    [dict size $reports] antenna reports to $folder"
