@@ -10,23 +10,24 @@ module salta_seq (
     output logic       ready
 );
 
-    // The reset follower needs about 11 us after enable at ss_cold. A shorter
+    // The reset follower needs about 10 us of bias at ss_cold. A shorter
     // hold releases an unsettled channel, and the offset still moving is
-    // multiplied by the closed-loop gain. At 1.1 MHz with enable just ahead
-    // of an edge, a minimum of 10 released after 10.0 us and left 0.94 mV at
-    // OUT, and 11 releases after 10.9 us. Holds below this count are raised
-    // to it.
+    // multiplied by the closed-loop gain. At 1.1 MHz a minimum of 10 released
+    // 9.1 us after bias_en and left 0.94 mV at OUT, and 11 releases after
+    // 10.0 us. Holds below this count are raised to it.
     localparam logic [6:0] HOLD_MIN = 7'd11;
 
     logic       enable_meta;
     logic       enable_sync;
+    logic       enable_last;
     logic [6:0] count;
     logic [6:0] hold_cycles;
 
     // raise short holds to the minimum
     assign hold_cycles = (hold < HOLD_MIN) ? HOLD_MIN : hold;
 
-    // synchronise enable
+    // Synchronise enable in two flops. Only enable_sync may fan out, because
+    // enable_meta can still be settling from a metastable sample.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             enable_meta <= 1'b0;
@@ -37,23 +38,31 @@ module salta_seq (
         end
     end
 
-    // bias enable, held one cycle past the synchronised enable
+    // keep the synchronised enable one cycle longer
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            enable_last <= 1'b0;
+        end else begin
+            enable_last <= enable_sync;
+        end
+    end
+
+    // Hold the bias one cycle past the synchronised enable, so that
+    // amp_reset closes with the bias still on.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             bias_en <= 1'b0;
         end else begin
-            bias_en <= enable_meta | enable_sync;
+            bias_en <= enable_sync | enable_last;
         end
     end
 
-    // Count reset cycles while the bias is on. The checks use enable_meta,
-    // the value that enable_sync takes at this edge, so that amp_reset
-    // rises at the same edge as enable_sync falls, a cycle before bias_en.
+    // count reset cycles while the bias is on
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             count     <= 7'd0;
             amp_reset <= 1'b1;
-        end else if (!enable_meta) begin
+        end else if (!enable_sync) begin
             count     <= 7'd0;
             amp_reset <= 1'b1;
         end else if (bias_en && amp_reset) begin
@@ -69,7 +78,7 @@ module salta_seq (
         if (!rst_n) begin
             ready <= 1'b0;
         end else begin
-            ready <= enable_meta & ~amp_reset;
+            ready <= enable_sync & ~amp_reset;
         end
     end
 

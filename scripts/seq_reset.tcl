@@ -43,4 +43,4 @@ foreach line [split [string trim $log] \n] {
 if {[catch {::salta::sequence::reset_count $log} unknowns]} {
     fail $unknowns
 }
-puts "unknown_outputs = $unknowns"
+::salta::sequence::finish seq_reset unknown_outputs $unknowns

@@ -4,7 +4,9 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval ::salta::sequence {
     namespace export reference_reset reference_step check reset_count
-    variable hold_min {}
+    # The channel's minimum hold, kept apart from the RTL's HOLD_MIN so that
+    # a lower value there fails the bench instead of passing with it
+    variable hold_min 11
     variable outputs {bias_en amp_reset ready}
     variable columns {time v(clk) v(rst_n) v(enable)
         v(hold0) v(hold1) v(hold2) v(hold3) v(hold4) v(hold5) v(hold6)
@@ -13,30 +15,32 @@ namespace eval ::salta::sequence {
 
 # Return the state that rst_n forces
 proc ::salta::sequence::reference_reset {} {
-    return [dict create meta 0 sync 0 bias_en 0 amp_reset 1 ready 0 count 0]
+    return [dict create meta 0 sync 0 last 0 bias_en 0 amp_reset 1 ready 0 count 0]
 }
 
 # Advance the reference by one rising clock edge, with enable and hold
 # sampled just before it. The count holds the cycles that bias_en has spent
 # high since the last abort, so a one-cycle dip of enable, which leaves
-# bias_en high, restarts the count at the edge where the synchronised
-# enable falls.
+# bias_en high, restarts the count at the edge that finds the synchronised
+# enable low.
 proc ::salta::sequence::reference_step {state enable hold} {
     variable hold_min
     set needed [expr {max($hold, $hold_min)}]
     set meta [dict get $state meta]
     set sync [dict get $state sync]
+    set last [dict get $state last]
     set bias_en [dict get $state bias_en]
     set amp_reset [dict get $state amp_reset]
     set count [dict get $state count]
 
     # synchronise enable in two flops, keep the bias one cycle longer
-    set next_sync $meta
     set next_meta [expr {$enable ? 1 : 0}]
-    set next_bias [expr {$next_sync || $sync}]
+    set next_sync $meta
+    set next_last $sync
+    set next_bias [expr {$sync || $last}]
 
     # abort, count or hold the release
-    if {!$next_sync} {
+    if {!$sync} {
         set next_count 0
         set next_reset 1
     } elseif {$amp_reset && $bias_en} {
@@ -48,9 +52,9 @@ proc ::salta::sequence::reference_step {state enable hold} {
     }
 
     # ready a cycle after the release, gone with the reset
-    set next_ready [expr {!$amp_reset && !$next_reset}]
+    set next_ready [expr {$sync && !$amp_reset}]
 
-    return [dict create meta $next_meta sync $next_sync bias_en $next_bias \
+    return [dict create meta $next_meta sync $next_sync last $next_last bias_en $next_bias \
         amp_reset $next_reset ready $next_ready count $next_count]
 }
 
@@ -353,5 +357,17 @@ proc ::salta::sequence::rtl_hold_min {path} {
     return [scan [lindex $found 1] %d]
 }
 
-set ::salta::sequence::hold_min [::salta::sequence::rtl_hold_min \
-    [file join [file dirname [file dirname [file normalize [info script]]]] rtl salta_seq.sv]]
+# Print a bench's figure and leave with 1 when it counts any failure, so
+# that make stops on it
+proc ::salta::sequence::finish {job figure count} {
+    if {![string is entier -strict $count] || $count < 0} {
+        puts "$job: '$count' is no count of failures"
+        exit 1
+    }
+    puts "$figure = $count"
+    if {$count > 0} {
+        puts "$job: $count failures"
+        exit 1
+    }
+    exit 0
+}

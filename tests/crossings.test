@@ -8,31 +8,18 @@ source [file join $root scripts crossings.tcl]
 namespace path ::salta::crossings
 set cases [file join $root tests cases]
 set crossings {ss_bcs sf}
+set benches {cmrr powerdown channel noise leak}
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] salta_crossings_[pid]]
 file mkdir $scratch
-puts "crossings: case tables in $cases, corners $crossings"
+puts "crossings: case tables in $cases, crossings $crossings"
 
-# read the rows and corners of the case configuration
-proc case_config {} {
-    set rows [dict create]
-    set corners [dict create]
-    foreach entry [read_config [file join $::cases crossings_rows.toml]] {
-        if {[dict get $entry kind] eq "spec"} {
-            dict set rows [dict get $entry name] $entry
-        } else {
-            dict set corners [dict get $entry name] $entry
-        }
-    }
-    return [list $rows $corners]
+proc case {name} {
+    file join $::cases $name
 }
 
-proc case_rows {} {
-    lindex [case_config] 0
-}
-
-# read the run output, with the log placed in the cases folder
-proc case_output {{drop {}}} {
-    set f [open [file join $::cases crossings_output.txt]]
+# the output of a case run, with its log placed in the cases folder
+proc case_output {crossing {drop {}}} {
+    set f [open [case crossings_${crossing}_output.txt]]
     set lines [split [string trim [string map [list @cases@ $::cases] [read $f]]] \n]
     close $f
     if {$drop ne ""} {
@@ -41,40 +28,56 @@ proc case_output {{drop {}}} {
     return $lines
 }
 
-proc case_results {{values crossings_values.csv} {output {}}} {
-    if {$output eq ""} {
-        set output [case_output]
+# Lay out a run folder as signoff sim leaves it, from the case tables of a
+# crossing or from the named ones. An empty name leaves the file out.
+proc run_folder {crossing {table default} {values default}} {
+    set folder [file join $::scratch $crossing plain]
+    file delete -force $folder
+    file mkdir $folder/spec
+    if {$table eq "default"} {
+        set table crossings_${crossing}_table.md
     }
-    set found [read_output [results] $output {cmrr powerdown channel noise leak} $::crossings plain]
-    read_values $found [file join $::cases $values] [case_rows] $::crossings
+    if {$values eq "default"} {
+        set values crossings_${crossing}_values.csv
+    }
+    if {$table ne ""} {
+        file copy [case $table] $folder/spec/table.md
+    }
+    if {$values ne ""} {
+        file copy [case $values] $folder/spec/values.csv
+    }
+    return $folder
 }
 
-proc case_judged {{values crossings_values.csv}} {
-    judge [case_rows] [case_results $values] $::crossings
+proc case_gathered {crossing} {
+    gather [run_folder $crossing] [case_output $crossing] 0 $::benches $crossing
 }
 
-proc row_line {judged name} {
-    lsearch -inline -glob [dict get $judged lines] "| $name |*"
+# gather the case runs at the crossings in the given order
+proc case_found {{order {ss_bcs sf}}} {
+    set found [results]
+    foreach crossing $order {
+        set found [add $found [case_gathered $crossing] plain $crossing]
+    }
+    return $found
 }
 
-proc case_page {found} {
-    lassign [case_config] rows corners
+proc case_page {found {crossings {}}} {
+    if {$crossings eq ""} {
+        set crossings $::crossings
+    }
+    set corners [lmap corner [corners [case crossings_corners.toml]] {
+        if {[dict get $corner name] ni $crossings} continue
+        set corner
+    }]
     set run [dict create commit abc1234 dirty_paths 0 tree_changed 0 config char/crossings.toml \
-        crossings $::crossings corners $corners netlists {} minutes 24 out build/crossings \
-        runs [list plain [list {cmrr powerdown channel noise leak} --samples 0]]]
-    page $run [judge $rows $found $::crossings] [dict get $found failures]
+        corners $corners netlists [dict get $found netlists] minutes 24 \
+        out build/crossings runs {plain {benches {cmrr powerdown channel noise leak} samples 0}}]
+    page $run [summary $found $crossings] [dict get $found failures]
 }
 
-# write the data lines of a values file in the other order
-proc reversed_copy {name} {
-    set f [open [file join $::cases $name]]
-    set lines [split [string trim [read $f]] \n]
-    close $f
-    set path [file join $::scratch reversed_$name]
-    set f [open $path w]
-    puts $f [join [list [lindex $lines 0] {*}[lreverse [lrange $lines 1 end]]] \n]
-    close $f
-    return $path
+proc row_line {summary text} {
+    lsearch -inline -glob [dict get $summary lines] "| $text *"
 }
 
 # loading
@@ -83,226 +86,235 @@ test load-no-run {sourcing the script defines its steps and runs nothing} -body 
     list [pwd] [llength [info commands ::salta::crossings::main]] [dict keys $::salta::crossings::runs]
 } -result [list $start 1 {plain cmrr}]
 
-test load-config {the case configuration holds two corners and six rows} -body {
-    lassign [case_config] rows corners
-    list [dict keys $corners] [dict keys $rows] [dict get $rows cmrr_low_supply at] [dict get $rows noise_stretch corners]
-} -result {{ss_bcs sf} {cmrr pd_current gain noise_stretch xp_vcm cmrr_low_supply} {{vdd = 1.08}} tt}
+# corners
 
-# worst figure
+test corners-project {the project's crossings are the six corners of char/crossings.toml} -body {
+    lmap corner [corners [file join $root char crossings.toml]] {dict get $corner name}
+} -result {ff_low_supply ss_high_supply ss_bcs ff_wcs sf fs}
 
-test worst-min-known {the min row keeps its lowest sample at each corner and over both} -body {
-    set rows [case_rows]
-    set found [case_results]
-    set row [dict get $rows cmrr]
-    set ss [dict get $found values cmrr,ss_bcs]
-    set sf [dict get $found values cmrr,sf]
-    list [worst $row $ss] [worst $row $sf] [worst $row [concat $sf $ss]]
-} -result {76.4239 80.8463 76.4239}
-
-test worst-max-known {the max row keeps its highest sample at each corner and over both} -body {
-    set rows [case_rows]
-    set found [case_results]
-    set row [dict get $rows pd_current]
-    set ss [dict get $found values pd_current,ss_bcs]
-    set sf [dict get $found values pd_current,sf]
-    list [worst $row $ss] [worst $row $sf] [worst $row [concat $ss $sf]]
-} -result {0.089923 1.2503 1.2503}
-
-test worst-two-sided {a row with both limits keeps the sample nearer either limit} -body {
-    set row [dict get [case_rows] gain]
-    list [worst $row {39.9865 40.0041}] [worst $row {39.5 40.6}] [worst $row {40.6 39.5}] [worst $row {38.2 41.5}]
-} -result {39.9865 40.6 40.6 38.2}
-
-test worst-tie {two values at the same margin give one worst in either order} -body {
-    set row [dict get [case_rows] gain]
-    list [worst $row {39.5 40.5}] [worst $row {40.5 39.5}] [worst $row {40.5 39.75 39.5}] [worst $row {39.5 39.5}]
-} -result {39.5 39.5 39.5 39.5}
-
-test worst-cells-known {each row shows its worst at each corner} -body {
-    set judged [case_judged]
-    join [dict get $judged lines] \n
-} -result {| cmrr | min 50 dB | 20 samples | 76.42 | 80.85 |
-| pd_current | max 1 uA |  | 0.08992 | **1.25 missed** |
-| gain | min 39, max 41 dB |  | 39.99 | 40.6 |
-| noise_stretch | max 4 uVrms | stretch | 4.611 | 3.507 |
-| xp_vcm | max 20 mV |  | **failed** | 0.7204 |
-| cmrr_low_supply | min 50 dB | 20 samples, at vdd 1.08 | 76.42 | 81.28 |}
-
-test worst-either-order {every unequal sample list gives one worst in any order} -body {
-    set rows [case_rows]
-    set found [case_results]
-    set differ {}
-    dict for {key values} [dict get $found values] {
-        set row [dict get $rows [lindex [split $key ,] 0]]
-        set picks [lsort -unique [list [worst $row $values] [worst $row [lreverse $values]] \
-            [worst $row [lsort -real $values]] [worst $row [lsort -real -decreasing $values]]]]
-        if {[llength $picks] != 1} {
-            lappend differ $key $picks
-        }
+test corners-known {each case corner keeps its settings} -body {
+    lmap corner [corners [case crossings_corners.toml]] {
+        list [dict get $corner name] [dict get $corner process] [dict get $corner vdd] [dict get $corner temp] \
+            [expr {[dict exists $corner res] ? [dict get $corner res] : "typ"}]
     }
-    set differ
-} -result {}
+} -result {{ss_bcs ss 1.08 0 bcs} {sf sf 1.2 27 typ}}
 
-test worst-file-order {the lines of values.csv in the other order give the same page} -setup {
-    set path [reversed_copy crossings_values.csv]
-} -body {
-    set rows [case_rows]
-    set forward [case_results]
-    set backward [read_output [results] [case_output] {cmrr powerdown channel noise leak} $::crossings plain]
-    set backward [read_values $backward $path $rows $::crossings]
-    expr {[case_page $forward] eq [case_page $backward]}
-} -cleanup {
-    file delete $path
-} -result 1
+foreach {name file message} {
+    none crossings_no_corner.toml {*lists no corner}
+    garbled crossings_garbled.toml {*cannot be read*}
+    absent crossings_absent.toml {*no configuration*crossings_absent.toml}
+} {
+    test corners-$name "a configuration: $name stops the script" -body {
+        corners [case $file]
+    } -returnCodes error -match glob -result $message
+}
 
-# misses
+# status tables
 
-test miss-marked {a figure past its limit is marked and listed} -body {
-    set judged [case_judged]
-    set text [case_page [case_results]]
-    list [dict get $judged misses] \
-        [string match "*\n- pd_current at sf: 1.25 uA against max 1 uA\n*" $text] \
-        [string match "*Every row that binds at the crossings was met.*" $text] \
-        [passed $judged {}]
-} -result {{{pd_current sf 1.2503 {{max 1}} uA}} 1 0 0}
+test table-known {the case table holds six rows with their worst and status} -body {
+    lmap row [read_table [case crossings_sf_table.md]] {
+        list [dict get $row worst] [dict get $row status]
+    }
+} -result {{80.846 {met on the schematic}} {1.2503 {missed on the schematic}} {40.6 {met on the schematic}} {3.5071 {met on the schematic}} {0.72042 {met on the schematic}} {81.283 {met on the schematic}}}
 
-test miss-met-unmarked {rows within their limits are not marked} -body {
-    set judged [case_judged]
-    lmap name {cmrr gain cmrr_low_supply} {string match *missed* [row_line $judged $name]}
-} -result {0 0 0}
+test table-not-measured {a row without a figure keeps its status and no worst} -body {
+    set row [lindex [read_table [case crossings_ss_bcs_table.md]] 4]
+    list [dict get $row worst] [dict get $row status] [dict get $row limit]
+} -result {{} {not measured} {at most 20}}
 
-test miss-stretch-unmarked {a stretch row past its goal is shown and not marked} -body {
-    set judged [case_judged]
-    list [row_line $judged noise_stretch] [lsearch -index 0 [dict get $judged misses] noise_stretch]
-} -result {{| noise_stretch | max 4 uVrms | stretch | 4.611 | 3.507 |} -1}
+foreach {name file message} {
+    absent crossings_absent.md {*no table*crossings_absent.md}
+    empty crossings_empty.md {*crossings_empty.md is empty}
+    no-status crossings_table_no_status.md {*has no column Status}
+    no-rule crossings_table_no_rule.md {*line 2 *is no header rule}
+    short-line crossings_table_short_line.md {*line 5 *has 7 cells, the header 8}
+    bad-worst crossings_table_bad_worst.md {*line 4 *"1.25O3" as the worst of a judged row, not a finite number}
+    repeat crossings_table_repeat.md {*line 9 *repeats the row "CMRR at 50 Hz, worst of a fixed-seed*}
+} {
+    test table-$name "table.md: $name stops the script" -body {
+        read_table [case $file]
+    } -returnCodes error -match glob -result $message
+}
 
-test miss-none {a run with every row met says so and passes} -body {
-    set found [case_results crossings_values.csv [case_output {leak ss_bcs:*}]]
-    dict set found values xp_vcm,ss_bcs 3.9788
-    dict set found values pd_current,sf 0.080749
-    set judged [judge [case_rows] $found $::crossings]
-    set text [case_page $found]
-    list [dict get $judged misses] [string match "*Every row that binds at the crossings was met.*" $text] \
-        [string match "*Every run gave its figures.*" $text] [passed $judged [dict get $found failures]]
-} -result {{} 1 1 1}
+# values
 
-# failed runs
-
-test failed-bench {a bench that failed at one corner is marked and listed with its log} -body {
-    set found [case_results]
-    set judged [judge [case_rows] $found $::crossings]
-    set text [case_page $found]
-    list [lrange [lindex [dict get $found failures] 0] 0 2] [dict get $judged gaps] \
-        [string match "*\n- `leak` at ss_bcs: ngspice stopped before the operating point; see *\n  - log: `Warning: singular matrix:  check node x1.xp`\n  - log: `Error: no convergence in the operating point`\n  - log: `Error: gmin stepping failed`\n*" $text] \
-        [string match "*Every run gave its figures.*" $text] [passed $judged [dict get $found failures]]
-} -result {{leak ss_bcs {}} {} 1 0 0}
-
-test failed-figures-unused {a failed bench's printed figures are not taken} -body {
-    set rows [case_rows]
-    set found [case_results]
-    dict set found printed leak.xp_vcm_mv,ss_bcs 3.9788
-    row_line [judge $rows $found $::crossings] xp_vcm
-} -result {| xp_vcm | max 20 mV |  | **failed** | 0.7204 |}
-
-test failed-run {a run that left no table fails every bench at every corner} -body {
-    set found [fail_run [results] {cmrr powerdown} $::crossings {{signoff: cmrr.sp not found}} 2 build/crossings/plain.log]
-    set judged [judge [case_rows] $found $::crossings]
-    set text [case_page $found]
-    list [lmap failure [dict get $found failures] {lrange $failure 0 1}] \
-        [llength [regexp -all -inline {\n- `\w+` at \w+: signoff: cmrr.sp not found} $text]] \
-        [string match "*Every run gave its figures.*" $text] [passed $judged [dict get $found failures]]
-} -result {{{cmrr ss_bcs} {cmrr sf} {powerdown ss_bcs} {powerdown sf}} 4 0 0}
-
-test failed-run-silent {a run that printed nothing is given its exit code} -body {
-    set found [fail_run [results] {cmrr} {ss_bcs} {} 139 build/crossings/cmrr.log]
-    lindex [dict get $found failures] 0 3
-} -result {signoff sim exited with code 139 and printed nothing}
-
-test failed-no-table {a run is taken as failed without values.csv or its closing line} -setup {
-    set folder [file join $::scratch run]
-    file mkdir $folder/spec
-} -body {
-    set closing {{Not a sign-off. Schematic of salta_input; runs in x}}
-    set before [left_table $folder $closing]
-    set f [open $folder/spec/values.csv w]
-    puts $f "row,where,value,unit,netlist"
-    close $f
-    list $before [left_table $folder {}] [left_table $folder $closing]
-} -cleanup {
-    file delete -force $folder
-} -result {0 0 1}
-
-test failed-gap {a row without a figure where no run failed is listed and fails} -body {
-    set found [case_results crossings_values.csv [case_output {leak ss_bcs:*}]]
-    set judged [judge [case_rows] $found $::crossings]
-    set text [case_page $found]
-    list [dict get $judged gaps] [row_line $judged xp_vcm] \
-        [string match "*\n- row xp_vcm has no figure at ss_bcs, and no run failed there\n*" $text] \
-        [string match "*Every run gave its figures.*" $text] [passed $judged [dict get $found failures]]
-} -result {{{xp_vcm ss_bcs}} {| xp_vcm | max 20 mV |  | **failed** | 0.7204 |} 1 0 0}
-
-test failed-no-value {a figure signoff printed as none is marked and fails} -body {
-    set found [case_results]
-    dict set found values gain,sf none
-    set judged [judge [case_rows] $found $::crossings]
-    list [row_line $judged gain] [dict get $judged gaps] [passed $judged {}]
-} -result {{| gain | min 39, max 41 dB |  | 39.99 | **no value** |} {{gain sf}} 0}
-
-test failed-unmeasured {a row signoff did not measure is listed and fails} -body {
-    set output [lmap line [case_output] {
-        string map {{row gain, met on the schematic: 40.6 dB (at least 39, at most 41) at sf; 4 values from 39.5 to 40.6}
-            {row gain, not measured: no figure channel.gain_db}} $line
-    }]
-    set found [case_results crossings_values.csv $output]
-    set judged [judge [case_rows] $found $::crossings]
-    list [dict get $judged unmeasured] [string match "*\n- row gain has no verdict: no figure channel.gain_db\n*" [case_page $found]] \
-        [passed $judged {}]
-} -result {{{gain {no figure channel.gain_db}}} 1 0}
-
-# damaged inputs
+test values-known {every value of the case values.csv is kept in order} -body {
+    set values [read_values [case crossings_sf_values.csv] sf]
+    list [llength $values] [lindex $values 0] [lindex $values end]
+} -result {11 {cmrr {sf sample 1} 81.2834} {cmrr_low_supply {sf vdd=1.08 sample 2} 89.671}}
 
 foreach {name file message} {
     absent crossings_absent.csv {*no table*crossings_absent.csv}
     empty crossings_empty.csv {*crossings_empty.csv is empty}
     no-value-column crossings_no_value.csv {*has no column value}
-    not-number crossings_not_number.csv {*line 12 *"1.25O3" for row pd_current, not a finite number}
-    nan crossings_nan.csv {*line 7 *"nan" for row cmrr, not a finite number}
-    blank-value crossings_blank_value.csv {*line 16 *"" for row gain, not a finite number}
-    unknown-row crossings_unknown_row.csv {*line 19 *unknown row "xn_out"}
-    unknown-corner crossings_unknown_corner.csv {*line 15 *unknown corner "tt"}
-    short-line crossings_short_line.csv {*line 10 *has 3 fields, the header 5}
+    not-number crossings_not_number.csv {*line 6 *"1.25O3" for row pd_current, not a finite number}
+    nan crossings_nan.csv {*line 3 *"nan" for row cmrr, not a finite number}
+    blank-value crossings_blank_value.csv {*line 8 *"" for row gain, not a finite number}
+    other-corner crossings_unknown_corner.csv {*line 10 *lies at "tt", not at sf}
+    short-line crossings_short_line.csv {*line 4 *has 3 fields, the header 5}
 } {
     test values-$name "values.csv: $name stops the script" -body {
-        case_results $file
+        read_values [case $file] sf
     } -returnCodes error -match glob -result $message
 }
 
-test values-all-kept {every line of the case values.csv is kept} -body {
-    set count 0
-    dict for {key values} [dict get [case_results] values] {
-        incr count [llength $values]
+test values-wrong-run {the values of another crossing stop the script} -body {
+    read_values [case crossings_sf_values.csv] ss_bcs
+} -returnCodes error -match glob -result {*line 2 *lies at "sf", not at ss_bcs}
+
+test values-stale-table {a worst that values.csv does not hold stops the script} -body {
+    check_values [read_table [case crossings_table_stale.md]] [read_values [case crossings_sf_values.csv] sf] table.md
+} -returnCodes error -match glob -result {*row "Midband gain after a sequenced wake, every corner" of table.md has the worst 40.7 at "sf"*}
+
+test values-both-tables {each worst of both case tables is a value at its place} -body {
+    foreach crossing $crossings {
+        check_values [read_table [case crossings_${crossing}_table.md]] \
+            [read_values [case crossings_${crossing}_values.csv] $crossing] table.md
     }
-    set count
-} -result 22
-
-foreach {name file message} {
-    absent crossings_absent.md {*no table*crossings_absent.md}
-    empty crossings_empty.md {*crossings_empty.md is empty}
-    missing-row crossings_table_no_row.md {*row xp_vcm is missing from*crossings_table_no_row.md}
-} {
-    test table-$name "table.md: $name stops the script" -body {
-        check_table [file join $::cases $file] [case_rows] [dict get [case_results] verdicts] plain
-    } -returnCodes error -match glob -result $message
-}
-
-test table-whole {the case table.md holds every judged row} -body {
-    check_table [file join $::cases crossings_table.md] [case_rows] [dict get [case_results] verdicts] plain
 } -result {}
 
-test output-unknown-row {a verdict on a row the configuration lacks stops the script} -body {
-    set output [linsert [case_output] end {row xn_out, met on the schematic: 9.4468 mV (at most 20) at sf; 1 values}]
-    judge [case_rows] [case_results crossings_values.csv $output] $::crossings
-} -returnCodes error -match glob -result {*judged the row xn_out*}
+# gathered runs
+
+test gather-known {a run gives its rows, its failed bench and its netlists} -body {
+    set gathered [case_gathered ss_bcs]
+    list [llength [dict get $gathered rows]] [lmap failure [dict get $gathered failures] {lrange $failure 0 2}] \
+        [dict get $gathered netlists]
+} -result {6 {{leak ss_bcs {}}} {sg13g2_buf_1, salta_input, salta_bias, salta_ref}}
+
+test gather-log {a failed bench keeps the first reasons of its log} -body {
+    lindex [dict get [case_gathered ss_bcs] failures] 0 5
+} -result {{Warning: singular matrix:  check node x1.xp} {Error: no convergence in the operating point} {Error: gmin stepping failed}}
+
+test gather-no-values {a run without values.csv fails every bench with signoff's last line} -body {
+    set gathered [gather [run_folder sf default ""] {{signoff: cmrr.sp not found}} 2 {cmrr powerdown} sf]
+    list [dict get $gathered rows] [lmap failure [dict get $gathered failures] {lrange $failure 0 3}]
+} -result {{} {{cmrr sf {} {signoff: cmrr.sp not found}} {powerdown sf {} {signoff: cmrr.sp not found}}}}
+
+test gather-no-closing {a run without its closing line fails though its tables are there} -body {
+    set gathered [gather [run_folder sf] [case_output sf {Not a sign-off*}] 1 {cmrr} sf]
+    list [dict get $gathered rows] [llength [dict get $gathered failures]]
+} -result {{} 1}
+
+test gather-silent {a run that printed nothing is given its exit code} -body {
+    set gathered [gather [run_folder sf "" ""] {} 139 {cmrr} sf]
+    lindex [dict get $gathered failures] 0 3
+} -result {signoff sim exited with code 139 and printed nothing}
+
+test gather-silent-bench {a bench that printed neither figures nor a reason fails} -body {
+    set gathered [gather [run_folder sf] [case_output sf {noise sf:*}] 0 $benches sf]
+    lmap failure [dict get $gathered failures] {lrange $failure 0 3}
+} -result {{noise sf {} {signoff sim printed nothing for it}}}
+
+test gather-damaged {a run with a damaged table stops the script} -body {
+    gather [run_folder sf crossings_table_short_line.md] [case_output sf] 0 $benches sf
+} -returnCodes error -match glob -result {*line 5 *has 7 cells*}
+
+# page
+
+test cells-known {each row shows signoff's worst and status at each crossing} -body {
+    join [dict get [summary [case_found] $crossings] lines] \n
+} -result {| CMRR at 50 Hz, worst of a fixed-seed mismatch run, input network as schematic | at least 50 dB | 76.424 | 80.846 |
+| Power-down supply current | at most 1 uA | 0.089923 | **1.2503 missed** |
+| Midband gain after a sequenced wake, every corner | at least 39, at most 41 dB | 39.987 | 40.6 |
+| Input-referred noise at typical, stretch goal | at most 4 uVrms | 4.6113 (stretch goal missed) | 3.5071 |
+| X+ less VCM at the operating point, the pseudo-resistor's DC drop | at most 20 mV | **not measured** | 0.72042 |
+| CMRR at 50 Hz at ff, 1.08 V, 70 C, worst of a fixed-seed mismatch run | at least 50 dB | 76.424 | 81.283 |}
+
+test cells-run-order {gathering the crossings in the other order gives the same page} -body {
+    expr {[case_page [case_found {ss_bcs sf}]] eq [case_page [case_found {sf ss_bcs}]]}
+} -result 1
+
+test cells-unequal {each crossing keeps its own figure in either order} -body {
+    set forward [row_line [summary [case_found {ss_bcs sf}] $crossings] Power-down]
+    set backward [row_line [summary [case_found {sf ss_bcs}] $crossings] Power-down]
+    list $forward [expr {$forward eq $backward}]
+} -result {{| Power-down supply current | at most 1 uA | 0.089923 | **1.2503 missed** |} 1}
+
+test cells-absent {a row that one crossing did not report is marked and is a gap} -body {
+    set found [results]
+    set found [add $found [gather [run_folder ss_bcs] [case_output ss_bcs] 0 $benches ss_bcs] plain ss_bcs]
+    set gathered [case_gathered sf]
+    dict set gathered rows [lrange [dict get $gathered rows] 0 end-1]
+    set found [add $found $gathered plain sf]
+    set summary [summary $found $crossings]
+    list [row_line $summary "CMRR at 50 Hz at ff*"] [lindex [dict get $summary gaps] end]
+} -result {{| CMRR at 50 Hz at ff, 1.08 V, 70 C, worst of a fixed-seed mismatch run | at least 50 dB | 76.424 | **absent** |} {{CMRR at 50 Hz at ff, 1.08 V, 70 C, worst of a fixed-seed mismatch run} sf {no run reported it}}}
+
+test cells-twice {a row reported by two runs at one crossing stops the script} -body {
+    set found [add [results] [case_gathered sf] plain sf]
+    add $found [case_gathered sf] cmrr sf
+} -returnCodes error -match glob -result {*comes from two runs at sf}
+
+test miss-listed {a row that signoff missed is listed, and the run fails} -body {
+    set found [case_found]
+    set summary [summary $found $crossings]
+    set text [case_page $found]
+    list [dict get $summary misses] \
+        [string match "*\n- Power-down supply current at sf: 1.2503 uA against at most 1 uA\n*" $text] \
+        [string match "*Every row that binds at the crossings was met.*" $text] [passed $summary {}]
+} -result {{{{Power-down supply current} sf 1.2503 {at most 1} uA}} 1 0 0}
+
+test miss-stretch {a stretch goal that signoff missed is shown and not listed} -body {
+    set summary [summary [case_found] $crossings]
+    lsearch -index 0 [dict get $summary misses] "Input-referred noise at typical, stretch goal"
+} -result -1
+
+test miss-none {a run in which signoff met every row says so and passes} -body {
+    set found [results]
+    set gathered [case_gathered sf]
+    set rows [dict get $gathered rows]
+    set row [lindex $rows 1]
+    dict set row status "met on the schematic"
+    lset rows 1 $row
+    dict set gathered rows $rows
+    set found [add $found $gathered plain sf]
+    set summary [summary $found {sf}]
+    set text [case_page $found {sf}]
+    list [dict get $summary misses] [dict get $summary gaps] \
+        [string match "*Every row that binds at the crossings was met.*" $text] \
+        [string match "*Every run gave its figures.*" $text] [passed $summary [dict get $found failures]]
+} -result {{} {} 1 1 1}
+
+test failed-listed {a failed bench is listed with its log, and its row as a gap} -body {
+    set found [case_found]
+    set summary [summary $found $crossings]
+    set text [case_page $found]
+    list [dict get $summary gaps] \
+        [string match "*\n- `leak` at ss_bcs: ngspice stopped before the operating point; see *\n  - log: `Warning: singular matrix:  check node x1.xp`\n  - log: `Error: no convergence in the operating point`\n  - log: `Error: gmin stepping failed`\n*" $text] \
+        [string match "*Every run gave its figures.*" $text] [passed $summary [dict get $found failures]]
+} -result {{{{X+ less VCM at the operating point, the pseudo-resistor's DC drop} ss_bcs {not measured}}} 1 0 0}
+
+test failed-run {a run that left no tables fails, and its rows are gaps} -body {
+    set found [add [results] [case_gathered ss_bcs] plain ss_bcs]
+    set found [add $found [gather [run_folder sf "" ""] {{signoff: cmrr.sp not found}} 2 $benches sf] plain sf]
+    set summary [summary $found $crossings]
+    list [llength [dict get $found failures]] [llength [dict get $summary gaps]] [passed $summary [dict get $found failures]]
+} -result {6 7 0}
+
+test page-netlists {the page names the cells on the schematic of each run} -body {
+    set text [case_page [case_found]]
+    string match "*\n| plain | ss_bcs | sg13g2_buf_1, salta_input, salta_bias, salta_ref | `build/crossings/ss_bcs/plain` |\n*" $text
+} -result 1
+
+# options
+
+test options-unknown {an unknown option stops the script} -body {
+    main {-corner sf}
+} -cleanup {
+    cd $start
+} -returnCodes error -result {crossings: unknown option -corner}
+
+test options-no-value {an option without a value stops the script} -body {
+    main {-benches}
+} -cleanup {
+    cd $start
+} -returnCodes error -result {crossings: option -benches has no value}
+
+test options-no-crossing {a crossing that the configuration lacks stops the script before any run} -body {
+    main {-crossings nokit -out build/crossings_test -doc build/crossings_test.md}
+} -cleanup {
+    cd $start
+} -returnCodes error -result {crossings: char/crossings.toml has no corner nokit}
 
 file delete -force $scratch
 cleanupTests

@@ -1,0 +1,4 @@
+# Crossing test configuration that is no TOML
+
+[[corner]
+name = "ss_bcs

@@ -1,0 +1,4 @@
+# Crossing test configuration without corners
+
+include = "signoff/salta.toml"
+name = "salta_crossings"
