@@ -8,8 +8,9 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 xref en vcm vdd 0 salta_ref
 
-* input step into a follower, for the slew rate
-vstep inr vcm pulse(0 150m 20u 10n 10n 20u)
+* A 200 mV step down into a follower, for the slew rate. It saturates the
+* pair, and a step up would leave the pair's input range at ss_cold.
+vstep inr vcm pulse(0 -200m 20u 10n 10n 20u)
 xbiasr en vbpr vbnr vdd 0 salta_bias
 xampr inr outr outr vbpr vbnr en vdd 0 salta_amp
 cloadr outr 0 10p

@@ -26,12 +26,19 @@ xbias en vbp vbn vdd 0 salta_bias
 xref en vcm vdd 0 salta_ref
 cload out 0 10p
 
+* input network alone in reset, a 10 mV step on its positive lead at 3 us,
+* with VCM and OUT held by a source, for the switch resistance
+vcmsw vcmsw 0 {0.2*vdd}
+vlead leadsw 0 pwl(0 0 3u 0 3.001u 10m)
+vonsw onsw 0 {vdd}
+xsw leadsw 0 xpsw xnsw vcmsw vcmsw onsw onsw vdd 0 salta_input
+
 .control
-save v(out) v(vcm) v(rst) v(en) i(vdd)
+save v(out) v(vcm) v(rst) v(en) i(vdd) v(leadsw) v(xpsw) v(vcmsw)
 tran 0.01u 212u 0 0.1u
 set wr_singlescale
 set wr_vecnames
-wrdata front_wake.txt v(out) v(vcm) v(rst) v(en) i(vdd)
+wrdata front_wake.txt v(out) v(vcm) v(rst) v(en) i(vdd) v(leadsw) v(xpsw) v(vcmsw)
 .endc
 
 .end

@@ -6,7 +6,7 @@
 module salta_channel_model (inp, inn, out, en, rst, vdd, vss);
     inout inp, inn, out, en, rst, vdd, vss;
     electrical inp, inn, out, en, rst, vdd, vss;
-    electrical ap, an, xp, xn, vcm, bias, stage1, stage2, noise;
+    electrical ap, an, xp, xn, vcm, bias, stage1, stage2, noise, kick;
 
     // Defaults are the typical corner's fit (model bench at tt). The model
     // bench writes a card of its own at every corner.
@@ -21,8 +21,8 @@ module salta_channel_model (inp, inn, out, en, rst, vdd, vss);
     // amplifier, two dominant poles
     parameter real a0 = 2.14e5 from (1:inf);
     parameter real p1 = 3.08 from (0:inf);
-    parameter real p2 = 2.35e6 from (0:inf);
-    parameter real v_pair = 0.228 from (0:inf);
+    parameter real p2 = 2.32e6 from (0:inf);
+    parameter real v_pair = 0.0513 from (0:inf);
     parameter real out_low = 0 from [0:inf);
     parameter real out_high = 1.2 from (0:inf);
     parameter real r_out = 100 from (0:inf);
@@ -38,8 +38,10 @@ module salta_channel_model (inp, inn, out, en, rst, vdd, vss);
     parameter real tau_ref = 0.157e-6 from (0:inf);
     parameter real tau_keep = 1e-3 from (0:inf);
     parameter real tau_bias = 1.73e-6 from (0:inf);
-    parameter real r_switch = 5e3 from (0:inf);
-    parameter real release_step = -0.098e-3 ;
+    parameter real r_switch = 1.94e3 from (0:inf);
+    parameter real release_step = -0.095e-3 ;
+    parameter real kick_step = -0.774e-3 ;
+    parameter real tau_kick = 11.1e-9 from (0:inf);
     parameter real r_pulldown = 1e4 from (0:inf);
 
     // supply current
@@ -114,10 +116,14 @@ module salta_channel_model (inp, inn, out, en, rst, vdd, vss);
         tau2 = 1 / (2 * `M_PI * p2);
         I(stage2, vss) <+ tau2 * ddt(V(stage2, vss)) + V(stage2, vss) - V(stage1, vss);
 
+        // Switch charge that OUT sheds at a release, before the two sides
+        // cancel: a high-pass of the reset level, -1 just after the release.
+        I(kick, vss) <+ tau_kick * ddt(V(kick, vss)) + V(kick, vss) - tau_kick * ddt(reset);
+
         // Output swing between its limits, with rounded corners. The small
         // slope left beyond the limits keeps Newton's steps finite at DC.
         target = out_low + softplus(V(stage2, vss) - out_low) - softplus(V(stage2, vss) - out_high)
-            + slope_beyond * V(stage2, vss);
+            + slope_beyond * V(stage2, vss) - kick_step * V(kick, vss);
         I(out, vss) <+ on * bias_level * (V(out, vss) - target) / r_out;
         I(out, vss) <+ (1 - on) * V(out, vss) / r_pulldown;
 

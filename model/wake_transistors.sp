@@ -8,11 +8,13 @@ Channel wake on transistors, for the model comparison
 vdd vdd 0 {vdd}
 vddd vddd 0 {vdd}
 
-* electrodes
-rep 0 inp 51k
-cep 0 inp 47n
-ren 0 inn 51k
-cen 0 inn 47n
+* electrodes, with a 4 mV differential step up after the wake window and down again
+vstepp bodyp 0 pwl(0 0 1.05m 0 1.0501m 2m 1.45m 2m 1.4501m 0)
+vstepn bodyn 0 pwl(0 0 1.05m 0 1.0501m -2m 1.45m -2m 1.4501m 0)
+rep bodyp inp 51k
+cep bodyp inp 47n
+ren bodyn inn 51k
+cen bodyn inn 47n
 
 * clock for the first 45 us, then stopped with the channel awake
 vclk clk_src 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u 45)
@@ -31,11 +33,11 @@ x1 inp inn out ready clk rst_n enable low low low high low high low vdd vddd 0 s
 cload out 0 10p
 
 .control
-save v(out) v(ready) v(enable) v(x1.rst)
-tran 0.01u 1010u 0 1u
+save v(out) v(ready) v(enable) v(x1.rst) v(bodyp) v(bodyn)
+tran 0.01u 1850u 0 1u
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt v(out) v(ready) v(enable) v(x1.rst)
+wrdata wake.txt v(out) v(ready) v(enable) v(x1.rst) v(bodyp) v(bodyn)
 .endc
 
 .end

@@ -78,10 +78,11 @@ set start [table amp_start.txt]
 set times [column $start time]
 set sweep [table amp_range.txt]
 set range [output_range [lindex [dict values $sweep] 0] [column $sweep v(outg)]]
+set slew [transition_slope $times [column $start v(outr)] 20e-6 30e-6]
 set blocks [dict merge $poles [dict create \
     out_low [dict get $range low] out_high [dict get $range high] \
     ref_level [figure $amp ref_level] \
-    slew [max_slope $times [column $start v(outr)] 20e-6 30e-6] \
+    slew [dict get $slew slope] slew_step [expr {abs([dict get $slew change])}] \
     tau_bias [rise_tau $times [column $start i(vsupply)] 1e-6] \
     tau_ref [rise_tau $times [column $start v(vcmc)] 0]]]
 
@@ -104,8 +105,13 @@ set wake [table front_wake.txt]
 set times [column $wake time]
 set release [::salta::measure::first_crossing $times [column $wake v(rst)] [expr {0.5 * $vdd}] fall]
 set level [release_level $times [column $wake v(out)] $release]
+set kick [release_kick $times [column $wake v(out)] $release]
 set supply [column $wake i(vdd)]
 dict set blocks release_step [dict get $level step]
+dict set blocks kick_step [dict get $kick kick]
+dict set blocks tau_kick [dict get $kick tau]
+dict set blocks switch_integral [switch_integral $times [column $wake v(leadsw)] \
+    [column $wake v(xpsw)] [column $wake v(vcmsw)] 2e-6]
 dict set blocks idd_off [expr {-[::salta::measure::value_at $times $supply 0.9e-6]}]
 dict set blocks idd_on [expr {-[lindex $supply end]}]
 
@@ -125,37 +131,83 @@ set check [log_figures [run_deck check_model.sp]]
 set ac [table model_ac.txt]
 set model_band [passband [column $ac frequency] [column $ac gain]]
 
-# wakes of the transistors and of the model
-set wakes {}
-foreach deck {wake_transistors.sp wake_model.sp} {
-    run_deck $deck
-    file rename -force wake.txt [file rootname $deck].txt
-    set trace [table [file rootname $deck].txt]
+# Measure the noiseless wake of a trace, from enable to OUT within 1 mV
+proc wake_us {trace vdd} {
     set lines [::salta::measure::wake_figures $trace $vdd]
-    puts "model: $deck: [lindex $lines 0]"
-    set figures [log_figures [join [lrange $lines 1 end] \n]]
-    dict set figures settle_us [expr {1e6 * [settle_time $trace $vdd]}]
-    dict set wakes $deck $figures
+    puts "model: [lindex $lines 0]"
+    return [figure [log_figures [join [lrange $lines 1 end] \n]] wake_us]
 }
-set transistor_wake [figure [dict get $wakes wake_transistors.sp] wake_us]
-set model_wake [figure [dict get $wakes wake_model.sp] wake_us]
+
+# Measure the settling of the differential step after the wake
+proc step_us {direction trace vdd} {
+    return [expr {1e6 * [step_settle $trace $direction]}]
+}
+
+# Each comparison names its decks (model/NAME_transistors.sp and
+# model/NAME_model.sp, each writing NAME.txt) and the measurement that both
+# traces get. The bench's wake error is the worst of them.
+set comparisons {
+    quiet_wake wake wake_us
+    step_rise wake {step_us rise}
+    step_fall wake {step_us fall}
+}
+
+# run each pair of decks once
+set traces {}
+foreach {comparison decks measure} $comparisons {
+    if {[dict exists $traces $decks]} {
+        continue
+    }
+    foreach side {transistors model} {
+        set deck ${decks}_$side.sp
+        run_deck $deck
+        file rename -force $decks.txt [file rootname $deck].txt
+        dict set traces $decks $side [table [file rootname $deck].txt]
+    }
+}
+
+# measure each comparison on both sides
+set errors {}
+foreach {comparison decks measure} $comparisons {
+    foreach side {transistors model} {
+        set measured($side) [{*}$measure [dict get $traces $decks $side] $vdd]
+    }
+    set error [error_pct $measured(model) $measured(transistors)]
+    puts [format "model: %s, model %.3f us, transistors %.3f us, error %.2f %%" \
+        $comparison $measured(model) $measured(transistors) $error]
+    puts [format "%s_us = %.4f" $comparison $measured(model)]
+    puts [format "transistor_%s_us = %.4f" $comparison $measured(transistors)]
+    puts [format "%s_error_pct = %.3f" $comparison $error]
+    lappend errors $comparison $error
+}
+lassign [worst_error $errors] worst error
+puts "model: the worst comparison is $worst"
+puts [format "wake_error_pct = %.3f" $error]
+
+# release step and follower settling of the first wake
+foreach side {transistors model} {
+    set trace [dict get $traces wake $side]
+    set times [column $trace time]
+    set enable [::salta::measure::first_crossing $times [column $trace v(enable)] [expr {0.5 * $vdd}] rise]
+    set release [::salta::measure::first_crossing $times [column $trace v(x1.rst)] [expr {0.5 * $vdd}] fall $enable]
+    set step($side) [expr {1e3 * [::salta::measure::release_step $times [column $trace v(out)] $release $enable]}]
+    set settle($side) [expr {1e6 * [settle_time $trace $vdd]}]
+}
+puts [format "settle_error_pct = %.3f" [error_pct $settle(model) $settle(transistors)]]
+puts [format "settle_us = %.4f" $settle(model)]
+puts [format "transistor_settle_us = %.4f" $settle(transistors)]
+puts [format "release_mv = %.4f" $step(model)]
+puts [format "transistor_release_mv = %.4f" $step(transistors)]
+puts [format "release_diff_mv = %.4f" [expr {abs($step(model) - $step(transistors))}]]
 
 # figures, the model beside the transistors
-puts [format "wake_error_pct = %.3f" [error_pct $model_wake $transistor_wake]]
-puts [format "wake_us = %.4f" $model_wake]
-puts [format "transistor_wake_us = %.4f" $transistor_wake]
-puts [format "settle_error_pct = %.3f" [error_pct \
-    [figure [dict get $wakes wake_model.sp] settle_us] [figure [dict get $wakes wake_transistors.sp] settle_us]]]
-puts [format "settle_us = %.4f" [figure [dict get $wakes wake_model.sp] settle_us]]
-puts [format "transistor_settle_us = %.4f" [figure [dict get $wakes wake_transistors.sp] settle_us]]
-puts [format "release_mv = %.4f" [figure [dict get $wakes wake_model.sp] release_mv]]
-puts [format "transistor_release_mv = %.4f" [figure [dict get $wakes wake_transistors.sp] release_mv]]
 puts [format "gain_db = %.3f" [dict get $model_band gain_db]]
 puts [format "transistor_gain_db = %.3f" [dict get $band gain_db]]
 puts [format "f_low_hz = %.5g" [dict get $model_band f_low]]
 puts [format "transistor_f_low_hz = %.5g" [dict get $band f_low]]
 puts [format "f_high_hz = %.5g" [dict get $model_band f_high]]
 puts [format "transistor_f_high_hz = %.5g" [dict get $band f_high]]
+puts [format "f_high_error_pct = %.3f" [error_pct [dict get $model_band f_high] [dict get $band f_high]]]
 puts [format "vn_uvrms = %.4f" [figure $check vn_uvrms]]
 puts [format "transistor_vn_uvrms = %.4f" [figure $front vn_uvrms]]
 puts [format "amp_a0_db = %.2f" [expr {20 * log10([dict get $poles a0])}]]

@@ -4,7 +4,8 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval ::salta::model {
     namespace export log_figures figure passband two_poles noise_fit rise_tau \
-        max_slope output_range release_level settle_time parameters model_card error_pct
+        transition_slope output_range release_level release_kick switch_integral \
+        settle_time step_settle parameters model_card error_pct worst_error
 }
 
 # Collect the "name = number" lines of a log. A name printed twice, or a
@@ -126,24 +127,24 @@ proc ::salta::model::rise_tau {times values edge} {
     return [expr {$crossing - $edge}]
 }
 
-# Largest rate of change in [start, stop], either sign
-proc ::salta::model::max_slope {times values start stop} {
+# Slope of a large step between 30 % and 70 % of the way from the level at
+# start to the level at stop. A fast feedforward jump at the edge and the
+# slow tail near the end both lie outside that span.
+proc ::salta::model::transition_slope {times values start stop {low 0.3} {high 0.7}} {
     ::salta::measure::check_lengths $times $values
-    set slope {}
-    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] \
-            v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
-        if {$t0 < $start || $t1 > $stop || $t1 <= $t0} {
-            continue
-        }
-        set rate [expr {abs($v1 - $v0) / ($t1 - $t0)}]
-        if {$slope eq {} || $rate > $slope} {
-            set slope $rate
-        }
+    set first [::salta::measure::value_at $times $values $start]
+    set last [::salta::measure::value_at $times $values $stop]
+    set change [expr {$last - $first}]
+    if {$change == 0} {
+        error "model: the waveform does not move between $start and $stop s"
     }
-    if {$slope eq {}} {
-        error "model: no samples between $start and $stop s"
+    set direction [expr {$change > 0 ? "rise" : "fall"}]
+    set early [::salta::measure::first_crossing $times $values [expr {$first + $low * $change}] $direction $start]
+    set late [::salta::measure::first_crossing $times $values [expr {$first + $high * $change}] $direction $start]
+    if {$late > $stop} {
+        error "model: the waveform reaches [expr {100 * $high}] % of its change only after $stop s"
     }
-    return $slope
+    return [dict create slope [expr {($high - $low) * abs($change) / ($late - $early)}] change $change]
 }
 
 # Output range of a closed-loop sweep: the lowest and highest output at
@@ -190,6 +191,60 @@ proc ::salta::model::release_level {times out release {before 0.5e-6}} {
     return [dict create held $held final $final step [expr {$final - $held}]]
 }
 
+# Switch kick at a release: OUT's largest excursion from its held level
+# within span after the release, and the time from that peak back to 1/e
+proc ::salta::model::release_kick {times out release {span 0.5e-6} {before 0.5e-6}} {
+    ::salta::measure::check_lengths $times $out
+    set held [::salta::measure::value_at $times $out [expr {$release - $before}]]
+    set stop [expr {$release + $span}]
+    if {$stop > [lindex $times end]} {
+        error "model: the run ends less than $span s after the release"
+    }
+    set kick 0.0
+    set peak {}
+    foreach t $times v $out {
+        if {$t >= $release && $t <= $stop && abs($v - $held) > abs($kick)} {
+            set kick [expr {$v - $held}]
+            set peak $t
+        }
+    }
+    if {$peak eq {}} {
+        error "model: OUT does not move after the release at $release s"
+    }
+    set direction [expr {$kick > 0 ? "fall" : "rise"}]
+    set back [::salta::measure::first_crossing $times $out [expr {$held + $kick / exp(1)}] $direction $peak]
+    if {$back > $stop} {
+        error "model: the kick at $release s does not decay within $span s"
+    }
+    return [dict create kick $kick tau [expr {$back - $peak}]]
+}
+
+# Integral of X less VCM after a step on the input in reset, per volt of
+# step. The charge Cin times the step passes the switch, so this is the
+# switch's resistance times Cin.
+proc ::salta::model::switch_integral {times lead x vcm edge} {
+    ::salta::measure::check_lengths $times $lead
+    ::salta::measure::check_lengths $times $x
+    ::salta::measure::check_lengths $times $vcm
+    set step [expr {[lindex $lead end] - [::salta::measure::value_at $times $lead $edge]}]
+    if {$step == 0} {
+        error "model: the lead does not step after $edge s"
+    }
+    set integral 0.0
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] \
+            x0 [lrange $x 0 end-1] x1 [lrange $x 1 end] \
+            c0 [lrange $vcm 0 end-1] c1 [lrange $vcm 1 end] {
+        if {$t0 < $edge} {
+            continue
+        }
+        set integral [expr {$integral + 0.5 * ($x0 - $c0 + $x1 - $c1) * ($t1 - $t0)}]
+    }
+    if {$integral / $step <= 0} {
+        error "model: X moves against the step on its lead"
+    }
+    return [expr {$integral / $step}]
+}
+
 # Follower settling of the first wake: from enable rising to OUT's last
 # entry into +-band of its value one window later, with ready left out
 proc ::salta::model::settle_time {table vdd {band 1e-3} {window 1e-3}} {
@@ -199,6 +254,47 @@ proc ::salta::model::settle_time {table vdd {band 1e-3} {window 1e-3}} {
     set edge [::salta::measure::first_crossing $times $enable [expr {0.5 * $vdd}] rise]
     set stop [expr {$edge + $window}]
     set final [::salta::measure::value_at $times $out $stop]
+    return [expr {[::salta::measure::last_entry $times $out $final $band $edge $stop] - $edge}]
+}
+
+# Settling of a differential input step: from the step's edge to OUT's last
+# entry into a band of share times OUT's change, where the change and the
+# final level are taken window after the edge. The input is the difference
+# of v(bodyp) and v(bodyn), and direction picks its rising or falling step.
+proc ::salta::model::step_settle {table direction {share 0.01} {window 390e-6} {minimum 50e-3}} {
+    set times [::salta::measure::column $table time]
+    set out [::salta::measure::column $table v(out)]
+    set input {}
+    foreach p [::salta::measure::column $table v(bodyp)] n [::salta::measure::column $table v(bodyn)] {
+        lappend input [expr {$p - $n}]
+    }
+    ::salta::measure::check_lengths $times $out
+    ::salta::measure::check_lengths $times $input
+
+    # find the one input step of this direction
+    set low [tcl::mathfunc::min {*}$input]
+    set high [tcl::mathfunc::max {*}$input]
+    if {$high - $low <= 0} {
+        error "model: the input never steps"
+    }
+    set edges [::salta::measure::crossings $times $input [expr {0.5 * ($low + $high)}] $direction]
+    if {[llength $edges] != 1} {
+        error "model: [llength $edges] input steps that $direction, not one"
+    }
+    set edge [lindex $edges 0]
+    set stop [expr {$edge + $window}]
+
+    # change of OUT, which must follow the input's sign
+    set held [::salta::measure::value_at $times $out [expr {$edge - 1e-6}]]
+    set final [::salta::measure::value_at $times $out $stop]
+    set change [expr {$final - $held}]
+    if {($change > 0) != ($direction eq "rise")} {
+        error "model: OUT moves [format %+.4f $change] V on an input step that ${direction}s"
+    }
+    if {abs($change) < $minimum} {
+        error "model: OUT moves only [format %.4f [expr {abs($change)}]] V on the input step"
+    }
+    set band [expr {$share * abs($change)}]
     return [expr {[::salta::measure::last_entry $times $out $final $band $edge $stop] - $edge}]
 }
 
@@ -214,6 +310,9 @@ proc ::salta::model::parameters {blocks vdd {cf 200e-15}} {
     }
     set slew [dict get $blocks slew]
     set v_pair [expr {$slew / (2 * acos(-1) * $gbw)}]
+    if {$v_pair > [dict get $blocks slew_step] / 3.0} {
+        error "model: the pair's $v_pair V is more than a third of the slew step, which then has not saturated it"
+    }
     set parameters [dict create \
         cin $cin cf $cf c_x $cx f_low [dict get $blocks f_low] \
         a0 [dict get $blocks a0] p1 [dict get $blocks p1] p2 [dict get $blocks p2] \
@@ -222,7 +321,8 @@ proc ::salta::model::parameters {blocks vdd {cf 200e-15}} {
         noise_white [dict get $blocks noise_white] noise_flicker [dict get $blocks noise_flicker] \
         ref_ratio [expr {[dict get $blocks ref_level] / $vdd}] \
         tau_ref [dict get $blocks tau_ref] tau_bias [dict get $blocks tau_bias] \
-        release_step [dict get $blocks release_step] \
+        release_step [dict get $blocks release_step] r_switch [expr {[dict get $blocks switch_integral] / $cin}] \
+        kick_step [dict get $blocks kick_step] tau_kick [dict get $blocks tau_kick] \
         idd_on [dict get $blocks idd_on] idd_off [dict get $blocks idd_off]]
     return $parameters
 }
@@ -242,4 +342,21 @@ proc ::salta::model::error_pct {model transistors} {
         error "model: the transistor figure is zero"
     }
     return [expr {100.0 * abs($model - $transistors) / abs($transistors)}]
+}
+
+# Largest of a list of name and error pairs, returned as {name error}
+proc ::salta::model::worst_error {pairs} {
+    if {[llength $pairs] == 0 || [llength $pairs] % 2} {
+        error "model: no comparisons in '$pairs'"
+    }
+    set worst {}
+    foreach {name value} $pairs {
+        if {![string is double -strict $value]} {
+            error "model: the $name error is '$value', not a number"
+        }
+        if {$worst eq {} || $value > [lindex $worst 1]} {
+            set worst [list $name $value]
+        }
+    }
+    return $worst
 }

@@ -4,7 +4,8 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 package require math::fourier
 
 namespace eval ::salta::record {
-    namespace export least_squares harmonics thd worst noise_samples welch band_rms read_card
+    namespace export least_squares harmonics thd worst noise_samples welch band_rms read_card \
+        sine_edge check_swing track_input
 }
 
 # Solve the normal equations of a linear least-squares fit. Each row is the
@@ -112,6 +113,52 @@ proc ::salta::record::thd {amplitudes} {
         set sum [expr {$sum + $amplitude * $amplitude}]
     }
     return [expr {100.0 * sqrt($sum) / $fundamental}]
+}
+
+# Largest sine amplitude that keeps OUT inside its range, in input volts.
+# The offset decays during the record, so each side is held against the
+# offset where it comes closest: the upper limit against the larger of the
+# offsets at the first and last sample, the lower limit against the smaller.
+# Margin is kept free on both sides.
+proc ::salta::record::sine_edge {upper lower first_offset last_offset margin} {
+    set high [expr {max($first_offset, $last_offset)}]
+    set low [expr {min($first_offset, $last_offset)}]
+    set edge [expr {min($upper - $high, $lower + $low) - $margin}]
+    if {$edge <= 0} {
+        error "record: no sine fits between the offsets $first_offset and $last_offset V"
+    }
+    return $edge
+}
+
+# Fail when OUT comes within margin of either output limit over a window
+proc ::salta::record::check_swing {times values start stop low high margin} {
+    ::salta::measure::check_lengths $times $values
+    set used 0
+    foreach t $times v $values {
+        if {$t < $start || $t > $stop} {
+            continue
+        }
+        incr used
+        if {$v < $low + $margin || $v > $high - $margin} {
+            error "record: OUT reaches [format %.4f $v] V at [format %.4f $t] s, within [format %.3f $margin] V of its limits"
+        }
+    }
+    if {$used == 0} {
+        error "record: no samples between $start and $stop s"
+    }
+}
+
+# OUT less the input's change since release times the gain, which leaves
+# the channel's own settling and drift
+proc ::salta::record::track_input {times out input release gain} {
+    ::salta::measure::check_lengths $times $out
+    ::salta::measure::check_lengths $times $input
+    set held [::salta::measure::value_at $times $input $release]
+    set result {}
+    foreach v $out x $input {
+        lappend result [expr {$v - $gain * ($x - $held)}]
+    }
+    return $result
 }
 
 # Largest value of a list of name value pairs, returned as {name value}

@@ -11,6 +11,8 @@ set corners {tt ss_cold ff_hot}
 set fits build/records/fit
 set work build/records
 set seed 20261225
+set noise_limit 10
+set misses {}
 
 # Read the card of the model bench's run at one corner
 proc card {corner} {
@@ -68,9 +70,16 @@ proc linearity {corner} {
     set upper [expr {([dict get $card out_high] - $level) / $gain}]
     set lower [expr {($level - [dict get $card out_low]) / $gain}]
     set tau [expr {1 / (2 * acos(-1) * [dict get $card f_low])}]
+
+    # The offset steps in at 0.1 s and decays through the lower corner, so
+    # the edge holds each output limit against the offset where it comes
+    # closest between the sine's start at 0.2 s and the window's end at
+    # 0.8 s. The model's rounded corner at each limit is kept free.
+    set rounding 20e-3
     set rows {}
     foreach offset {1e-3 -1e-3} {
-        set edge [expr {min($upper - $offset, $lower + $offset)}]
+        set edge [sine_edge $upper $lower [expr {$offset * exp(-0.1 / $tau)}] \
+            [expr {$offset * exp(-0.7 / $tau)}] [expr {$rounding / $gain}]]
         set amplitudes {}
         foreach amplitude {0.1e-3 0.2e-3 0.5e-3 1e-3 2e-3 3e-3 5e-3 7e-3} {
             if {$amplitude < 0.98 * $edge} {
@@ -101,6 +110,8 @@ wrdata $name.txt v(out)
 .endc
 .end"
             set table [::salta::measure::read_table [file join $folder $name.txt]]
+            check_swing [::salta::measure::column $table time] [::salta::measure::column $table v(out)] \
+                0.2 0.8 [dict get $card out_low] [dict get $card out_high] [expr {0.5 * $rounding}]
             set harmonics [harmonics [::salta::measure::column $table time] \
                 [::salta::measure::column $table v(out)] 10 5 0.3 0.8 $tau]
             set distortion [thd $harmonics]
@@ -202,14 +213,15 @@ proc bursts {corner} {
             set node $next
         }
     }
+    # a 10 Hz sine of 0.2 mV differential at the electrodes throughout
     simulate $folder bursts "Channel model, a wake every 4 ms
 .include model.inc
 .include [file join $::root model salta_channel_model.spice]
 .model salta_seq_model d_cosim simulation=\"[file join $::root build cosim salta_seq_cosim.so]\"
 .option method=gear reltol=1e-4
 [channel_lines]
-vbodyp bodyp 0 0
-vbodyn bodyn 0 0
+vbodyp bodyp 0 sin(0 0.1m 10)
+vbodyn bodyn 0 sin(0 -0.1m 10)
 [join $clock \n]
 rclk clk_src clk 1k
 vrstn rstn_src 0 pwl(0 {vdd} 0.1u {vdd} 0.101u 0 0.3u 0 0.301u {vdd})
@@ -221,11 +233,11 @@ vlow low 0 0
 x1 inp inn out ready clk rst_n enable low low low high low high low vdd vddd 0 salta_channel_model
 vddd vddd 0 {vdd}
 .control
-save v(out) v(ready) v(enable) v(x1.rst) i(vdd)
+save v(out) v(ready) v(enable) v(x1.rst) v(bodyp) v(bodyn) i(vdd)
 tran 1u [expr {$count * $period}] 0 10u
 set wr_singlescale
 set wr_vecnames
-wrdata bursts.txt v(out) v(ready) v(enable) v(x1.rst)
+wrdata bursts.txt v(out) v(ready) v(enable) v(x1.rst) v(bodyp) v(bodyn)
 meas tran supply avg i(vdd) from=0 to=[expr {$count * $period}]
 .endc
 .end"
@@ -239,11 +251,27 @@ meas tran supply avg i(vdd) from=0 to=[expr {$count * $period}]
     if {[llength $edges] != $count} {
         error "[llength $edges] wakes in the burst train, not $count"
     }
+    set reset [::salta::measure::column $table v(x1.rst)]
+    set input {}
+    foreach p [::salta::measure::column $table v(bodyp)] n [::salta::measure::column $table v(bodyn)] {
+        lappend input [expr {$p - $n}]
+    }
+    set gain [expr {[dict get $card cin] / [dict get $card cf]}]
+
+    # Measure each wake on OUT less the input's change since its release,
+    # over its own window only, to keep the lists short.
     set wakes {}
     set levels {}
     foreach edge $edges {
-        lappend wakes [expr {1e6 * [::salta::measure::wake_time $times $out $ready $edge [expr {0.5 * $vdd}]]}]
-        lappend levels [::salta::measure::value_at $times $out [expr {$edge + 1e-3}]]
+        set first [lsearch -real -sorted -bisect $times [expr {$edge - 2e-6}]]
+        set last [expr {[lsearch -real -sorted -bisect $times [expr {$edge + 1.01e-3}]] + 1}]
+        set span [lrange $times $first $last]
+        set release [::salta::measure::first_crossing $span [lrange $reset $first $last] \
+            [expr {0.5 * $vdd}] fall $edge]
+        set tracked [track_input $span [lrange $out $first $last] [lrange $input $first $last] $release $gain]
+        lappend wakes [expr {1e6 * [::salta::measure::wake_time $span $tracked \
+            [lrange $ready $first $last] $edge [expr {0.5 * $vdd}]]}]
+        lappend levels [::salta::measure::value_at $span $tracked [expr {$edge + 1e-3}]]
     }
     set f [open [file join $folder bursts.log]]
     set log [read $f]
@@ -269,14 +297,30 @@ proc corner_records {corner {records {linearity noise bursts}}} {
     close $f
 }
 
+# Read the transistors' input noise that the model bench printed at a corner
+proc transistor_noise {corner} {
+    set path [file join $::fits spec model $corner command.log]
+    if {![file isfile $path]} {
+        error "no model bench log at $path"
+    }
+    set f [open $path]
+    set log [read $f]
+    close $f
+    if {![regexp -line {^transistor_vn_uvrms\s*=\s*(\S+)\s*$} $log -> value]
+            || ![string is double -strict $value] || $value <= 0} {
+        error "the model bench at $corner printed no transistor noise"
+    }
+    return $value
+}
+
 # Write doc/records.md and its two plots from every corner's results
 proc report {} {
     set lines {}
     lappend lines "# Long records on the channel model" ""
     lappend lines "This page is written by `make records` (`scripts/records.tcl`) and is not edited by hand."
-    lappend lines "Every figure comes from the Verilog-A model, with the card that the model bench fitted at that corner"
+    lappend lines "Every record is a run of the Verilog-A model, with the card that the model bench fitted at that corner"
     lappend lines "(`signoff sim signoff/salta.toml model`, run folders under `build/records/fit`)."
-    lappend lines "No figure on this page comes from a transistor simulation." ""
+    lappend lines "The transistors' figures that the noise is held against come from the same model bench runs." ""
     set thd_rows {}
     set noise_rows {}
     set burst_rows {}
@@ -303,7 +347,14 @@ proc report {} {
         }
         lappend range_rows [format "| %s | %+.2f | %+.2f |" $corner $lower $upper]
         lassign [dict get $results noise] rms source samples rate
-        lappend noise_rows [format "| %s | %.3f | %.3f | %d | %.0f |" $corner $rms $source $samples $rate]
+        set transistors [transistor_noise $corner]
+        set difference [expr {100.0 * ($rms - $transistors) / $transistors}]
+        set verdict [expr {abs($difference) <= $::noise_limit ? "met" : "missed"}]
+        if {$verdict eq "missed"} {
+            lappend ::misses "$corner noise record [format %+.1f $difference] % against the transistors"
+        }
+        lappend noise_rows [format "| %s | %.3f | %.3f | %.3f | %+.1f | %s | %d | %.0f |" \
+            $corner $rms $transistors $source $difference $verdict $samples $rate]
         lassign [dict get $results bursts] worst best spread drift power
         lappend burst_rows [format "| %s | %.2f | %.2f | %.3f | %+.3f | %.2f |" $corner $best $worst $spread $drift $power]
     }
@@ -311,11 +362,13 @@ proc report {} {
     lappend lines "## Linearity" ""
     lappend lines "A 10 Hz sine is applied differentially through the electrode model, 0.2 s after an offset step of +1 mV or -1 mV"
     lappend lines "that follows the release at 1 ms. THD takes the second to fifth harmonics of OUT from 0.3 s to 0.8 s, with"
-    lappend lines "the offset's decay fitted out. The largest amplitude of each offset is the edge of the input range, the"
-    lappend lines "amplitude at which the sine's peak on that offset reaches the model's output limit. The model's output limits"
-    lappend lines "are the levels at which the extracted amplifier's gain-of-11 sweep loses 10 % of its gain (model bench),"
-    lappend lines "with 20 mV corners. The model does not carry the transistors' gradual loss of gain inside those limits,"
-    lappend lines "so its THD near the edge is a lower bound." ""
+    lappend lines "the offset's decay fitted out. The largest amplitude of each offset is the edge of the input range: the"
+    lappend lines "sine's peak stops 20 mV at OUT short of the model's output limit, with the offset taken where it comes"
+    lappend lines "closest to that limit between the sine's start at 0.2 s and the window's end at 0.8 s, because the offset"
+    lappend lines "decays through the lower corner. A case whose OUT comes within 10 mV of either limit is refused. The"
+    lappend lines "model's output limits are the levels at which the extracted amplifier's gain-of-11 sweep loses 10 % of"
+    lappend lines "its gain (model bench), with 20 mV corners. The model does not carry the transistors' gradual loss of"
+    lappend lines "gain inside those limits, so its THD near the edge is a lower bound." ""
     lappend lines "| Corner | Input range below the level at release, mV | above, mV |" "|---|---|---|" {*}$range_rows ""
     lappend lines "| Corner | Offset, mV | Amplitude, mV | Gain against Cin/Cf | THD, % |" "|---|---|---|---|---|" {*}$thd_rows ""
     lappend lines "The plot draws THD below 0.00001 % at that floor." ""
@@ -325,14 +378,18 @@ proc report {} {
     lappend lines "fitted (white plus flicker), enters in the positive lead, because the model's own noise sources are"
     lappend lines "silent in a transient. OUT, divided by Cin/Cf, gives the input-referred spectrum (Welch, 65536-point"
     lappend lines "Hann segments). The first second after release is left out." ""
-    lappend lines "| Corner | Input-referred noise of OUT, 0.5 Hz to 1 kHz, µVrms | Noise of the source alone, µVrms | Samples | Rate, Hz |" \
-        "|---|---|---|---|---|" {*}$noise_rows ""
+    lappend lines "The record is held against the transistors' input noise from \`.noise\` in the model bench"
+    lappend lines "(\`model/fit_front.sp\`, extracted amplifier), and must lie within $::noise_limit % of it." ""
+    lappend lines "| Corner | Input-referred noise of OUT, 0.5 Hz to 1 kHz, µVrms | Transistors, µVrms | Noise of the source alone, µVrms | Record against transistors, % | Within $::noise_limit % | Samples | Rate, Hz |" \
+        "|---|---|---|---|---|---|---|---|" {*}$noise_rows ""
     lappend lines {![Spectrum of the noise record](record_noise.png)} ""
     lappend lines "## Burst train" ""
     lappend lines "The sequencer (Verilator, `d_cosim`) wakes the model every 4 ms for 1 s, with `enable` high for 1.2 ms and"
     lappend lines "hold = 10 on the pins, which the sequencer raises to its minimum of 11 cycles. The clock runs only around each"
-    lappend lines "wake and each power-down, at 1 MHz. The OUT spread is the range of OUT"
-    lappend lines "1 ms after each of the 250 enable edges. The power is the supply's average over the whole second." ""
+    lappend lines "wake and each power-down, at 1 MHz. A 10 Hz sine of 0.2 mV amplitude, differential, is applied at the"
+    lappend lines "electrodes throughout. Each wake and level is measured on OUT less Cin/Cf times the input's change since"
+    lappend lines "that wake's release. The OUT spread is the range of that level 1 ms after each of the 250 enable edges."
+    lappend lines "The power is the supply's average over the whole second." ""
     lappend lines "| Corner | Fastest wake, µs | Slowest wake, µs | OUT spread, mV | Last less first, mV | Average power, µW |" \
         "|---|---|---|---|---|---|" {*}$burst_rows ""
 
@@ -344,6 +401,9 @@ proc report {} {
     puts $f [join $lines \n]
     close $f
     puts "records: wrote doc/records.md"
+    if {[llength $::misses]} {
+        error "missed: [join $::misses {, }]"
+    }
 }
 
 # fit the model at every corner, run each corner's records, then report

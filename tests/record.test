@@ -142,4 +142,64 @@ test read-card-missing {a missing card is an error} -body {
     read_card /nonexistent/model.inc
 } -returnCodes error -match glob -result {no model card*}
 
+test sine-edge-positive {a +1 mV offset decaying to 0.5 mV leaves 2.8 mV below and 8.5 mV above} -body {
+    format %.4f [expr {1e3 * [sine_edge 9.5e-3 2.35e-3 1e-3 0.5e-3 0.05e-3]}]
+} -result 2.8000
+
+test sine-edge-order {the offsets give the same edge in either order} -body {
+    list [format %.4f [expr {1e3 * [sine_edge 9.5e-3 2.35e-3 0.5e-3 1e-3 0.05e-3]}]] \
+        [format %.4f [expr {1e3 * [sine_edge 9.5e-3 2.35e-3 1e-3 0.5e-3 0.05e-3]}]]
+} -result {2.8000 2.8000}
+
+test sine-edge-negative {a -1 mV offset is held against the lower limit at its full size} -body {
+    format %.4f [expr {1e3 * [sine_edge 9.5e-3 2.35e-3 -1e-3 -0.5e-3 0.05e-3]}]
+} -result 1.3000
+
+test sine-edge-upper {a large offset is held against the upper limit} -body {
+    format %.4f [expr {1e3 * [sine_edge 3e-3 2.35e-3 2e-3 1.9e-3 0.05e-3]}]
+} -result 0.9500
+
+test sine-edge-none {an offset beyond the range leaves no sine} -body {
+    sine_edge 9.5e-3 2.35e-3 -3e-3 -2.5e-3 0.05e-3
+} -returnCodes error -match glob -result {*no sine fits*}
+
+test check-swing-inside {OUT inside its range passes} -body {
+    check_swing {0.1 0.2 0.5 0.8 0.9} {0.24 0.3 0.1 0.5 1.2} 0.2 0.8 0.005 1.19 0.01
+} -result {}
+
+test check-swing-low {OUT at the lower limit is refused} -body {
+    check_swing {0.1 0.2 0.5 0.8} {0.24 0.3 0.01 0.5} 0.2 0.8 0.005 1.19 0.01
+} -returnCodes error -match glob -result {*reaches 0.0100 V at 0.5000 s*}
+
+test check-swing-high {OUT at the upper limit is refused} -body {
+    check_swing {0.1 0.2 0.5 0.8} {0.24 1.185 0.3 0.5} 0.2 0.8 0.005 1.19 0.01
+} -returnCodes error -match glob -result {*reaches 1.1850 V at 0.2000 s*}
+
+test check-swing-empty {a window without samples is an error} -body {
+    check_swing {0.1 0.2} {0.24 0.24} 0.5 0.8 0.005 1.19 0.01
+} -returnCodes error -match glob -result {*no samples*}
+
+test track-input-known {OUT that follows the input at a gain of 100 tracks flat} -body {
+    set times {0 1 2 3 4}
+    set input {0.5e-3 1e-3 1.5e-3 1e-3 0.0}
+    set out {}
+    foreach x $input {
+        lappend out [expr {0.24 + 100 * ($x - 1e-3)}]
+    }
+    set tracked {}
+    foreach v [track_input $times $out $input 1 100] {
+        lappend tracked [format %.4f $v]
+    }
+    set tracked
+} -result {0.2400 0.2400 0.2400 0.2400 0.2400}
+
+test track-input-sign {an inverted OUT is left with twice the input's change} -body {
+    set tracked [track_input {0 1 2} {0.24 0.19 0.14} {0 0.5e-3 1e-3} 0 100]
+    format %.4f [lindex $tracked end]
+} -result 0.0400
+
+test track-input-short {an input shorter than OUT is an error} -body {
+    track_input {0 1 2} {0.24 0.24 0.24} {0 0} 0 100
+} -returnCodes error -match glob -result {*2 values on 3 times*}
+
 cleanupTests
