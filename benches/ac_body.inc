@@ -27,16 +27,15 @@ xbias en vbp vbn vdd 0 salta_bias
 xref en vcm vdd 0 salta_ref
 cload out 0 10p
 
-* Operating-point aid, not part of the channel. X+, X- and the middle nodes of the
-* pseudo-resistor pairs rest on elements of 2.6 to 1200 TOhm, and ngspice finds no
-* operating point there: the fA currents that set them lie far below its current
-* tolerance. A 1e21 H tie holds each at its zero-drop level at DC and is open at every
-* frequency analysed here (6e16 Ohm at 1e-5 Hz, 25 times the largest pair).
-* The DC drops that the ties hide are the leak bench's xp_vcm_mv and xn_out_mv.
+* Operating-point aid, not part of the channel. X+ and X- rest on pseudo-resistor
+* pairs of 2.6 to 1200 TOhm, and ngspice finds no operating point there: the fA
+* currents that set them lie far below its current tolerance. A 1e21 H tie holds
+* each at its zero-drop level at DC and is open at every frequency analysed here
+* (6e16 Ohm at 1e-5 Hz, 25 times the largest pair). The DC drops that the ties hide
+* are the leak bench's xp_vcm_mv and xn_out_mv. The middle nodes of the pairs have
+* no tie, since the operating point converges without one at every corner.
 ltiep xp vcm 1e21
 ltien xn out 1e21
-ltiemp xin.mid_prp xp 1e21
-ltiemn xin.mid_prn xn 1e21
 
 .control
 ac dec 20 100u 100k

@@ -23,6 +23,8 @@ xbuf_rst rst low vddd 0 sg13g2_buf_1
 
 * Hold X+ at VCM and X- at OUT. The pseudo-resistors then carry nothing
 * and each source takes the net current that they would have to carry.
+* The middle nodes have no tie, so each source sees its whole pair and
+* the well junctions' leakage wherever it goes.
 xin inp inn xp xn out vcm rst en vdd 0 salta_input
 xamp xp xn out vbp vbn en vdd 0 salta_amp
 xbias en vbp vbn vdd 0 salta_bias
@@ -31,28 +33,28 @@ vholdp xp vcm 0
 vholdn xn out 0
 cload out 0 10p
 
-* Operating-point aid, not part of the channel. The middle node of each pair
-* floats between two elements of about 1e-18 S at ss_cold, so a 1e21 H tie
-* holds it at its X node. Any current that the middle node draws then reaches
-* the hold source, and the source sees the driven-side element alone, which
-* is half the pair's resistance: the drops below are doubled for it.
-ltiemp xin.mid_prp xp 1e21
-ltiemn xin.mid_prn xn 1e21
-
 .control
+set num_threads=1
 * each hold source at 0 and 2 mV: the current at 0 is the net leakage, the
 * change is the pseudo-resistor's conductance, and their ratio the DC drop.
 * Currents near 1e-17 A are at the solver's round-off, so figures there are bounds.
 dc vholdp 0 2m 2m
 let leak_p = abs(i(vholdp)[0]) * 1e15
-let drop_p = 2 * abs(i(vholdp)[0] / (i(vholdp)[1] - i(vholdp)[0]) * 2e-3) * 1e3
+let drop_p = abs(i(vholdp)[0] / (i(vholdp)[1] - i(vholdp)[0]) * 2e-3) * 1e3
 echo "x_leak_fa = $&leak_p"
 echo "xp_vcm_mv = $&drop_p"
 dc vholdn 0 2m 2m
 let leak_n = abs(i(vholdn)[0]) * 1e15
-let drop_n = 2 * abs(i(vholdn)[0] / (i(vholdn)[1] - i(vholdn)[0]) * 2e-3) * 1e3
+let drop_n = abs(i(vholdn)[0] / (i(vholdn)[1] - i(vholdn)[0]) * 2e-3) * 1e3
 echo "x_leak_fa = $&leak_n"
 echo "xn_out_mv = $&drop_n"
+
+* well buffers' offsets from their middle nodes
+op
+let well_p_mv = (v(xin.well_p) - v(xin.mid_prp)) * 1e3
+let well_n_mv = (v(xin.well_n) - v(xin.mid_prn)) * 1e3
+echo "well_p_mv = $&well_p_mv"
+echo "well_n_mv = $&well_n_mv"
 .endc
 
 .end

@@ -60,29 +60,29 @@ C {lab_pin.sym} -300 -130 0 1 {name=l33 lab=out}
 C {lab_pin.sym} -300 -70 0 1 {name=l34 lab=xn}
 T {Cf 200 fF, 11.49 um square} -290 -60 0 0 0.2 0.2 {}
 T {Pseudo-resistors} -240 -520 0 0 0.25 0.25 {}
-T {Two elements back to back, gates, drains and their shared n-well on the middle node, sources on X and the driven end.} -240 -500 0 0 0.2 0.2 {}
-T {Either sign leaves one element at VGS = VBS = 0, so the resistance stays high and equal both ways (well on OUT: 75 against 93 % kept).} -240 -485 0 0 0.2 0.2 {}
+T {Two elements back to back, gates and drains on the middle node, sources on X and the driven end, n-well buffered from the middle node.} -240 -500 0 0 0.2 0.2 {}
+T {Either sign leaves one element at VGS = VBS = 0 (well at the middle node), so the resistance stays high and equal both ways (well on OUT: 75 against 93 % kept).} -240 -485 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -220 -400 0 0 {name=MPRp1 l=30u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -240 -400 0 0 {name=l35 lab=mid_prp}
-C {lab_pin.sym} -200 -400 0 1 {name=l36 lab=mid_prp}
+C {lab_pin.sym} -200 -400 0 1 {name=l36 lab=well_p}
 C {lab_pin.sym} -200 -430 0 1 {name=l37 lab=xp}
 C {lab_pin.sym} -200 -370 0 1 {name=l38 lab=mid_prp}
 T {0.3/30 each: with the well on the middle node the pair gives f_low 0.18 Hz at ff_hot on Cf 180 fF (ac bench), about 4.9 TOhm (at least 2)} -260 -355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -60 -400 0 0 {name=MPRp2 l=30u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 -400 0 0 {name=l301 lab=mid_prp}
-C {lab_pin.sym} -40 -400 0 1 {name=l302 lab=mid_prp}
+C {lab_pin.sym} -40 -400 0 1 {name=l302 lab=well_p}
 C {lab_pin.sym} -40 -430 0 1 {name=l303 lab=vcm}
 C {lab_pin.sym} -40 -370 0 1 {name=l304 lab=mid_prp}
 T {matches MPRp1, turned to face vcm} -100 -355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -220 -100 0 0 {name=MPRn1 l=30u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -240 -100 0 0 {name=l47 lab=mid_prn}
-C {lab_pin.sym} -200 -100 0 1 {name=l48 lab=mid_prn}
+C {lab_pin.sym} -200 -100 0 1 {name=l48 lab=well_n}
 C {lab_pin.sym} -200 -130 0 1 {name=l49 lab=xn}
 C {lab_pin.sym} -200 -70 0 1 {name=l50 lab=mid_prn}
 T {matches MPRp1} -260 -55 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -60 -100 0 0 {name=MPRn2 l=30u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 -100 0 0 {name=l305 lab=mid_prn}
-C {lab_pin.sym} -40 -100 0 1 {name=l306 lab=mid_prn}
+C {lab_pin.sym} -40 -100 0 1 {name=l306 lab=well_n}
 C {lab_pin.sym} -40 -130 0 1 {name=l307 lab=out}
 C {lab_pin.sym} -40 -70 0 1 {name=l308 lab=mid_prn}
 T {matches MPRp2, turned to face out} -100 -55 0 0 0.2 0.2 {}
@@ -267,3 +267,131 @@ C {lab_pin.sym} 180 130 0 1 {name=l321 lab=vss}
 C {capa.sym} 260 100 0 0 {name=CW_xn m=1 value=10f footprint=1206 device="wire load"}
 C {lab_pin.sym} 260 70 0 1 {name=l322 lab=xn}
 C {lab_pin.sym} 260 130 0 1 {name=l323 lab=vss}
+T {Pseudo-resistor wells} 820 -760 0 0 0.25 0.25 {}
+T {Each pair's n-well leaks to the substrate, about 10 fA per um2 at ff_hot. On the floating middle node that current} 820 -740 0 0 0.2 0.2 {}
+T {dropped 71 mV across the elements and put f_low at 4.1 Hz, so a buffer whose gate alone touches the middle node drives the well.} 820 -725 0 0 0.2 0.2 {}
+T {The wells are the kit's isolbox with its p-well node on the n-well, which leaves exactly its ddnwpsub junction.} 820 -710 0 0 0.2 0.2 {}
+C {sg13g2_pr/isolbox.sym} 860 -600 0 0 {name=DWELLP model=isolbox l=32u w=2.5u spiceprefix=X}
+C {lab_pin.sym} 860 -660 0 1 {name=l401 lab=well_p}
+C {lab_pin.sym} 860 -600 0 1 {name=l402 lab=well_p}
+C {lab_pin.sym} 860 -540 0 1 {name=l403 lab=vss}
+T {32 x 2.5 um, two 0.3 x 30 um elements} 820 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/isolbox.sym} 1160 -600 0 0 {name=DWELLN model=isolbox l=32u w=2.5u spiceprefix=X}
+C {lab_pin.sym} 1160 -660 0 1 {name=l404 lab=well_n}
+C {lab_pin.sym} 1160 -600 0 1 {name=l405 lab=well_n}
+C {lab_pin.sym} 1160 -540 0 1 {name=l406 lab=vss}
+T {matches DWELLP} 1120 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 -380 0 0 {name=MBTP l=30u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 840 -380 0 0 {name=l407 lab=vss}
+C {lab_pin.sym} 880 -380 0 1 {name=l408 lab=vdd}
+C {lab_pin.sym} 880 -410 0 1 {name=l409 lab=vdd}
+C {lab_pin.sym} 880 -350 0 1 {name=l410 lab=bsrc_p}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 -300 0 0 {name=MBAP l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 940 -300 0 0 {name=l411 lab=mid_prp}
+C {lab_pin.sym} 980 -300 0 1 {name=l412 lab=btail_p}
+C {lab_pin.sym} 980 -330 0 1 {name=l413 lab=btail_p}
+C {lab_pin.sym} 980 -270 0 1 {name=l414 lab=bmir_p}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -300 0 0 {name=MBBP l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1080 -300 0 0 {name=l415 lab=well_p}
+C {lab_pin.sym} 1120 -300 0 1 {name=l416 lab=btail_p}
+C {lab_pin.sym} 1120 -330 0 1 {name=l417 lab=btail_p}
+C {lab_pin.sym} 1120 -270 0 1 {name=l418 lab=well_p}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 -180 0 0 {name=MBMAP l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 940 -180 0 0 {name=l419 lab=bmir_p}
+C {lab_pin.sym} 980 -180 0 1 {name=l420 lab=vss}
+C {lab_pin.sym} 980 -210 0 1 {name=l421 lab=bmir_p}
+C {lab_pin.sym} 980 -150 0 1 {name=l422 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -180 0 0 {name=MBMBP l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1080 -180 0 0 {name=l423 lab=bmir_p}
+C {lab_pin.sym} 1120 -180 0 1 {name=l424 lab=vss}
+C {lab_pin.sym} 1120 -210 0 1 {name=l425 lab=well_p}
+C {lab_pin.sym} 1120 -150 0 1 {name=l426 lab=vss}
+C {sg13g2_pr/isolbox.sym} 1260 -300 0 0 {name=DBTP model=isolbox l=6u w=4u spiceprefix=X}
+C {lab_pin.sym} 1260 -360 0 1 {name=l427 lab=btail_p}
+C {lab_pin.sym} 1260 -300 0 1 {name=l428 lab=btail_p}
+C {lab_pin.sym} 1260 -240 0 1 {name=l429 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 -80 0 0 {name=MBTN l=30u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 840 -80 0 0 {name=l430 lab=vss}
+C {lab_pin.sym} 880 -80 0 1 {name=l431 lab=vdd}
+C {lab_pin.sym} 880 -110 0 1 {name=l432 lab=vdd}
+C {lab_pin.sym} 880 -50 0 1 {name=l433 lab=bsrc_n}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 0 0 0 {name=MBAN l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 940 0 0 0 {name=l434 lab=mid_prn}
+C {lab_pin.sym} 980 0 0 1 {name=l435 lab=btail_n}
+C {lab_pin.sym} 980 -30 0 1 {name=l436 lab=btail_n}
+C {lab_pin.sym} 980 30 0 1 {name=l437 lab=bmir_n}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 0 0 0 {name=MBBN l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1080 0 0 0 {name=l438 lab=well_n}
+C {lab_pin.sym} 1120 0 0 1 {name=l439 lab=btail_n}
+C {lab_pin.sym} 1120 -30 0 1 {name=l440 lab=btail_n}
+C {lab_pin.sym} 1120 30 0 1 {name=l441 lab=well_n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 120 0 0 {name=MBMAN l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 940 120 0 0 {name=l442 lab=bmir_n}
+C {lab_pin.sym} 980 120 0 1 {name=l443 lab=vss}
+C {lab_pin.sym} 980 90 0 1 {name=l444 lab=bmir_n}
+C {lab_pin.sym} 980 150 0 1 {name=l445 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 120 0 0 {name=MBMBN l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1080 120 0 0 {name=l446 lab=bmir_n}
+C {lab_pin.sym} 1120 120 0 1 {name=l447 lab=vss}
+C {lab_pin.sym} 1120 90 0 1 {name=l448 lab=well_n}
+C {lab_pin.sym} 1120 150 0 1 {name=l449 lab=vss}
+C {sg13g2_pr/isolbox.sym} 1260 0 0 0 {name=DBTN model=isolbox l=6u w=4u spiceprefix=X}
+C {lab_pin.sym} 1260 -60 0 1 {name=l450 lab=btail_n}
+C {lab_pin.sym} 1260 0 0 1 {name=l451 lab=btail_n}
+C {lab_pin.sym} 1260 60 0 1 {name=l452 lab=vss}
+T {Tail: 0.15 x 30 um with its gate on vss, 0.05 to 0.2 uA over the corners, and a minimum switch below it for power-down.} 1300 -380 0 0 0.2 0.2 {}
+T {The long device stays inverted, because its channel charge, drawn at each wake, pulled the tail 0.4 V below vss.} 1300 -365 0 0 0.2 0.2 {}
+T {Pair: sg13_hv, since a thin-oxide gate on the middle node would leak pA into it} 1300 -360 0 0 0.2 0.2 {}
+T {Mirror: 1 x 4 um, long to hold the offset at the well to a few mV} 1300 -340 0 0 0.2 0.2 {}
+T {Unity feedback from the well to MBB keeps the well within mV of the middle node,} 1300 -320 0 0 0.2 0.2 {}
+T {so the element junctions stay near zero bias and both signs droop alike.} 1300 -300 0 0 0.2 0.2 {}
+T {Pair well 6 x 4 um on the tail, which the tail current holds.} 1300 -280 0 0 0.2 0.2 {}
+T {matches the X+ side buffer} 1300 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 240 0 0 {name=MENP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 840 240 0 0 {name=l453 lab=en}
+C {lab_pin.sym} 880 240 0 1 {name=l454 lab=vdd}
+C {lab_pin.sym} 880 210 0 1 {name=l455 lab=vdd}
+C {lab_pin.sym} 880 270 0 1 {name=l456 lab=en_b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 400 0 0 {name=MENN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 840 400 0 0 {name=l457 lab=en}
+C {lab_pin.sym} 880 400 0 1 {name=l458 lab=vss}
+C {lab_pin.sym} 880 370 0 1 {name=l459 lab=en_b}
+C {lab_pin.sym} 880 430 0 1 {name=l460 lab=vss}
+T {en inverter for the buffer tails, minimum size} 900 320 0 0 0.2 0.2 {}
+C {capa.sym} 340 100 0 0 {name=CW_well_p m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 340 70 0 1 {name=l461 lab=well_p}
+C {lab_pin.sym} 340 130 0 1 {name=l462 lab=vss}
+C {capa.sym} 420 100 0 0 {name=CW_well_n m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 420 70 0 1 {name=l463 lab=well_n}
+C {lab_pin.sym} 420 130 0 1 {name=l464 lab=vss}
+C {capa.sym} 500 100 0 0 {name=CW_btail_p m=1 value=1f footprint=1206 device="wire load"}
+C {lab_pin.sym} 500 70 0 1 {name=l465 lab=btail_p}
+C {lab_pin.sym} 500 130 0 1 {name=l466 lab=vss}
+C {capa.sym} 580 100 0 0 {name=CW_btail_n m=1 value=1f footprint=1206 device="wire load"}
+C {lab_pin.sym} 580 70 0 1 {name=l467 lab=btail_n}
+C {lab_pin.sym} 580 130 0 1 {name=l468 lab=vss}
+C {capa.sym} 660 100 0 0 {name=CW_bmir_p m=1 value=1f footprint=1206 device="wire load"}
+C {lab_pin.sym} 660 70 0 1 {name=l469 lab=bmir_p}
+C {lab_pin.sym} 660 130 0 1 {name=l470 lab=vss}
+C {capa.sym} 740 100 0 0 {name=CW_bmir_n m=1 value=1f footprint=1206 device="wire load"}
+C {lab_pin.sym} 740 70 0 1 {name=l471 lab=bmir_n}
+C {lab_pin.sym} 740 130 0 1 {name=l472 lab=vss}
+C {capa.sym} 820 100 0 0 {name=CW_en_b m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 820 70 0 1 {name=l473 lab=en_b}
+C {lab_pin.sym} 820 130 0 1 {name=l474 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 -300 0 0 {name=MBSP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 -300 0 0 {name=l480 lab=en_b}
+C {lab_pin.sym} 780 -300 0 1 {name=l481 lab=vdd}
+C {lab_pin.sym} 780 -330 0 1 {name=l482 lab=bsrc_p}
+C {lab_pin.sym} 780 -270 0 1 {name=l483 lab=btail_p}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 0 0 0 {name=MBSN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 0 0 0 {name=l486 lab=en_b}
+C {lab_pin.sym} 780 0 0 1 {name=l487 lab=vdd}
+C {lab_pin.sym} 780 -30 0 1 {name=l488 lab=bsrc_n}
+C {lab_pin.sym} 780 30 0 1 {name=l489 lab=btail_n}
+C {capa.sym} 900 100 0 0 {name=CW_bsrc_p m=1 value=0.5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 900 70 0 1 {name=l490 lab=bsrc_p}
+C {lab_pin.sym} 900 130 0 1 {name=l491 lab=vss}
+C {capa.sym} 980 100 0 0 {name=CW_bsrc_n m=1 value=0.5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 980 70 0 1 {name=l492 lab=bsrc_n}
+C {lab_pin.sym} 980 130 0 1 {name=l493 lab=vss}
