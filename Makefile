@@ -1,6 +1,6 @@
 # SALTA build and test
 
-CELLS    := salta_input salta_amp salta_bias salta_ref
+CELLS    := salta_input salta_amp salta_bias salta_ref salta_out
 NETDIR   := build/netlist
 NETLISTS := $(CELLS:%=$(NETDIR)/%.spice)
 COSIM    := build/cosim/salta_seq_cosim.so

@@ -29,10 +29,11 @@ cload out 0 10p
 * The gain copy is the channel's analog part and output buffers, driven from
 * the sequencer of x1. A second d_cosim instance of the Verilator model
 * crashes ngspice, so the two share one.
-xin_gain inp_gain inn_gain xp_gain xn_gain out_gain vcm_gain rst_gain en_gain vdd 0 salta_input
-xamp_gain xp_gain xn_gain out_gain vbp_gain vbn_gain en_gain vdd 0 salta_amp
+xin_gain inp_gain inn_gain xp_gain xn_gain outa_gain vcm_gain rst_gain en_gain vdd 0 salta_input
+xamp_gain xp_gain xn_gain outa_gain vbp_gain vbn_gain en_gain vdd 0 salta_amp
 xbias_gain en_gain vbp_gain vbn_gain vdd 0 salta_bias
 xref_gain en_gain vcm_gain vdd 0 salta_ref
+xout_gain outa_gain out_gain ready_gain vdd 0 salta_out
 xbuf_en_gain en_gain x1.seq_bias_en vddd 0 sg13g2_buf_1
 xbuf_rst_gain rst_gain x1.seq_amp_reset vddd 0 sg13g2_buf_1
 xbuf_ready_gain ready_gain x1.seq_ready vddd 0 sg13g2_buf_1

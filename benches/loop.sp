@@ -17,14 +17,16 @@ vbodyn bodyn 0 0
 
 * controls held in reset by kit buffers
 vhigh high 0 {vdd}
+vlow low 0 0
 xbuf_en en high vddd 0 sg13g2_buf_1
 xbuf_rst rst high vddd 0 sg13g2_buf_1
+xbuf_ready ready low vddd 0 sg13g2_buf_1
 
 * follower broken at the amplifier output by the probe
-x1 inp inn outa out en rst vcm vdd 0 salta_front
+x1 inp inn outa out pin en rst ready vcm vdd 0 salta_front
 vprobe outa out dc 0 ac 1
 iprobe 0 outa dc 0 ac 0
-cload out 0 10p
+cload pin 0 10p
 
 .control
 ac dec 40 100 100meg

@@ -19,12 +19,14 @@ vhigh high 0 {vdd}
 vlow low 0 0
 xbuf_en en high vddd 0 sg13g2_buf_1
 xbuf_rst rst low vddd 0 sg13g2_buf_1
+xbuf_ready ready high vddd 0 sg13g2_buf_1
 
 * channel in normal operation, blocks as in salta_front
-xin inp inn xp xn out vcm rst en vdd 0 salta_input
-xamp xp xn out vbp vbn en vdd 0 salta_amp
+xin inp inn xp xn outa vcm rst en vdd 0 salta_input
+xamp xp xn outa vbp vbn en vdd 0 salta_amp
 xbias en vbp vbn vdd 0 salta_bias
 xref en vcm vdd 0 salta_ref
+xout outa out ready vdd 0 salta_out
 cload out 0 10p
 
 * Operating-point aid, not part of the channel. X+ and X- rest on pseudo-resistor
@@ -35,9 +37,10 @@ cload out 0 10p
 * are the leak bench's xp_vcm_mv and xn_out_mv. The middle nodes of the pairs have
 * no tie, since the operating point converges without one at every corner.
 ltiep xp vcm 1e21
-ltien xn out 1e21
+ltien xn outa 1e21
 
 .control
+set num_threads=1
 noise v(out) vdm dec 40 0.5 1k 1
 setplot noise2
 let vn = sqrt(inoise_total^2) * 1e6
@@ -46,6 +49,18 @@ setplot noise1
 set wr_singlescale
 set wr_vecnames
 wrdata noise.txt inoise_spectrum
+
+* Noise that a sampler on OUT takes, over the whole band, referred to the input
+* by the midband gain. The sampler folds all of it into its own band.
+noise v(out) vdm dec 20 0.5 100meg 1
+setplot noise4
+let out_mv = onoise_total * 1e3
+echo "sampled_out_mv = $&out_mv"
+set sampled_out_mv = $&out_mv
+ac lin 3 30 50
+meas ac gain_40hz find vm(out) at=40
+let sampled = $sampled_out_mv * 1e3 / gain_40hz
+echo "sampled_uvrms = $&sampled"
 .endc
 
 .end

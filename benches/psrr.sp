@@ -20,12 +20,14 @@ vhigh high 0 {vdd}
 vlow low 0 0
 xbuf_en en high vddd 0 sg13g2_buf_1
 xbuf_rst rst low vddd 0 sg13g2_buf_1
+xbuf_ready ready high vddd 0 sg13g2_buf_1
 
 * channel in normal operation, blocks as in salta_front
-xin inp inn xp xn out vcm rst en vdd 0 salta_input
-xamp xp xn out vbp vbn en vdd 0 salta_amp
+xin inp inn xp xn outa vcm rst en vdd 0 salta_input
+xamp xp xn outa vbp vbn en vdd 0 salta_amp
 xbias en vbp vbn vdd 0 salta_bias
 xref en vcm vdd 0 salta_ref
+xout outa out ready vdd 0 salta_out
 cload out 0 10p
 
 * Operating-point aid, not part of the channel. X+ and X- rest on pseudo-resistor
@@ -36,7 +38,7 @@ cload out 0 10p
 * are the leak bench's xp_vcm_mv and xn_out_mv. The middle nodes of the pairs have
 * no tie, since the operating point converges without one at every corner.
 ltiep xp vcm 1e21
-ltien xn out 1e21
+ltien xn outa 1e21
 
 .control
 * supply gain, then the differential gain with the ripple off

@@ -80,11 +80,11 @@ C {lab_pin.sym} 2420 -30 0 1 {name=p42 sig_type=std_logic lab=out}
 C {lab_pin.sym} 2420 30 0 1 {name=p43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 0 0 1 {name=p44 sig_type=std_logic lab=vss}
 T {8 x M10, 26 uA, 46 mV over vdsat at ff 1.08 V} 2330 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3000 -400 0 0 {name=Rm1 w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3000 -400 0 0 {name=Rm1 w=0.5e-6 l=57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 -430 0 0 {name=p45 sig_type=std_logic lab=v1}
 C {lab_pin.sym} 3000 -370 0 0 {name=p46 sig_type=std_logic lab=c1}
 T {9.8 kOhm} 2960 -355 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3000 -250 0 0 {name=Cm1 model=cap_cmim w=63.2e-6 l=63.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3000 -250 0 0 {name=Cm1 model=cap_cmim w=42.4e-6 l=42.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3000 -280 0 0 {name=p47 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 3000 -220 0 0 {name=p48 sig_type=std_logic lab=out}
 T {6.0 pF, 27 uS / 6 pF = 720 kHz} 2960 -205 0 0 0.2 0.2 {}

@@ -6,21 +6,24 @@
 
 * Analog channel, controls as pins. Benches without the sequencer use it,
 * and break the follower loop between outa (amplifier) and out (network).
-.subckt salta_front inp inn outa out en rst vcm vdd vss
+* The sampler sits on pin, behind the output filter.
+.subckt salta_front inp inn outa out pin en rst ready vcm vdd vss
 xin inp inn xp xn out vcm rst en vdd vss salta_input
 xamp xp xn outa vbp vbn en vdd vss salta_amp
 xbias en vbp vbn vdd vss salta_bias
 xref en vcm vdd vss salta_ref
+xout out pin ready vdd vss salta_out
 .ends
 
 * Whole channel with its wake sequencer. The deck defines the d_cosim
 * model salta_seq_model, because only the deck knows where the build is.
 .subckt salta_channel inp inn out ready clk rst_n enable
 + hold6 hold5 hold4 hold3 hold2 hold1 hold0 vdd vddd vss
-xin inp inn xp xn out vcm rst en vdd vss salta_input
-xamp xp xn out vbp vbn en vdd vss salta_amp
+xin inp inn xp xn outa vcm rst en vdd vss salta_input
+xamp xp xn outa vbp vbn en vdd vss salta_amp
 xbias en vbp vbn vdd vss salta_bias
 xref en vcm vdd vss salta_ref
+xout outa out ready vdd vss salta_out
 
 * sequencer
 asense [clk rst_n enable hold6 hold5 hold4 hold3 hold2 hold1 hold0]
