@@ -20,24 +20,25 @@ vhigh high 0 {vdd}
 vlow low 0 0
 xbuf_en en high vddd 0 sg13g2_buf_1
 xbuf_rst rst low vddd 0 sg13g2_buf_1
+xbuf_ready ready high vddd 0 sg13g2_buf_1
 
 * channel in normal operation, blocks as in salta_front
-xin inp inn xp xn out vcm rst en vdd 0 salta_input
-xamp xp xn out vbp vbn en vdd 0 salta_amp
+xin inp inn xp xn outa vcm rst en vdd 0 salta_input
+xamp xp xn outa vbp vbn en vdd 0 salta_amp
 xbias en vbp vbn vdd 0 salta_bias
 xref en vcm vdd 0 salta_ref
+xout outa out ready vdd 0 salta_out
 cload out 0 10p
 
-* Operating-point aid, not part of the channel. X+, X- and the middle nodes of the
-* pseudo-resistor pairs rest on elements of 2.6 to 1200 TOhm, and ngspice finds no
-* operating point there: the fA currents that set them lie far below its current
-* tolerance. A 1e21 H tie holds each at its zero-drop level at DC and is open at every
-* frequency analysed here (6e16 Ohm at 1e-5 Hz, 25 times the largest pair).
-* The DC drops that the ties hide are the leak bench's xp_vcm_mv and xn_out_mv.
+* Operating-point aid, not part of the channel. X+ and X- rest on pseudo-resistor
+* pairs of 2.6 to 1200 TOhm, and ngspice finds no operating point there: the fA
+* currents that set them lie far below its current tolerance. A 1e21 H tie holds
+* each at its zero-drop level at DC and is open at every frequency analysed here
+* (6e16 Ohm at 1e-5 Hz, 25 times the largest pair). The DC drops that the ties hide
+* are the leak bench's xp_vcm_mv and xn_out_mv. The middle nodes of the pairs have
+* no tie, since the operating point converges without one at every corner.
 ltiep xp vcm 1e21
-ltien xn out 1e21
-ltiemp xin.mid_prp xp 1e21
-ltiemn xin.mid_prn xn 1e21
+ltien xn outa 1e21
 
 .control
 * supply gain, then the differential gain with the ripple off
