@@ -19,19 +19,19 @@ vhigh high 0 {vdd}
 vlow low 0 0
 xbuf_en en high vddd 0 sg13g2_buf_1
 xbuf_rst rst low vddd 0 sg13g2_buf_1
+xbuf_ready ready high vddd 0 sg13g2_buf_1
 
 * channel in normal operation
 xin inp inn xp xn out vcm rst en vdd 0 salta_input
 xamp xp xn out vbp vbn en vdd 0 salta_amp
 xbias en vbp vbn vdd 0 salta_bias
 xref en vcm vdd 0 salta_ref
-cload out 0 10p
+xout out pin ready vdd 0 salta_out
+cload pin 0 10p
 
 * DC-only ties on the floating nodes, open at every frequency analysed, as in the ac bench
 ltiep xp vcm 1e21
 ltien xn out 1e21
-ltiemp xin.mid_prp xp 1e21
-ltiemn xin.mid_prn xn 1e21
 
 .control
 set wr_singlescale

@@ -2,9 +2,11 @@
 
 * Same pins and sequencer as salta_channel. The deck defines salta_seq_model
 * (the d_cosim build) and salta_va (the model card with its fitted values).
+* The model ends at the amplifier's output, and the output filter is the block itself.
 .subckt salta_channel_model inp inn out ready clk rst_n enable
 + hold6 hold5 hold4 hold3 hold2 hold1 hold0 vdd vddd vss
-nchannel inp inn out en rst vdd vss salta_va
+nchannel inp inn outa en rst vdd vss salta_va
+xout outa out ready vdd vss salta_out
 
 * sequencer
 asense [clk rst_n enable hold6 hold5 hold4 hold3 hold2 hold1 hold0]

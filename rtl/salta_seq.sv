@@ -17,10 +17,16 @@ module salta_seq (
     // 10.0 us. Holds below this count are raised to it.
     localparam logic [6:0] HOLD_MIN = 7'd11;
 
+    // Cycles from release to ready. OUT carries the noise that the release
+    // freezes on X, up to 19 mV at 3 sigma, and settles to 1 mV within 40 us
+    // at ss_cold. Ready also puts the output filter in, so it must wait.
+    localparam logic [5:0] SETTLE = 6'd48;
+
     logic       enable_meta;
     logic       enable_sync;
     logic       enable_last;
     logic [6:0] count;
+    logic [5:0] settle;
     logic [6:0] hold_cycles;
 
     // raise short holds to the minimum
@@ -73,12 +79,19 @@ module salta_seq (
         end
     end
 
-    // ready one cycle after release
+    // ready SETTLE cycles after release, gone with the reset
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            ready <= 1'b0;
-        end else begin
-            ready <= enable_sync & ~amp_reset;
+            settle <= 6'd0;
+            ready  <= 1'b0;
+        end else if (!enable_sync || amp_reset) begin
+            settle <= 6'd0;
+            ready  <= 1'b0;
+        end else if (!ready) begin
+            settle <= settle + 6'd1;
+            if (settle + 6'd1 >= SETTLE) begin
+                ready <= 1'b1;
+            end
         end
     end
 

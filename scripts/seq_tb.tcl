@@ -78,13 +78,18 @@ proc needed {hold} {
     return [expr {max($hold, $::salta::sequence::hold_min)}]
 }
 
-# one wake: ready follows 3 + hold cycles after enable, and the burst
-# lasts 19 more cycles after ready before a power-down of 12
+# cycles from enable to 19 cycles past ready
+proc awake {hold} {
+    return [expr {[needed $hold] + 21 + $::salta::sequence::settle_cycles}]
+}
+
+# one wake: ready follows 2 + hold + settle cycles after enable, and the
+# burst lasts 19 more cycles after ready before a power-down of 12
 proc burst {hold} {
     change hold $hold
     wait_cycles 6
     change enable 1
-    wait_cycles [expr {[needed $hold] + 22}]
+    wait_cycles [awake $hold]
     change enable 0
     expect_wake $hold
     wait_cycles 6
@@ -115,12 +120,12 @@ foreach gap {3 1} {
     change hold 12
     wait_cycles 6
     change enable 1
-    wait_cycles [expr {[needed 12] + 22}]
+    wait_cycles [awake 12]
     change enable 0
     expect_wake 12
     wait_cycles $gap
     change enable 1
-    wait_cycles [expr {[needed 12] + 22}]
+    wait_cycles [awake 12]
     change enable 0
     expect_wake 12
     wait_cycles 12
@@ -132,10 +137,10 @@ wait_cycles 6
 change enable 1
 wait_cycles 16
 reset_pulse
-wait_cycles [expr {[needed 30] + 12}]
+wait_cycles [expr {[awake 30] - 10}]
 expect_wake 30
 reset_pulse
-wait_cycles [expr {[needed 30] + 22}]
+wait_cycles [awake 30]
 expect_wake 30
 change enable 0
 wait_cycles 12

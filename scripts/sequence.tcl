@@ -7,6 +7,8 @@ namespace eval ::salta::sequence {
     # The channel's minimum hold, kept apart from the RTL's HOLD_MIN so that
     # a lower value there fails the bench instead of passing with it
     variable hold_min 11
+    # cycles from the release to ready, which the output filter waits for
+    variable settle_cycles 48
     variable outputs {bias_en amp_reset ready}
     variable columns {time v(clk) v(rst_n) v(enable)
         v(hold0) v(hold1) v(hold2) v(hold3) v(hold4) v(hold5) v(hold6)
@@ -15,7 +17,7 @@ namespace eval ::salta::sequence {
 
 # Return the state that rst_n forces
 proc ::salta::sequence::reference_reset {} {
-    return [dict create meta 0 sync 0 last 0 bias_en 0 amp_reset 1 ready 0 count 0]
+    return [dict create meta 0 sync 0 last 0 bias_en 0 amp_reset 1 ready 0 count 0 settle 0]
 }
 
 # Advance the reference by one rising clock edge, with enable and hold
@@ -25,6 +27,7 @@ proc ::salta::sequence::reference_reset {} {
 # enable low.
 proc ::salta::sequence::reference_step {state enable hold} {
     variable hold_min
+    variable settle_cycles
     set needed [expr {max($hold, $hold_min)}]
     set meta [dict get $state meta]
     set sync [dict get $state sync]
@@ -51,11 +54,22 @@ proc ::salta::sequence::reference_step {state enable hold} {
         set next_reset $amp_reset
     }
 
-    # ready a cycle after the release, gone with the reset
-    set next_ready [expr {$sync && !$amp_reset}]
+    # ready settle_cycles after the release, gone with the reset
+    set ready [dict get $state ready]
+    set settle [dict get $state settle]
+    if {!$sync || $amp_reset} {
+        set next_settle 0
+        set next_ready 0
+    } elseif {!$ready} {
+        set next_settle [expr {$settle + 1}]
+        set next_ready [expr {$next_settle >= $settle_cycles}]
+    } else {
+        set next_settle $settle
+        set next_ready 1
+    }
 
     return [dict create meta $next_meta sync $next_sync last $next_last bias_en $next_bias \
-        amp_reset $next_reset ready $next_ready count $next_count]
+        amp_reset $next_reset ready $next_ready count $next_count settle $next_settle]
 }
 
 # Return 0 or 1 for a voltage near a rail, or an empty string between

@@ -44,7 +44,7 @@ test rtl-hold-min-missing {an RTL file without the parameter is an error} -body 
 
 test reference-reset {rst_n holds the bias off and the channel in reset} -body {
     ::salta::sequence::reference_reset
-} -result {meta 0 sync 0 last 0 bias_en 0 amp_reset 1 ready 0 count 0}
+} -result {meta 0 sync 0 last 0 bias_en 0 amp_reset 1 ready 0 count 0 settle 0}
 
 test reference-short-hold {a hold of 3 releases after 11 cycles of bias_en} -body {
     set state [::salta::sequence::reference_reset]
@@ -54,21 +54,31 @@ test reference-short-hold {a hold of 3 releases after 11 cycles of bias_en} -bod
         lappend trace [dict get $state bias_en][dict get $state amp_reset][dict get $state ready]
     }
     set trace
-} -result {010 010 110 110 110 110 110 110 110 110 110 110 110 100 101 101}
+} -result {010 010 110 110 110 110 110 110 110 110 110 110 110 100 100 100}
+
+test reference-settle {ready rises 48 edges after the release and stays} -body {
+    set state [::salta::sequence::reference_reset]
+    set trace {}
+    for {set edge 0} {$edge < 64} {incr edge} {
+        set state [::salta::sequence::reference_step $state 1 3]
+        lappend trace [dict get $state amp_reset][dict get $state ready]
+    }
+    list [lsearch $trace 00] [lsearch $trace 01] [lindex $trace end]
+} -result {13 61 01}
 
 test reference-long-hold {a hold of 20 releases after 20 cycles of bias_en} -body {
     set state [::salta::sequence::reference_reset]
     set trace {}
-    for {set edge 0} {$edge < 24} {incr edge} {
+    for {set edge 0} {$edge < 72} {incr edge} {
         set state [::salta::sequence::reference_step $state 1 20]
         lappend trace [dict get $state amp_reset][dict get $state ready]
     }
     list [lsearch $trace 00] [lsearch $trace 01]
-} -result {22 23}
+} -result {22 70}
 
 test reference-fall {enable falling raises amp_reset two edges later and drops the bias one edge after} -body {
     set state [::salta::sequence::reference_reset]
-    for {set edge 0} {$edge < 16} {incr edge} {
+    for {set edge 0} {$edge < 64} {incr edge} {
         set state [::salta::sequence::reference_step $state 1 3]
     }
     set trace {}
@@ -100,7 +110,7 @@ test reference-abort-late {the count runs on until the synchronised enable falls
 test trace-clean {a wake with hold 3 on the pins passes every check} -body {
     summary [::salta::sequence::check [case seq_trace.txt]] \
         {edges checks mismatches wakes dut_wakes settled failures}
-} -result {edges 31 checks 93 mismatches 0 wakes 3 dut_wakes 1 settled 1 failures 0}
+} -result {edges 78 checks 234 mismatches 0 wakes 3 dut_wakes 1 settled 1 failures 0}
 
 test trace-wrong-sample {one wrong amp_reset sample is one failure} -body {
     set result [::salta::sequence::check [case seq_wrong_sample.txt]]
@@ -122,13 +132,13 @@ test worst-first {the larger blip in the first wake is the worst} -body {
     set result [::salta::sequence::check [case seq_worst_first.txt]]
     list [dict get $result worst_wake] [format %.2f [expr {[dict get $result worst] * 1e3}]] \
         [dict get $result failures]
-} -result {1 0.71 0}
+} -result {1 0.70 0}
 
 test worst-last {the larger blip in the second wake is the worst} -body {
     set result [::salta::sequence::check [case seq_worst_last.txt]]
     list [dict get $result worst_wake] [format %.2f [expr {[dict get $result worst] * 1e3}]] \
         [dict get $result failures]
-} -result {2 0.71 0}
+} -result {2 0.70 0}
 
 test worst-first-band {with a 0.5 mV band only the first wake fails} -body {
     summary [::salta::sequence::check [case seq_worst_first.txt] -band 0.5e-3] \

@@ -8,19 +8,19 @@ namespace eval ::salta::seq_traces {
         v(bias_en) v(amp_reset) v(ready) v(out)}
 
     # Output edges of each wake, in us, written out by hand for a minimum
-    # hold of 11. Enable is taken at the edge 0.5 us after it moves, bias_en
-    # rises two edges later, amp_reset falls 11 edges after bias_en and ready
-    # one edge after that. When enable falls, amp_reset rises and ready
+    # hold of 11 and 48 cycles to ready. Enable is taken at the edge 0.5 us
+    # after it moves, bias_en rises two edges later, amp_reset falls 11 edges
+    # after bias_en and ready 48 edges after that. When enable falls, amp_reset rises and ready
     # falls two edges after the edge that takes it, and bias_en one more.
     variable one_wake {
-        {hold 3 enable 2.0 bias 4.5 release 15.5 ready 16.5
-         disable 26.0 reset 28.5 off 29.5 blip {}}
+        {hold 3 enable 2.0 bias 4.5 release 15.5 ready 63.5
+         disable 73.0 reset 75.5 off 76.5 blip {}}
     }
     variable two_wakes {
-        {hold 3 enable 2.0 bias 4.5 release 15.5 ready 16.5
-         disable 26.0 reset 28.5 off 29.5 blip {24.0 0.7e-3}}
-        {hold 2 enable 33.0 bias 35.5 release 46.5 ready 47.5
-         disable 57.0 reset 59.5 off 60.5 blip {55.0 0.3e-3}}
+        {hold 3 enable 2.0 bias 4.5 release 15.5 ready 63.5
+         disable 73.0 reset 75.5 off 76.5 blip {71.0 0.7e-3}}
+        {hold 2 enable 80.0 bias 82.5 release 93.5 ready 141.5
+         disable 151.0 reset 153.5 off 154.5 blip {149.0 0.3e-3}}
     }
 }
 
@@ -112,7 +112,7 @@ proc ::salta::seq_traces::write_all {folder} {
     variable one_wake
     variable two_wakes
     variable vdd
-    set clean [rows $one_wake 30.5]
+    set clean [rows $one_wake 77.5]
     write [file join $folder seq_trace.txt] $columns $clean
 
     # one wrong amp_reset sample in the hold, at 8 us
@@ -123,7 +123,7 @@ proc ::salta::seq_traces::write_all {folder} {
     write [file join $folder seq_no_ready.txt] $columns [lmap row $clean {lset row $index 0}]
 
     # damaged tables
-    write [file join $folder seq_cut.txt] $columns [lrange $clean 0 40]
+    write [file join $folder seq_cut.txt] $columns [lrange $clean 0 135]
     write [file join $folder seq_garbled.txt] $columns [edit $clean 32 v(out) 0.2#4]
     write [file join $folder seq_short_row.txt] $columns [lset clean 25 [lrange [lindex $clean 25] 0 end-1]]
     set out [lsearch -exact $columns v(out)]
@@ -131,11 +131,11 @@ proc ::salta::seq_traces::write_all {folder} {
         [lmap row $clean {lreplace $row $out $out}]
 
     # two wakes with the larger blip in the first, then in the second
-    write [file join $folder seq_worst_first.txt] $columns [rows $two_wakes 61.5]
+    write [file join $folder seq_worst_first.txt] $columns [rows $two_wakes 155.5]
     set swapped $two_wakes
-    lset swapped 0 [dict replace [lindex $two_wakes 0] blip {24.0 0.3e-3}]
-    lset swapped 1 [dict replace [lindex $two_wakes 1] blip {55.0 0.7e-3}]
-    write [file join $folder seq_worst_last.txt] $columns [rows $swapped 61.5]
+    lset swapped 0 [dict replace [lindex $two_wakes 0] blip {71.0 0.3e-3}]
+    lset swapped 1 [dict replace [lindex $two_wakes 1] blip {149.0 0.7e-3}]
+    write [file join $folder seq_worst_last.txt] $columns [rows $swapped 155.5]
 }
 
 # write the tables when run as a script
