@@ -48,10 +48,11 @@ xin2 inp2 inn2 xp2 xn2 outa2 vcm2 rst2 en2 vdd 0 salta_input
 xamp2 xp2 xn2 outa2 vbp2 vbn2 en2 vdd 0 salta_amp
 xbias2 en2 vbp2 vbn2 vdd 0 salta_bias
 xref2 en2 vcm2 vdd 0 salta_ref
-xout2 outa2 out2 ready2 vdd 0 salta_out
+xout2 outa2 out2 filter2 vdd 0 salta_out
 xbuf_en2 en2 x1.seq_bias_en vddd 0 sg13g2_buf_1
 xbuf_rst2 rst2 x1.seq_amp_reset vddd 0 sg13g2_buf_1
 xbuf_ready2 ready2 x1.seq_ready vddd 0 sg13g2_buf_1
+xbuf_filter2 filter2 x1.seq_filter_on vddd 0 sg13g2_buf_1
 cw_en2 en2 0 20f
 cw_rst2 rst2 0 10f
 cload2 out2 0 10p

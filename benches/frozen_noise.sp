@@ -27,15 +27,15 @@ ven en_source 0 {vdd}
 ren_drive en_source en 1k
 vrst rst_source 0 {vdd}
 rrst rst_source rst 1k
-vready ready_source 0 0
-rready ready_source ready 1k
+vfilter filter_source 0 0
+rfilter filter_source filter 1k
 
 * the channel's four blocks, as in salta_front
 xin inp inn xp xn outa vcm rst en vdd 0 salta_input
 xamp xp xn outa vbp vbn en vdd 0 salta_amp
 xbias en vbp vbn vdd 0 salta_bias
 xref en vcm vdd 0 salta_ref
-xout outa out ready vdd 0 salta_out
+xout outa out filter vdd 0 salta_out
 cload out 0 10p
 
 * (Qp - Qn) / Cf, with Cin/Cf = 100 and Cp/Cf from the nominal Cf of 198 fF; Cf+ returns to vss

@@ -33,10 +33,11 @@ xin_gain inp_gain inn_gain xp_gain xn_gain outa_gain vcm_gain rst_gain en_gain v
 xamp_gain xp_gain xn_gain outa_gain vbp_gain vbn_gain en_gain vdd 0 salta_amp
 xbias_gain en_gain vbp_gain vbn_gain vdd 0 salta_bias
 xref_gain en_gain vcm_gain vdd 0 salta_ref
-xout_gain outa_gain out_gain ready_gain vdd 0 salta_out
+xout_gain outa_gain out_gain filter_gain vdd 0 salta_out
 xbuf_en_gain en_gain x1.seq_bias_en vddd 0 sg13g2_buf_1
 xbuf_rst_gain rst_gain x1.seq_amp_reset vddd 0 sg13g2_buf_1
 xbuf_ready_gain ready_gain x1.seq_ready vddd 0 sg13g2_buf_1
+xbuf_filter_gain filter_gain x1.seq_filter_on vddd 0 sg13g2_buf_1
 cw_en_gain en_gain 0 20f
 cw_rst_gain rst_gain 0 10f
 cload_gain out_gain 0 10p

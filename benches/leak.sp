@@ -20,7 +20,7 @@ vhigh high 0 {vdd}
 vlow low 0 0
 xbuf_en en high vddd 0 sg13g2_buf_1
 xbuf_rst rst low vddd 0 sg13g2_buf_1
-xbuf_ready ready high vddd 0 sg13g2_buf_1
+xbuf_filter filter high vddd 0 sg13g2_buf_1
 
 * Hold X+ at VCM and X- at the amplifier's output. The pseudo-resistors then carry nothing
 * and each source takes the net current that they would have to carry.
@@ -30,7 +30,7 @@ xin inp inn xp xn outa vcm rst en vdd 0 salta_input
 xamp xp xn outa vbp vbn en vdd 0 salta_amp
 xbias en vbp vbn vdd 0 salta_bias
 xref en vcm vdd 0 salta_ref
-xout outa out ready vdd 0 salta_out
+xout outa out filter vdd 0 salta_out
 vholdp xp vcm 0
 vholdn xn outa 0
 cload out 0 10p

@@ -20,10 +20,10 @@ vhigh high 0 {vdd}
 vlow low 0 0
 xbuf_en en high vddd 0 sg13g2_buf_1
 xbuf_rst rst high vddd 0 sg13g2_buf_1
-xbuf_ready ready low vddd 0 sg13g2_buf_1
+xbuf_filter filter low vddd 0 sg13g2_buf_1
 
 * follower broken at the amplifier output by the probe
-x1 inp inn outa out pin en rst ready vcm vdd 0 salta_front
+x1 inp inn outa out pin en rst filter vcm vdd 0 salta_front
 vprobe outa out dc 0 ac 1
 iprobe 0 outa dc 0 ac 0
 cload pin 0 10p

@@ -20,14 +20,14 @@ vhigh high 0 {vdd}
 vlow low 0 0
 xbuf_en en high vddd 0 sg13g2_buf_1
 xbuf_rst rst low vddd 0 sg13g2_buf_1
-xbuf_ready ready high vddd 0 sg13g2_buf_1
+xbuf_filter filter high vddd 0 sg13g2_buf_1
 
 * channel in normal operation, blocks as in salta_front
 xin inp inn xp xn outa vcm rst en vdd 0 salta_input
 xamp xp xn outa vbp vbn en vdd 0 salta_amp
 xbias en vbp vbn vdd 0 salta_bias
 xref en vcm vdd 0 salta_ref
-xout outa out ready vdd 0 salta_out
+xout outa out filter vdd 0 salta_out
 cload out 0 10p
 
 * Operating-point aid, not part of the channel. X+ and X- rest on pseudo-resistor

@@ -13,7 +13,7 @@ venable enable_src 0 pwl(0 0 5u 0 5.001u {vdd})
 renable enable_src enable 1k
 xbuf_en en enable vddd 0 sg13g2_buf_1
 xbuf_rst rst vddd vddd 0 sg13g2_buf_1
-xbuf_ready ready 0 vddd 0 sg13g2_buf_1
+xbuf_filter filter 0 vddd 0 sg13g2_buf_1
 rep 0 inp 51k
 cep 0 inp 47n
 ren 0 inn 51k
@@ -22,7 +22,7 @@ xin inp inn xp xn outa vcm rst en vdd 0 salta_input
 xamp xp xn outa vbp vbn en vdd 0 salta_amp
 xbias en vbp vbn vdd 0 salta_bias
 xref en vcm vdd 0 salta_ref
-xout outa out ready vdd 0 salta_out
+xout outa out filter vdd 0 salta_out
 cload out 0 10p
 
 * unit copies of the bias currents
@@ -35,7 +35,7 @@ vcopyn vdd copyn 0
 vramp vddr 0 pwl(0 0 5u 0 15u {vdd})
 xbufr_en enr vddr vddr 0 sg13g2_buf_1
 xbufr_rst rstr vddr vddr 0 sg13g2_buf_1
-xbufr_ready readyr 0 vddr 0 sg13g2_buf_1
+xbufr_filter filterr 0 vddr 0 sg13g2_buf_1
 repr 0 inpr 51k
 cepr 0 inpr 47n
 renr 0 innr 51k
@@ -44,7 +44,7 @@ xinr inpr innr xpr xnr outar vcmr rstr enr vddr 0 salta_input
 xampr xpr xnr outar vbpr vbnr enr vddr 0 salta_amp
 xbiasr enr vbpr vbnr vddr 0 salta_bias
 xrefr enr vcmr vddr 0 salta_ref
-xoutr outar outr readyr vddr 0 salta_out
+xoutr outar outr filterr vddr 0 salta_out
 cloadr outr 0 10p
 xcopypr copypr vbpr vddr vddr sg13_lv_pmos w=2u l=1u ng=1 m=1
 vcopypr copypr 0 0

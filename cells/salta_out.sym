@@ -17,8 +17,8 @@ L 4 -80 -10 -60 -10 {}
 B 5 -82.5 -12.5 -77.5 -7.5 {name=out dir=inout}
 T {out} -55 -16 0 0 0.15 0.15 {}
 L 4 -80 10 -60 10 {}
-B 5 -82.5 7.5 -77.5 12.5 {name=ready dir=in}
-T {ready} -55 4 0 0 0.15 0.15 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=filter dir=in}
+T {filter} -55 4 0 0 0.15 0.15 {}
 L 4 -80 30 -60 30 {}
 B 5 -82.5 27.5 -77.5 32.5 {name=vdd dir=inout}
 T {vdd} -55 24 0 0 0.15 0.15 {}

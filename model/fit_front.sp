@@ -19,14 +19,14 @@ vhigh high 0 {vdd}
 vlow low 0 0
 xbuf_en en high vddd 0 sg13g2_buf_1
 xbuf_rst rst low vddd 0 sg13g2_buf_1
-xbuf_ready ready high vddd 0 sg13g2_buf_1
+xbuf_filter filter high vddd 0 sg13g2_buf_1
 
 * channel in normal operation
 xin inp inn xp xn out vcm rst en vdd 0 salta_input
 xamp xp xn out vbp vbn en vdd 0 salta_amp
 xbias en vbp vbn vdd 0 salta_bias
 xref en vcm vdd 0 salta_ref
-xout out pin ready vdd 0 salta_out
+xout out pin filter vdd 0 salta_out
 cload pin 0 10p
 
 * DC-only ties on the floating nodes, open at every frequency analysed, as in the ac bench

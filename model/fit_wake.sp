@@ -18,14 +18,14 @@ ven en_src 0 pwl(0 0 1u 0 1.001u {vdd})
 vrst rst_src 0 pwl(0 {vdd} 12u {vdd} 12.001u 0)
 xbuf_en en en_src vddd 0 sg13g2_buf_1
 xbuf_rst rst rst_src vddd 0 sg13g2_buf_1
-xbuf_ready ready 0 vddd 0 sg13g2_buf_1
+xbuf_filter filter 0 vddd 0 sg13g2_buf_1
 
 * channel, the output filter bypassed as through the wake, OUT at the amplifier
 xin inp inn xp xn out vcm rst en vdd 0 salta_input
 xamp xp xn out vbp vbn en vdd 0 salta_amp
 xbias en vbp vbn vdd 0 salta_bias
 xref en vcm vdd 0 salta_ref
-xout out pin ready vdd 0 salta_out
+xout out pin filter vdd 0 salta_out
 cload pin 0 10p
 
 * input network alone in reset, a 10 mV step on its positive lead at 3 us,

@@ -6,14 +6,14 @@
 .subckt salta_channel_model inp inn out ready clk rst_n enable
 + hold6 hold5 hold4 hold3 hold2 hold1 hold0 vdd vddd vss
 nchannel inp inn outa en rst vdd vss salta_va
-xout outa out ready vdd vss salta_out
+xout outa out filter vdd vss salta_out
 
 * sequencer
 asense [clk rst_n enable hold6 hold5 hold4 hold3 hold2 hold1 hold0]
 + [d_clk d_rst_n d_enable d_hold6 d_hold5 d_hold4 d_hold3 d_hold2 d_hold1 d_hold0] salta_to_logic
 aseq [d_clk d_rst_n d_enable d_hold6 d_hold5 d_hold4 d_hold3 d_hold2 d_hold1 d_hold0]
-+ [d_bias_en d_amp_reset d_ready] salta_seq_model
-adrive [d_bias_en d_amp_reset d_ready] [en rst ready] salta_to_pin
++ [d_bias_en d_amp_reset d_ready d_filter_on] salta_seq_model
+adrive [d_bias_en d_amp_reset d_ready d_filter_on] [en rst ready filter] salta_to_pin
 .ends
 
 * bridges of the sequencer co-simulation

@@ -7,7 +7,8 @@ module salta_seq (
     input  logic [6:0] hold,
     output logic       bias_en,
     output logic       amp_reset,
-    output logic       ready
+    output logic       ready,
+    output logic       filter_on
 );
 
     // The reset follower needs about 10 us of bias at ss_cold. A shorter
@@ -17,9 +18,10 @@ module salta_seq (
     // 10.0 us. Holds below this count are raised to it.
     localparam logic [6:0] HOLD_MIN = 7'd11;
 
-    // Cycles from release to ready. OUT carries the noise that the release
-    // freezes on X, up to 19 mV at 3 sigma, and settles to 1 mV within 40 us
-    // at ss_cold. Ready also puts the output filter in, so it must wait.
+    // Cycles from release to the output filter. OUT carries the noise that
+    // the release freezes on X, up to 19 mV at 3 sigma, and settles to 1 mV
+    // within 40 us at ss_cold. The filter would slow that settling, so it
+    // waits.
     localparam logic [5:0] SETTLE = 6'd48;
 
     logic       enable_meta;
@@ -79,18 +81,27 @@ module salta_seq (
         end
     end
 
-    // ready SETTLE cycles after release, gone with the reset
+    // ready one cycle after release
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            settle <= 6'd0;
-            ready  <= 1'b0;
+            ready <= 1'b0;
+        end else begin
+            ready <= enable_sync & ~amp_reset;
+        end
+    end
+
+    // output filter SETTLE cycles after release, gone with the reset
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            settle    <= 6'd0;
+            filter_on <= 1'b0;
         end else if (!enable_sync || amp_reset) begin
-            settle <= 6'd0;
-            ready  <= 1'b0;
-        end else if (!ready) begin
+            settle    <= 6'd0;
+            filter_on <= 1'b0;
+        end else if (!filter_on) begin
             settle <= settle + 6'd1;
             if (settle + 6'd1 >= SETTLE) begin
-                ready <= 1'b1;
+                filter_on <= 1'b1;
             end
         end
     end

@@ -7,17 +7,17 @@ namespace eval ::salta::sequence {
     # The channel's minimum hold, kept apart from the RTL's HOLD_MIN so that
     # a lower value there fails the bench instead of passing with it
     variable hold_min 11
-    # cycles from the release to ready, which the output filter waits for
+    # cycles from the release to the output filter
     variable settle_cycles 48
-    variable outputs {bias_en amp_reset ready}
+    variable outputs {bias_en amp_reset ready filter_on}
     variable columns {time v(clk) v(rst_n) v(enable)
         v(hold0) v(hold1) v(hold2) v(hold3) v(hold4) v(hold5) v(hold6)
-        v(bias_en) v(amp_reset) v(ready) v(out)}
+        v(bias_en) v(amp_reset) v(ready) v(filter_on) v(out)}
 }
 
 # Return the state that rst_n forces
 proc ::salta::sequence::reference_reset {} {
-    return [dict create meta 0 sync 0 last 0 bias_en 0 amp_reset 1 ready 0 count 0 settle 0]
+    return [dict create meta 0 sync 0 last 0 bias_en 0 amp_reset 1 ready 0 filter_on 0 count 0 settle 0]
 }
 
 # Advance the reference by one rising clock edge, with enable and hold
@@ -54,22 +54,25 @@ proc ::salta::sequence::reference_step {state enable hold} {
         set next_reset $amp_reset
     }
 
-    # ready settle_cycles after the release, gone with the reset
-    set ready [dict get $state ready]
+    # ready a cycle after the release, gone with the reset
+    set next_ready [expr {$sync && !$amp_reset}]
+
+    # output filter settle_cycles after the release, gone with the reset
+    set filter_on [dict get $state filter_on]
     set settle [dict get $state settle]
     if {!$sync || $amp_reset} {
         set next_settle 0
-        set next_ready 0
-    } elseif {!$ready} {
+        set next_filter 0
+    } elseif {!$filter_on} {
         set next_settle [expr {$settle + 1}]
-        set next_ready [expr {$next_settle >= $settle_cycles}]
+        set next_filter [expr {$next_settle >= $settle_cycles}]
     } else {
         set next_settle $settle
-        set next_ready 1
+        set next_filter 1
     }
 
     return [dict create meta $next_meta sync $next_sync last $next_last bias_en $next_bias \
-        amp_reset $next_reset ready $next_ready count $next_count settle $next_settle]
+        amp_reset $next_reset ready $next_ready filter_on $next_filter count $next_count settle $next_settle]
 }
 
 # Return 0 or 1 for a voltage near a rail, or an empty string between

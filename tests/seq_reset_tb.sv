@@ -16,6 +16,7 @@ module seq_reset_tb;
     logic       bias_en;
     logic       amp_reset;
     logic       ready;
+    logic       filter_on;
 
     integer seed;
     integer samples;
@@ -35,7 +36,8 @@ module seq_reset_tb;
         .hold      (hold),
         .bias_en   (bias_en),
         .amp_reset (amp_reset),
-        .ready     (ready)
+        .ready     (ready),
+        .filter_on (filter_on)
     );
 
     // pick 0, 1, x or z
@@ -62,6 +64,10 @@ module seq_reset_tb;
         if (ready !== 1'b0 && ready !== 1'b1) begin
             unknowns = unknowns + 1;
             $display("seq_reset_tb: ready is %b %s at %0t", ready, where, $time);
+        end
+        if (filter_on !== 1'b0 && filter_on !== 1'b1) begin
+            unknowns = unknowns + 1;
+            $display("seq_reset_tb: filter_on is %b %s at %0t", filter_on, where, $time);
         end
     endtask
 

@@ -44,7 +44,7 @@ test rtl-hold-min-missing {an RTL file without the parameter is an error} -body 
 
 test reference-reset {rst_n holds the bias off and the channel in reset} -body {
     ::salta::sequence::reference_reset
-} -result {meta 0 sync 0 last 0 bias_en 0 amp_reset 1 ready 0 count 0 settle 0}
+} -result {meta 0 sync 0 last 0 bias_en 0 amp_reset 1 ready 0 filter_on 0 count 0 settle 0}
 
 test reference-short-hold {a hold of 3 releases after 11 cycles of bias_en} -body {
     set state [::salta::sequence::reference_reset]
@@ -54,17 +54,30 @@ test reference-short-hold {a hold of 3 releases after 11 cycles of bias_en} -bod
         lappend trace [dict get $state bias_en][dict get $state amp_reset][dict get $state ready]
     }
     set trace
-} -result {010 010 110 110 110 110 110 110 110 110 110 110 110 100 100 100}
+} -result {010 010 110 110 110 110 110 110 110 110 110 110 110 100 101 101}
 
-test reference-settle {ready rises 48 edges after the release and stays} -body {
+test reference-filter {filter_on rises 48 edges after the release and stays} -body {
     set state [::salta::sequence::reference_reset]
     set trace {}
     for {set edge 0} {$edge < 64} {incr edge} {
         set state [::salta::sequence::reference_step $state 1 3]
-        lappend trace [dict get $state amp_reset][dict get $state ready]
+        lappend trace [dict get $state amp_reset][dict get $state ready][dict get $state filter_on]
     }
-    list [lsearch $trace 00] [lsearch $trace 01] [lindex $trace end]
-} -result {13 61 01}
+    list [lsearch $trace 000] [lsearch $trace 010] [lsearch $trace 011] [lindex $trace end]
+} -result {13 14 61 011}
+
+test reference-filter-fall {filter_on falls with ready when enable falls} -body {
+    set state [::salta::sequence::reference_reset]
+    for {set edge 0} {$edge < 64} {incr edge} {
+        set state [::salta::sequence::reference_step $state 1 3]
+    }
+    set trace {}
+    for {set edge 0} {$edge < 3} {incr edge} {
+        set state [::salta::sequence::reference_step $state 0 3]
+        lappend trace [dict get $state ready][dict get $state filter_on]
+    }
+    set trace
+} -result {11 11 00}
 
 test reference-long-hold {a hold of 20 releases after 20 cycles of bias_en} -body {
     set state [::salta::sequence::reference_reset]
@@ -74,7 +87,7 @@ test reference-long-hold {a hold of 20 releases after 20 cycles of bias_en} -bod
         lappend trace [dict get $state amp_reset][dict get $state ready]
     }
     list [lsearch $trace 00] [lsearch $trace 01]
-} -result {22 70}
+} -result {22 23}
 
 test reference-fall {enable falling raises amp_reset two edges later and drops the bias one edge after} -body {
     set state [::salta::sequence::reference_reset]
@@ -110,7 +123,7 @@ test reference-abort-late {the count runs on until the synchronised enable falls
 test trace-clean {a wake with hold 3 on the pins passes every check} -body {
     summary [::salta::sequence::check [case seq_trace.txt]] \
         {edges checks mismatches wakes dut_wakes settled failures}
-} -result {edges 78 checks 234 mismatches 0 wakes 3 dut_wakes 1 settled 1 failures 0}
+} -result {edges 78 checks 312 mismatches 0 wakes 3 dut_wakes 1 settled 1 failures 0}
 
 test trace-wrong-sample {one wrong amp_reset sample is one failure} -body {
     set result [::salta::sequence::check [case seq_wrong_sample.txt]]
@@ -120,7 +133,7 @@ test trace-wrong-sample {one wrong amp_reset sample is one failure} -body {
 test trace-no-ready {a wake that never raises ready fails its cycles and its settling} -body {
     summary [::salta::sequence::check [case seq_no_ready.txt]] \
         {mismatches dut_wakes incomplete failures}
-} -result {mismatches 12 dut_wakes 0 incomplete 1 failures 13}
+} -result {mismatches 59 dut_wakes 0 incomplete 1 failures 60}
 
 test trace-cut {a table that stops inside a wake leaves a check that cannot run} -body {
     summary [::salta::sequence::check [case seq_cut.txt]] {incomplete failures}
@@ -162,7 +175,7 @@ test table-garbled {a field that is no number is an error} -body {
 
 test table-short-row {a row with a field missing is an error} -body {
     ::salta::sequence::check [case seq_short_row.txt]
-} -returnCodes error -match glob -result {*row 27 has 14 fields, not 15}
+} -returnCodes error -match glob -result {*row 27 has 15 fields, not 16}
 
 test table-no-out {a table without OUT is an error} -body {
     ::salta::sequence::check [case seq_no_out.txt]

@@ -5,21 +5,22 @@ namespace eval ::salta::seq_traces {
     variable vdd 1.2
     variable columns {time v(clk) v(rst_n) v(enable)
         v(hold0) v(hold1) v(hold2) v(hold3) v(hold4) v(hold5) v(hold6)
-        v(bias_en) v(amp_reset) v(ready) v(out)}
+        v(bias_en) v(amp_reset) v(ready) v(filter_on) v(out)}
 
     # Output edges of each wake, in us, written out by hand for a minimum
-    # hold of 11 and 48 cycles to ready. Enable is taken at the edge 0.5 us
-    # after it moves, bias_en rises two edges later, amp_reset falls 11 edges
-    # after bias_en and ready 48 edges after that. When enable falls, amp_reset rises and ready
+    # hold of 11 and 48 cycles to the filter. Enable is taken at the edge
+    # 0.5 us after it moves, bias_en rises two edges later, amp_reset falls
+    # 11 edges after bias_en, ready one edge after that and filter_on 48
+    # edges after it. When enable falls, amp_reset rises and ready and filter_on
     # falls two edges after the edge that takes it, and bias_en one more.
     variable one_wake {
-        {hold 3 enable 2.0 bias 4.5 release 15.5 ready 63.5
+        {hold 3 enable 2.0 bias 4.5 release 15.5 ready 16.5 filter 63.5
          disable 73.0 reset 75.5 off 76.5 blip {}}
     }
     variable two_wakes {
-        {hold 3 enable 2.0 bias 4.5 release 15.5 ready 63.5
+        {hold 3 enable 2.0 bias 4.5 release 15.5 ready 16.5 filter 63.5
          disable 73.0 reset 75.5 off 76.5 blip {71.0 0.7e-3}}
-        {hold 2 enable 80.0 bias 82.5 release 93.5 ready 141.5
+        {hold 2 enable 80.0 bias 82.5 release 93.5 ready 94.5 filter 141.5
          disable 151.0 reset 153.5 off 154.5 blip {149.0 0.3e-3}}
     }
 }
@@ -72,9 +73,9 @@ proc ::salta::seq_traces::rows {wakes stop} {
         }
 
         # outputs from the hand-written edges
-        set levels [dict create enable 0 bias_en 0 ready 0 amp_reset $vdd]
+        set levels [dict create enable 0 bias_en 0 ready 0 filter_on 0 amp_reset $vdd]
         foreach wake $wakes {
-            foreach {name from to} {enable enable disable bias_en bias off ready ready reset} {
+            foreach {name from to} {enable enable disable bias_en bias off ready ready reset filter_on filter reset} {
                 if {[high $t [dict get $wake $from] [dict get $wake $to]] > 0} {
                     dict set levels $name $vdd
                 }
@@ -85,7 +86,7 @@ proc ::salta::seq_traces::rows {wakes stop} {
         }
         dict with levels {}
         lappend rows [list [format %g [expr {$t * 1e-6}]] $clk $rst_n $enable {*}$bits \
-            $bias_en $amp_reset $ready [format %.7f [out $wakes $t]]]
+            $bias_en $amp_reset $ready $filter_on [format %.7f [out $wakes $t]]]
     }
     return $rows
 }
