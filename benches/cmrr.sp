@@ -40,10 +40,13 @@ cload out 0 10p
 * currents that set them lie far below its current tolerance. A 1e21 H tie holds
 * each at its zero-drop level at DC and is open at every frequency analysed here
 * (6e16 Ohm at 1e-5 Hz, 25 times the largest pair). The DC drops that the ties hide
-* are the leak bench's xp_vcm_mv and xn_out_mv. The middle nodes of the pairs have
-* no tie, since the operating point converges without one at every corner.
+* are the leak bench's xp_vcm_mv and xn_out_mv. The middle nodes of the pairs are
+* tied to their X nodes the same way here, because without the ties 6 of 60
+* mismatch samples found no operating point. The nominal benches run without them.
 ltiep xp vcm 1e21
 ltien xn outa 1e21
+ltiemp xin.mid_prp xp 1e21
+ltiemn xin.mid_prn xn 1e21
 
 .control
 ac lin 1 50 50

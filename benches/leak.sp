@@ -37,17 +37,19 @@ cload out 0 10p
 
 .control
 set num_threads=1
-* each hold source at 0 and 2 mV: the current at 0 is the net leakage, the
-* change is the pseudo-resistor's conductance, and their ratio the DC drop.
-* Currents near 1e-17 A are at the solver's round-off, so figures there are bounds.
-dc vholdp 0 2m 2m
-let leak_p = abs(i(vholdp)[0]) * 1e15
-let drop_p = abs(i(vholdp)[0] / (i(vholdp)[1] - i(vholdp)[0]) * 2e-3) * 1e3
+* Each hold source at -10, 0 and +10 mV: the current at 0 is the net leakage,
+* the change across +-10 mV is the pseudo-resistor pair's conductance, and their
+* ratio the DC drop. At tt a 2 mV step moved the pair's current by only 3e-18 A,
+* at the solver's round-off. Currents near 1e-17 A are at that round-off, so
+* figures there are bounds.
+dc vholdp -10m 10m 10m
+let leak_p = abs(i(vholdp)[1]) * 1e15
+let drop_p = abs(i(vholdp)[1] / (i(vholdp)[2] - i(vholdp)[0]) * 20e-3) * 1e3
 echo "x_leak_fa = $&leak_p"
 echo "xp_vcm_mv = $&drop_p"
-dc vholdn 0 2m 2m
-let leak_n = abs(i(vholdn)[0]) * 1e15
-let drop_n = abs(i(vholdn)[0] / (i(vholdn)[1] - i(vholdn)[0]) * 2e-3) * 1e3
+dc vholdn -10m 10m 10m
+let leak_n = abs(i(vholdn)[1]) * 1e15
+let drop_n = abs(i(vholdn)[1] / (i(vholdn)[2] - i(vholdn)[0]) * 20e-3) * 1e3
 echo "x_leak_fa = $&leak_n"
 echo "xn_out_mv = $&drop_n"
 

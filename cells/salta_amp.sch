@@ -83,11 +83,11 @@ T {8 x M10, 26 uA, 46 mV over vdsat at ff 1.08 V} 2330 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3000 -400 0 0 {name=Rm1 w=0.5e-6 l=57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 -430 0 0 {name=p45 sig_type=std_logic lab=v1}
 C {lab_pin.sym} 3000 -370 0 0 {name=p46 sig_type=std_logic lab=c1}
-T {9.8 kOhm} 2960 -355 0 0 0.2 0.2 {}
+T {29 kOhm, the zero moved with the smaller Cm1: reset-loop margin 74 to 78 deg} 2960 -355 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3000 -250 0 0 {name=Cm1 model=cap_cmim w=42.4e-6 l=42.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3000 -280 0 0 {name=p47 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 3000 -220 0 0 {name=p48 sig_type=std_logic lab=out}
-T {6.0 pF, 27 uS / 6 pF = 720 kHz} 2960 -205 0 0 0.2 0.2 {}
+T {2.7 pF, 27 uS / 2.7 pF = 1.6 MHz, so frozen release noise settles 2.2 times faster} 2960 -205 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3500 -400 0 0 {name=Rm2 w=0.5e-6 l=9.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3500 -430 0 0 {name=p49 sig_type=std_logic lab=v2}
 C {lab_pin.sym} 3500 -370 0 0 {name=p50 sig_type=std_logic lab=c2}

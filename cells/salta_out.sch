@@ -11,33 +11,13 @@ C {ipin.sym} -900 -620 0 0 {name=p9 lab=filter}
 C {iopin.sym} -900 -590 0 0 {name=p10 lab=vdd}
 C {iopin.sym} -900 -560 0 0 {name=p11 lab=vss}
 T {Series resistor} -720 -560 0 0 0.25 0.25 {}
+T {because eight in series left inner nodes with no capacitance, which stalled the solver at ff_hot.} -700 -325 0 0 0.2 0.2 {}
 T {While filter is high, OUT sees the amplifier through 4.1 MOhm, a 3.9 kHz pole on the 10 pF sampler,} -720 -540 0 0 0.2 0.2 {}
 T {so the sampler takes the amplifier's wideband noise through that pole alone.} -720 -525 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} -700 -400 0 0 {name=RS1 w=0.5e-6 l=190e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} -700 -400 0 0 {name=RS w=0.5e-6 l=1520e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -700 -430 0 1 {name=l1 lab=in}
-C {lab_pin.sym} -700 -370 0 1 {name=l2 lab=r1}
-C {sg13g2_pr/rhigh.sym} -620 -400 0 0 {name=RS2 w=0.5e-6 l=190e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -620 -430 0 1 {name=l3 lab=r1}
-C {lab_pin.sym} -620 -370 0 1 {name=l4 lab=r2}
-C {sg13g2_pr/rhigh.sym} -540 -400 0 0 {name=RS3 w=0.5e-6 l=190e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -540 -430 0 1 {name=l5 lab=r2}
-C {lab_pin.sym} -540 -370 0 1 {name=l6 lab=r3}
-C {sg13g2_pr/rhigh.sym} -460 -400 0 0 {name=RS4 w=0.5e-6 l=190e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -460 -430 0 1 {name=l7 lab=r3}
-C {lab_pin.sym} -460 -370 0 1 {name=l8 lab=r4}
-C {sg13g2_pr/rhigh.sym} -380 -400 0 0 {name=RS5 w=0.5e-6 l=190e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -380 -430 0 1 {name=l9 lab=r4}
-C {lab_pin.sym} -380 -370 0 1 {name=l10 lab=r5}
-C {sg13g2_pr/rhigh.sym} -300 -400 0 0 {name=RS6 w=0.5e-6 l=190e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -300 -430 0 1 {name=l11 lab=r5}
-C {lab_pin.sym} -300 -370 0 1 {name=l12 lab=r6}
-C {sg13g2_pr/rhigh.sym} -220 -400 0 0 {name=RS7 w=0.5e-6 l=190e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -220 -430 0 1 {name=l13 lab=r6}
-C {lab_pin.sym} -220 -370 0 1 {name=l14 lab=r7}
-C {sg13g2_pr/rhigh.sym} -140 -400 0 0 {name=RS8 w=0.5e-6 l=190e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -140 -430 0 1 {name=l15 lab=r7}
-C {lab_pin.sym} -140 -370 0 1 {name=l16 lab=out}
-T {rhigh 8 x 0.5 x 190 um, 4.1 MOhm at tt (3.1 bcs, 5.2 wcs): pole 3.9 kHz, kT/C 20 uV at OUT} -700 -340 0 0 0.2 0.2 {}
+C {lab_pin.sym} -700 -370 0 1 {name=l2 lab=out}
+T {rhigh 0.5 x 1520 um, 4.1 MOhm at tt (3.1 bcs, 5.2 wcs): pole 3.9 kHz, kT/C 20 uV at OUT. One device, drawn as a meander,} -700 -340 0 0 0.2 0.2 {}
 T {Bypass} -720 -260 0 0 0.25 0.25 {}
 T {The transmission gate shorts the resistor through reset and settling, so the wake settles at the loop's own speed.} -720 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -600 -150 0 0 {name=MBYN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -269,3 +269,63 @@ These cases were found while the model, the sequencer's self-checking bench, its
      - The ``steps`` bench applies +8 mV, back to 0 and −1.8 mV after a wake and measures the gain and the upper corner from each rise (39.97 to 39.99 dB, 4706 to 8605 Hz). The ``amp_step`` bench steps the drawn amplifier's follower 100 mV up and down (overshoot 2.1 to 3.7 %).
      - ``step_gain_up``, ``step_gain_down``, ``step_f_high_up`` and ``step_f_high_down`` rows; ``amp_overshoot_up`` and ``amp_overshoot_down`` rows of ``signoff/salta_amp.toml``
 
+
+Review of the signed-off channel
+--------------------------------
+
+A review of the signed-off channel added to the netlists what the silicon has and they left out, timed the wake with the noise that the release freezes, ran the amplifier's layout through rules that the sign-off does not run, and mutated the model, the sequencer and the measurements. Figures are from the extracted amplifier with the other blocks as schematics unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 6.1
+     - Each pseudo-resistor pair's n-well sat on its floating middle node with no junction to the substrate in any netlist. With the kit's well diode in, ff_hot gave f_low = 4.1 Hz, X+ − VCM of −71 mV and 806 fA into X. The small-signal benches' ties on the middle nodes hid it.
+     - blocking
+     - Each well is driven by a unity-gain buffer whose thick-oxide gate is all that touches the middle node, and its junction is in the schematic as the kit's ``isolbox`` with the p-well on the n-well (32 µm × 2.5 µm). The ``ac``, ``ac_gmin``, ``leak``, ``noise``, ``cmrr`` and ``psrr`` benches have no ties on the middle nodes, and the ``droop`` and wake benches never had any.
+     - ``f_low``, ``f_low_gmin``, ``x_leak``, ``xp_vcm``, ``xn_out`` and ``droop`` rows at every corner; the planted fault ``tests/faults/well_on_middle_node.patch`` (wells back on the middle nodes), caught by ``f_low``
+   * - 6.2
+     - The wake benches were noiseless. With ±3σ of the corner's own ``.noise`` estimate of the frozen release charge injected on X, the wake took 76.7, 95.8 and 62 µs at tt, ss_cold and ff_hot.
+     - major
+     - Cm1 is 2.7 pF instead of 6.0 pF and Rm1 29 kΩ instead of 9.8 kΩ, which makes the closed loop 2.2 times faster at the same reset-loop margin.
+     - ``wake_frozen`` row (``frozen_wake`` bench, 20 mismatch samples at every corner) and its stretch row at 50 µs
+   * - 6.3
+     - The noise that a 10 pF sampler takes from OUT, 0.5 Hz to 100 MHz, was 6.1 to 7.04 µVrms referred to the input, over the limit at ff_hot, and the faster loop of 6.2 raised it to 8.1 to 9.3 µVrms.
+     - major
+     - An output filter block, ``salta_out``: 4.1 MΩ of ``rhigh`` in series with OUT, shorted by a transmission gate until the sequencer's new ``filter_on`` output rises 48 cycles after the release, and 2 pF on the amplifier's output to hold it against the outer switch's charge at release.
+     - ``sampled_noise`` row from the ``noise`` bench at every corner; ``release`` and ``wake_frozen`` rows for the filter's own effects
+   * - 6.4
+     - The first-stage mirror node carries M3, M4 and M13 at L = 30 µm, and its pole (175 to 190 kHz) lies below the reset-loop crossover, where the port note had put it near 1 MHz.
+     - minor
+     - Not fixed. A shorter mirror raised the input noise to 5.6 µVrms at tt, and a shorter M13 took the margin to 51.6° (both schematic). The port note now gives the simulated pole.
+     - ``char/mirror_pole.sp`` at each corner; ``pm`` and ``amp_pm`` rows for the margin that results
+   * - 6.5
+     - NW.b1: the pair's well and the vdd well were 1.60 µm apart against 1.80 µm, and the kit's deck joined their nets through Mtail's channel. The pair had no guard ring, the nearest contacted tie 64.5 µm away. Minvn's gate failed the kit's antenna rule at a ratio of 303. The project's LU.b check counted uncontacted p+ as ties. Nothing checked the common centroid. Half the layout's area was empty.
+     - major
+     - A contacted p+ ring to vss round the pair, which leaves 2.1 µm between the wells. Long gate stubs go up to Metal5. ``scripts/rules.tcl`` measures NW.b1 between wells of different nets and LU.b to contacted ties only, ``scripts/centroid.tcl`` measures the matched pairs' centroids, and ``make rules`` runs the kit's ``antenna.drc``. The capacitors sit over the resistors and NMOS stacks, 23,700 µm² before the Cm1 change.
+     - ``make rules`` in ``make test``, ``tests/rules.test``, and the planted fault ``tests/faults/layout_centroid_slip.patch`` in ``signoff/salta_amp.toml``
+   * - 6.6
+     - The model's wake row could not fail, since both wakes end when ``ready`` rises. A model with a quarter of the GBW passed it. The model lacked the release kick, its slew came from a step too small to saturate, and a record's sine at ff_hot was clipped.
+     - major
+     - The ``model`` bench's wake error is the worst of the noiseless wake, a step after the wake and the wake with ±3σ of the frozen noise as a lead step. The kick, ``r_switch`` and the slew are fitted from runs. The records refuse a case that reaches an output limit.
+     - ``model_wake``, ``model_f_high`` and ``model_release`` rows; tests in ``tests/model.test`` and ``tests/record.test``
+   * - 6.7
+     - The sequencer bench read its minimum hold from the RTL under test and exited 0 on failures, and ``enable`` fanned out after one flop.
+     - major
+     - The bench holds its own minimum and checks the RTL's constant against it. Both logic benches exit 1 on any failure. Only the second flop's output fans out.
+     - ``seq_bench`` and ``seq_reset`` rows, ``tests/sequence.test`` and ``tests/seq_reset.test``
+   * - 6.8
+     - No test ran the step, follower and CMRR posts, 9 of 33 mutants of the measurements survived, and the crossings report judged figures itself.
+     - minor
+     - Known-answer tests for each post and the model fit. The crossings report gathers the sign-off's own tables.
+     - ``tests/steps.test``, ``tests/cmrr.test``, ``tests/model.test``, ``tests/crossings.test``
+   * - 6.9
+     - The datasheet's input range came from a gain-of-11 sweep and was 1 to 2 % optimistic against the channel's own loop gain.
+     - minor
+     - Not done: the range at the channel's loop gain and at the crossing is still to be run.
+     - open, stated in the datasheet

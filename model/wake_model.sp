@@ -1,5 +1,7 @@
 Channel wake on the model
 
+* kit and blocks, for the output filter that follows the model
+.include blocks.inc
 .include model.inc
 .include $ROOT/model/salta_channel_model.spice
 .model salta_seq_model d_cosim simulation="$ROOT/build/cosim/salta_seq_cosim.so"
@@ -17,8 +19,8 @@ cep bodyp inp 47n
 ren bodyn inn 51k
 cen bodyn inn 47n
 
-* clock for the first 45 us, then stopped with the channel awake
-vclk clk_src 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u 45)
+* clock for the first 80 us, past the output filter, then stopped with the channel awake
+vclk clk_src 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u 80)
 rclk clk_src clk 1k
 
 * controls

@@ -16,8 +16,8 @@ cep bodyp inp 47n
 ren bodyn inn 51k
 cen bodyn inn 47n
 
-* clock for the first 45 us, then stopped with the channel awake
-vclk clk_src 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u 45)
+* clock for the first 80 us, past the output filter, then stopped with the channel awake
+vclk clk_src 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u 80)
 rclk clk_src clk 1k
 
 * controls

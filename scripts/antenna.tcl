@@ -10,15 +10,4 @@ lassign $argv path top folder
 
 # run the kit's antenna.drc and read its report
 puts "antenna: running the kit's antenna.drc on cell $top of $path, one thread"
-if {[catch {::salta::rules::antenna $path $top $folder} result]} {
-    puts stderr $result
-    exit 2
-}
-lassign $result lines figures failed
-foreach line $lines {
-    puts $line
-}
-foreach {name value} $figures {
-    puts "$name = $value"
-}
-exit $failed
+::salta::rules::finish [list ::salta::rules::antenna $path $top $folder]

@@ -26,15 +26,4 @@ lassign $argv path top
 
 # measure and judge
 puts "centroid: checking [expr {[llength $pairs] / 2}] matched pairs in cell $top of $path"
-if {[catch {::salta::rules::centroid_check $path $top $devices $pairs $tolerance} result]} {
-    puts stderr $result
-    exit 2
-}
-lassign $result lines figures failed
-foreach line $lines {
-    puts $line
-}
-foreach {name value} $figures {
-    puts "$name = $value"
-}
-exit $failed
+::salta::rules::finish [list ::salta::rules::centroid_check $path $top $devices $pairs $tolerance]

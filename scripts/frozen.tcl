@@ -56,3 +56,20 @@ proc ::salta::frozen::check_shift {moved_mv asked_mv} {
     }
     return $moved_mv
 }
+
+# Return the later of the wakes at the two signs, refusing a missing one
+proc ::salta::frozen::worst {wakes} {
+    if {[llength $wakes] < 2} {
+        error "frozen: both signs need a wake, got '$wakes'"
+    }
+    set worst {}
+    foreach wake $wakes {
+        if {![string is double -strict $wake] || ![::salta::measure::finite $wake] || $wake <= 0} {
+            error "frozen: '$wake' is not a wake time"
+        }
+        if {$worst eq {} || $wake > $worst} {
+            set worst $wake
+        }
+    }
+    return $worst
+}

@@ -3,59 +3,25 @@
 
 source [file join [file dirname [file normalize [info script]]] frozen.tcl]
 
+source [file join [file dirname [file normalize [info script]]] command_bench.tcl]
+
 set root [pwd]
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        puts stderr "frozen_wake: $name is not set, so there is no corner to run"
-        exit 1
-    }
+if {[catch {::salta::command::prepare frozen_wake $root} dir]} {
+    puts stderr $dir
+    exit 1
 }
-set dir $::env(SIGNOFF_DIR)
 set vdd [::salta::measure::bench_vdd]
 set cosim [file join $root build cosim salta_seq_cosim.so]
 if {![file exists $cosim]} {
     puts stderr "frozen_wake: $cosim is missing, run make cosim"
     exit 1
 }
-
-# write the start-up file and the corner include
-set models $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
-set f [open [file join $dir .spiceinit] w]
-puts $f "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
-foreach device {mosvar psp103 psp103_nqs r3_cmc} {
-    puts $f "osdi $models/osdi/$device.osdi"
-}
-close $f
-set f [open [file join $dir corner.inc] w]
-puts $f "* corner $::env(SIGNOFF_CORNER) and transistor netlists"
-puts $f ".include $::env(SIGNOFF_HEADER)"
-puts $f ".include $::env(SIGNOFF_NETLIST)"
-puts $f ".include $root/netlist/salta_channel.spice"
-close $f
 cd $dir
 
 # Run a deck of benches/ in the run folder under a name of its own and return its log
 proc run_deck {deck name} {
     global root dir
-    set f [open [file join $root benches $deck]]
-    set text [string map [list {$ROOT} $root] [read $f]]
-    close $f
-    set f [open $name.sp w]
-    puts -nonewline $f $text
-    close $f
-    puts "frozen_wake: ngspice $deck as $name"
-    if {[catch {exec ngspice -b $name.sp > $name.log 2>@1} message]} {
-        puts stderr "frozen_wake: $name failed ($message), see $dir/$name.log"
-        exit 1
-    }
-    set f [open $name.log]
-    set text [read $f]
-    close $f
-    if {[regexp -line {^.*(Error|error:|Timestep too small|doAnalyses).*$} $text line]} {
-        puts stderr "frozen_wake: $name: $line"
-        exit 1
-    }
-    return $text
+    return [::salta::command::run_deck frozen_wake $root $dir [file join $root benches $deck] $name]
 }
 
 # Run the wake with a charge on X and return its wake figures and trace
@@ -107,7 +73,7 @@ puts [format "release_mv = %.4f" [dict get $plain release_mv]]
 puts [format "frozen_3sigma_mv = %.4f" [expr {3 * $sigma_mv}]]
 puts [format "wake_up_us = %.4f" $wake(up)]
 puts [format "wake_down_us = %.4f" $wake(down)]
-puts [format "wake_3sigma_us = %.4f" [expr {max($wake(up), $wake(down))}]]
+puts [format "wake_3sigma_us = %.4f" [::salta::frozen::worst [list $wake(up) $wake(down)]]]
 if {[info exists wake(median_up)]} {
-    puts [format "wake_median_us = %.4f" [expr {max($wake(median_up), $wake(median_down))}]]
+    puts [format "wake_median_us = %.4f" [::salta::frozen::worst [list $wake(median_up) $wake(median_down)]]]
 }

@@ -4,15 +4,9 @@
 source [file join [file dirname [file normalize [info script]]] model_fit.tcl]
 namespace import ::salta::model::* ::salta::measure::read_table ::salta::measure::column
 
+source [file join [file dirname [file normalize [info script]]] command_bench.tcl]
+
 set root [pwd]
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        puts stderr "model: $name is not set, so there is no corner to fit"
-        exit 1
-    }
-}
-set dir $::env(SIGNOFF_DIR)
-set vdd [::salta::measure::bench_vdd]
 set osdi [file join $root build model salta_channel.osdi]
 foreach built [list $osdi [file join $root build cosim salta_seq_cosim.so]] {
     if {![file exists $built]} {
@@ -20,46 +14,19 @@ foreach built [list $osdi [file join $root build cosim salta_seq_cosim.so]] {
         exit 1
     }
 }
-
-# write the start-up file and the corner and model includes
-set models $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
-set f [open [file join $dir .spiceinit] w]
-puts $f "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
-foreach device {mosvar psp103 psp103_nqs r3_cmc} {
-    puts $f "osdi $models/osdi/$device.osdi"
+if {[catch {::salta::command::prepare model $root [list $osdi]} dir]} {
+    puts stderr $dir
+    exit 1
 }
-puts $f "osdi $osdi"
-close $f
-set f [open [file join $dir corner.inc] w]
-puts $f "* corner $::env(SIGNOFF_CORNER) and transistor netlists"
-puts $f ".include $::env(SIGNOFF_HEADER)"
-puts $f ".include $::env(SIGNOFF_NETLIST)"
-puts $f ".include $root/netlist/salta_channel.spice"
-close $f
+set vdd [::salta::measure::bench_vdd]
 
-# Run one deck of model/ in the run folder and return its log
-proc run_deck {deck} {
+# Run one deck of model/, or of another folder, in the run folder and return its log
+proc run_deck {deck {folder {}}} {
     global root dir
-    set f [open [file join $root model $deck]]
-    set text [string map [list {$ROOT} $root] [read $f]]
-    close $f
-    set f [open [file join $dir $deck] w]
-    puts -nonewline $f $text
-    close $f
-    puts "model: ngspice $deck"
-    set log [file join $dir [file rootname $deck].log]
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        puts stderr "model: $deck failed ($message), see $log"
-        exit 1
+    if {$folder eq {}} {
+        set folder [file join $root model]
     }
-    set f [open $log]
-    set text [read $f]
-    close $f
-    if {[regexp -line {^.*(Error|error:|Timestep too small|doAnalyses).*$} $text line]} {
-        puts stderr "model: $deck: $line"
-        exit 1
-    }
-    return $text
+    return [::salta::command::run_deck model $root $dir [file join $folder $deck] [file rootname $deck]]
 }
 
 proc table {name} {
@@ -143,34 +110,70 @@ proc step_us {direction trace vdd} {
     return [expr {1e6 * [step_settle $trace $direction]}]
 }
 
-# Each comparison names its decks (model/NAME_transistors.sp and
-# model/NAME_model.sp, each writing NAME.txt) and the measurement that both
-# traces get. The bench's wake error is the worst of them.
-set comparisons {
-    quiet_wake wake wake_us
-    step_rise wake {step_us rise}
-    step_fall wake {step_us fall}
+# Write the frozen release noise of the corner, as a differential lead step
+# of sign times 3 sigma over the gain, 0.2 us after the release at release_us
+proc frozen_setup {sign} {
+    global frozen_sigma_mv frozen_release_us band
+    set gain [expr {pow(10, [dict get $band gain_db] / 20.0)}]
+    set f [open frozen.inc w]
+    puts $f [format ".param v_frozen = %.6e" [expr {$sign * 3 * $frozen_sigma_mv * 1e-3 / $gain}]]
+    puts $f [format ".param t_frozen = %.6e" [expr {($frozen_release_us + 0.2) * 1e-6}]]
+    close $f
 }
 
-# run each pair of decks once
+# Each comparison names its decks (model/NAME_transistors.sp and
+# model/NAME_model.sp, each writing NAME.txt), the measurement that both
+# traces get and a step that prepares the decks. The bench's wake error is
+# the worst of them.
+set comparisons {
+    quiet_wake wake wake_us {}
+    step_rise wake {step_us rise} {}
+    step_fall wake {step_us fall} {}
+    frozen_up frozen wake_us {frozen_setup 1}
+    frozen_down frozen wake_us {frozen_setup -1}
+}
+
+# estimate the frozen release noise at this corner
+set frozen_log [run_deck frozen_noise.sp [file join $root benches]]
+if {![regexp -line {^frozen_mv = (\S+)$} $frozen_log -> frozen_sigma_mv]
+        || ![string is double -strict $frozen_sigma_mv]} {
+    puts stderr "model: frozen_noise.sp printed no frozen_mv"
+    exit 1
+}
+puts [format "model: frozen release noise %.3f mV rms at OUT" $frozen_sigma_mv]
+
+# run each pair of decks once for each setup
 set traces {}
-foreach {comparison decks measure} $comparisons {
-    if {[dict exists $traces $decks]} {
+foreach {comparison decks measure setup} $comparisons {
+    set key [list $decks $setup]
+    if {[dict exists $traces $key]} {
         continue
+    }
+    if {$setup ne {}} {
+        {*}$setup
     }
     foreach side {transistors model} {
         set deck ${decks}_$side.sp
         run_deck $deck
         file rename -force $decks.txt [file rootname $deck].txt
-        dict set traces $decks $side [table [file rootname $deck].txt]
+        dict set traces $key $side [table [file rootname $deck].txt]
+    }
+
+    # take the release of the first noiseless wake for the frozen setups
+    if {$decks eq "wake" && ![info exists frozen_release_us]} {
+        set trace [dict get $traces $key transistors]
+        set times [column $trace time]
+        set enable [::salta::measure::first_crossing $times [column $trace v(enable)] [expr {0.5 * $vdd}] rise]
+        set frozen_release_us [expr {1e6 * [::salta::measure::first_crossing $times [column $trace v(x1.rst)] \
+            [expr {0.5 * $vdd}] fall $enable]}]
     }
 }
 
 # measure each comparison on both sides
 set errors {}
-foreach {comparison decks measure} $comparisons {
+foreach {comparison decks measure setup} $comparisons {
     foreach side {transistors model} {
-        set measured($side) [{*}$measure [dict get $traces $decks $side] $vdd]
+        set measured($side) [{*}$measure [dict get $traces [list $decks $setup] $side] $vdd]
     }
     set error [error_pct $measured(model) $measured(transistors)]
     puts [format "model: %s, model %.3f us, transistors %.3f us, error %.2f %%" \
@@ -186,7 +189,7 @@ puts [format "wake_error_pct = %.3f" $error]
 
 # release step and follower settling of the first wake
 foreach side {transistors model} {
-    set trace [dict get $traces wake $side]
+    set trace [dict get $traces [list wake {}] $side]
     set times [column $trace time]
     set enable [::salta::measure::first_crossing $times [column $trace v(enable)] [expr {0.5 * $vdd}] rise]
     set release [::salta::measure::first_crossing $times [column $trace v(x1.rst)] [expr {0.5 * $vdd}] fall $enable]

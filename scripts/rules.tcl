@@ -1347,14 +1347,10 @@ proc ::salta::rules::check {path top} {
 }
 
 # Command line: tclsh scripts/rules.tcl file.gds cell
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh scripts/rules.tcl file.gds cell"
-        exit 2
-    }
-    lassign $argv path top
-    puts "rules: checking cell $top of $path"
-    if {[catch {::salta::rules::check $path $top} result]} {
+# Print the lines and figures of a check and exit with its verdict, or with 2
+# when the check could not run
+proc ::salta::rules::finish {command} {
+    if {[catch {uplevel #0 $command} result]} {
         puts stderr $result
         exit 2
     }
@@ -1366,4 +1362,14 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts "$name = $value"
     }
     exit $failed
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 2} {
+        puts stderr "usage: tclsh scripts/rules.tcl file.gds cell"
+        exit 2
+    }
+    lassign $argv path top
+    puts "rules: checking cell $top of $path"
+    ::salta::rules::finish [list ::salta::rules::check $path $top]
 }

@@ -1,40 +1,45 @@
 # SALTA
 
-SALTA is a duty-cycled ECG front end for IHP SG13G2 at 1.2 V: one capacitively coupled channel with 40 dB of gain, which a wake sequencer switches on for each sample burst and which settles 13.5 µs after `enable`. It is analog IP: xschem schematics of four blocks on the kit's devices, a hand-written top netlist, and a synthesisable SystemVerilog sequencer that runs inside ngspice through `d_cosim` and Verilator.
+SALTA is a duty-cycled ECG front end for IHP SG13G2 at 1.2 V: one capacitively coupled channel with 40 dB of gain, which a wake sequencer switches on for each sample burst. It settles 14.5 µs after `enable` without noise, and within 54 µs at every corner with 3σ of the noise that the release freezes. It is analog IP: xschem schematics of five blocks on the kit's devices, a hand-written top netlist, and a synthesisable SystemVerilog sequencer that runs inside ngspice through `d_cosim` and Verilator.
 
-The amplifier is drawn (`layout/salta_amp.tcl`, Magic), clean in the kit's DRC and LVS, and every bench simulates its extracted netlist. The input network, the bias and the reference are simulated as schematics. A Verilog-A model of the channel (`model/salta_channel.va`, OpenVAF) is fitted at each corner from block runs and carries the records that are too long for CI. The sequencer has a self-checking bench around that model, a reset test in Icarus and a run through the kit's OpenROAD flow. `signoff/pending` is empty. The datasheet is `doc/datasheet.md`, the port from the 5 V original is described in `doc/port_note.md`, and the long records are in `doc/records.md`.
+The amplifier is drawn (`layout/salta_amp.tcl`, Magic), clean in the kit's DRC, LVS and antenna decks and in the project's own well-spacing, contacted-tie and centroid checks, and every bench simulates its extracted netlist. The input network, the bias, the reference and the output filter are simulated as schematics. A Verilog-A model of the channel (`model/salta_channel.va`, OpenVAF) is fitted at each corner from block runs and carries the records that are too long for CI. The sequencer has a self-checking bench around that model, a reset test in Icarus and a run through the kit's OpenROAD flow. `signoff/pending` is empty. The datasheet is `doc/datasheet.md`, the port from the 5 V original is described in `doc/port_note.md`, and the long records are in `doc/records.md`.
 
 ## Block diagram
 
 ```
  inp ──Rs──┬── Cin ──┬── X+ ─────────────┐
-           │         ├── pseudo-R ── VCM │     ┌──────────────────┐
-           │         ├── Cf ─────── VCM  ├────►│ salta_amp        │
-           │         └── reset ──── VCM  │     │ DMCNR-DFC,       ├──┬──► out
- inn ──Rs──┴── Cin ──┬── X− ─────────────┘     │ three stages     │  │
-                     ├── pseudo-R ─────────────┼──────────────────┼──┤
-                     ├── Cf ───────────────────┼──────────────────┼──┤
+           │         ├── pseudo-R ── VCM │     ┌──────────────────┐  outa  ┌───────────┐
+           │         ├── Cf ─────── vss  ├────►│ salta_amp        │        │ salta_out │
+           │         └── reset ──── VCM  │     │ DMCNR-DFC,       ├──┬────►│ 4.1 MΩ,   ├──► out
+ inn ──Rs──┴── Cin ──┬── X− ─────────────┘     │ three stages     │  │     │ bypass    │
+                     ├── pseudo-R ─────────────┼──────────────────┼──┤     └─────▲─────┘
+                     ├── Cf ───────────────────┼──────────────────┼──┤           │ filter
                      └── T-switch reset ───────┼──────────────────┼──┘
                         salta_input            └───▲──────────▲───┘
                                                    │ vbp, vbn │ en
    salta_ref: gated rhigh divider ──► VCM     salta_bias: constant-gm
-   salta_seq: clk, rst_n, enable, hold[6:0] ──► bias_en, amp_reset, ready
+   salta_seq: clk, rst_n, enable, hold[6:0] ──► bias_en, amp_reset, ready, filter_on
 ```
 
 | Block | File | What it is |
 |---|---|---|
-| `salta_input` | `cells/salta_input.sch` | 20 kΩ `rppd` per lead, Cin 20 pF and Cf 200 fF in `cap_cmim`, a back-to-back thick-oxide pseudo-resistor pair per side, T-type reset switches with dummies, local gate logic |
+| `salta_input` | `cells/salta_input.sch` | 20 kΩ `rppd` per lead, Cin 20 pF and Cf 200 fF in `cap_cmim`, a back-to-back thick-oxide pseudo-resistor pair per side with its n-well driven from the middle node by a buffer, T-type reset switches with dummies, local gate logic |
 | `salta_amp` | `cells/salta_amp.sch` (typed out by `cells/salta_amp.tcl`), layout by `layout/salta_amp.tcl` | three-stage DMCNR-DFC amplifier with feedforward stages and two Rm-Cm networks |
 | `salta_bias` | `cells/salta_bias.sch` (typed out by `cells/bias_ref.tcl`) | self-biased constant-gm bias with start-up and power-down |
 | `salta_ref` | `cells/salta_ref.sch` (typed out by `cells/bias_ref.tcl`) | gated `rhigh` divider for VCM = 0.2 · VDD, `cap_cmim` filter, keep-alive divider |
+| `salta_out` | `cells/salta_out.sch` | output filter: 4.1 MΩ of `rhigh` in series with OUT, shorted by a transmission gate until `filter_on`, 2 pF on the amplifier's output |
 | `salta_seq` | `rtl/salta_seq.sv`, `rtl/salta_seq_cosim.v` | wake sequencer and its `d_cosim` wrapper |
-| top | `netlist/salta_channel.spice` | the four blocks, the co-simulated sequencer and its `sg13g2_buf_1` drivers |
+| top | `netlist/salta_channel.spice` | the five blocks, the co-simulated sequencer and its `sg13g2_buf_1` drivers |
 | model | `model/salta_channel.va`, `model/salta_channel_model.spice` | continuous-time Verilog-A model of the channel, and the same top with the model in place of the blocks |
 | flow | `flow/config.mk`, `flow/salta_seq.sdc`, `scripts/seq_flow.tcl` | the sequencer through the kit's stock OpenROAD flow |
 
 ## Thick-oxide devices at X
 
 Every device whose gate or diffusion touches the floating nodes X+ and X− is an `sg13_hv` device: the input pair, the X-side reset devices and their dummies, and the pseudo-resistors. In the kit's models a thin-oxide `sg13_lv_pmos` of 10 µm × 1 µm draws 4.9 pA of gate current at tt and 26 pA at ff_hot (`char/hv_pair.sp`). Against pseudo-resistors of 2.6 to 1200 TΩ that current would set the DC level of X, add its shot noise through Cin and make OUT drift after release. The `sg13_hv_pmos` draws none. Every other device is `sg13_lv`.
+
+## Wells on floating nodes
+
+Each pseudo-resistor pair sits in an n-well of its own, whose junction to the substrate leaks about 10 fA per µm² at ff_hot. On the floating middle node that current would set f_low at 4.1 Hz. A unity-gain buffer drives each well to within a few millivolts of its middle node, and its thick-oxide input gate is all that touches the node, so the elements keep VBS = 0 as before and both signs droop alike. The schematic carries each well's junction to the substrate as the kit's `isolbox` with its p-well node on its n-well, which leaves exactly the box's `ddnwpsub` junction. The sign-off does not accept `ddnwpsub` on its own as a kit device. The benches tie no middle node: the operating point converges without a tie at every corner.
 
 ## Results
 
@@ -99,7 +104,7 @@ Both stretch goals are met where the specification sets them: input noise of 3.5
 
 Both first run `.ci/install`, the same install step as CI. It installs the Debian packages that the build uses (Tcl with tcllib, make, g++, zlib, git, Python with venv, Perl and gnuplot-nox), checks the tools that no package manager serves (ngspice, xschem, Verilator, Magic, OpenVAF, Icarus, Yosys, OpenROAD with ORFS in `$FLOW_HOME`, signoff) and the kit in `$PDK_ROOT`, and puts KLayout's Python module in `.venv` if `$PYTHON_EXE` lacks it. It needs root or sudo for the packages.
 
-Other targets: `make netlist` (leaf netlists from xschem into `build/netlist`), `make cosim` (the Verilator model through `ngspice vlnggen`), `make model` (the Verilog-A model through OpenVAF), `make layout` (the amplifier's GDS from its Magic script), `make rules` (LU.b and wide-metal spacing on it), `make layout-png` (its picture), `make typed` (the typed-out schematics again, for the rebuilt check), `make seq` (the sequencer's self-checking bench and reset test), `make flow` (the sequencer through OpenROAD), `make records` (the model fitted at every corner and the long records, written to `doc/records.md`, about 10 minutes), `make plots` (the datasheet's curves at every corner), `make crossings` (every block's bench at the crossings of the ranges, written to `doc/crossings.md`, outside CI), `make bench BENCH=wake CORNER=ss_cold` (one bench at one corner), `make char DECK=char/pseudo_r.sp CORNER=ff_hot` (one characterisation deck), `make clean`. CI runs `.ci/run`, which runs the install step, builds everything from source and runs `make test`.
+Other targets: `make netlist` (leaf netlists from xschem into `build/netlist`), `make cosim` (the Verilator model through `ngspice vlnggen`), `make model` (the Verilog-A model through OpenVAF), `make layout` (the amplifier's GDS from its Magic script), `make rules` (the project's LU.b, NW.b1, wide-metal spacing and centroid checks and the kit's antenna deck on it), `make layout-png` (its picture), `make typed` (the typed-out schematics again, for the rebuilt check), `make seq` (the sequencer's self-checking bench and reset test), `make flow` (the sequencer through OpenROAD), `make records` (the model fitted at every corner and the long records, written to `doc/records.md`, about 10 minutes), `make plots` (the datasheet's curves at every corner), `make crossings` (every block's bench at the crossings of the ranges, written to `doc/crossings.md`, outside CI), `make bench BENCH=wake CORNER=ss_cold` (one bench at one corner), `make char DECK=char/pseudo_r.sp CORNER=ff_hot` (one characterisation deck), `make clean`. CI runs `.ci/run`, which runs the install step, builds everything from source and runs `make test`.
 
 ## Sign-off
 

@@ -34,7 +34,7 @@ Each entry gives what failed, its cause and the fix. Figures come from schematic
 
 **One-sided pseudo-resistor.** The single element per side conducted forward whenever OUT was below X−. At ff_hot it fell from 2.6 TΩ at 0 V to 0.1 TΩ at −100 mV, and after a wake a −1 mV differential step kept only 49 to 68 % of its size 100 ms later, against 93 % for +1 mV. Each pseudo-resistor is now two elements back to back, with their gates and drains on a middle node, so that either sign leaves one element at VGS = 0.
 
-**Droop still one-sided with the pair's well on OUT.** With the X− pair's n-well on OUT, a −1 mV step after a wake at ff_hot kept 74.3 to 75.5 % over 5 mismatch samples, against 92 to 93 % for +1 mV (`droop` bench). When OUT falls below the middle node, the well sits below the source of the element at VGS = 0, and the forward body bias lowers its threshold. Both elements of each pair now share an n-well on the middle node, so that element always has VBS = 0, and both signs keep 92.6 to 94.0 % at ff_hot over 10 mismatch samples. The well's own junction to the substrate is not in the kit's MOS model. It loads the middle node, not X, and its leakage reaches X only through the element at VGS = 0.
+**Droop still one-sided with the pair's well on OUT.** With the X− pair's n-well on OUT, a −1 mV step after a wake at ff_hot kept 74.3 to 75.5 % over 5 mismatch samples, against 92 to 93 % for +1 mV (`droop` bench). When OUT falls below the middle node, the well sits below the source of the element at VGS = 0, and the forward body bias lowers its threshold. Both elements of each pair now share an n-well on the middle node, so that element always has VBS = 0, and both signs keep 92.6 to 94.0 % at ff_hot over 10 mismatch samples. The well's own junction to the substrate is not in the kit's MOS model. It loads the middle node, not X, and its leakage reaches X only through the element at VGS = 0. That leakage turned out to set f_low at ff_hot, and the wells are now buffered (see the last section).
 
 **Drift after every wake with the back-to-back pair.** With its n-well on OUT, the X− pair's gates coupled to the well, and OUT steps from 0 V to VCM at each wake. The middle node rose 0.19 V with OUT, fed X− through the X-side element at VGS = 0 for milliseconds, and the wake took 278 µs at ff_hot (`wake` bench). Each middle node now has a small reset switch (`sg13_hv_nmos`, 0.6 µm / 0.6 µm) to its X node, driven with the X-side switches, so it starts every wake at the X level.
 
@@ -69,11 +69,35 @@ Each entry gives what failed, its cause and the fix. Figures come from schematic
 
 **Wrapper comment read as a pragma.** A comment in the wrapper that began with the word Verilator was parsed as a Verilator directive, and the build stopped. The comment was reworded.
 
+**A bench that took its limit from the design.** The sequencer bench read the minimum hold from `HOLD_MIN` in the RTL, so an RTL with a minimum of 5 passed all 38,943 checks while it released the channel early, and OUT still settled within 451 µV. The bench holds its own minimum of 11, and an RTL with another constant counts as a failure (103 failures with 5).
+
+**Logic benches that passed with failures.** `seq_tb.tcl` and `seq_reset.tcl` printed their failure count and exited 0, so `make seq` passed the planted short hold with 269 failed checks. Both now exit 1 on any failure.
+
+**An enable that fanned out after one flop.** The count, `bias_en` and `ready` used the first flop of the synchroniser, which can still be settling from a metastable sample. Only the second flop's output fans out now, and a third flop keeps the bias one cycle past it. The release comes one clock later, and the wake at the shortest hold is 14.5 µs.
+
+**Post scripts without tests.** No test ran `steps.tcl`, `follower.tcl` or `cmrr.tcl`, and 9 of 33 mutants of the measurements survived, among them swapped step names and a step window cut to 95 µs. Each now has known-answer tables and refused inputs.
+
+**A crossings report that judged its own figures.** `crossings.tcl` read the configuration with a reader of its own and held each figure to its limit beside the sign-off. It now runs one `signoff sim` per crossing and reports what the sign-off wrote into its tables.
+
 ## Layout
 
 **Resistors missing from the extracted amplifier.** Magic writes `rppd` without the EXTBlock layer (111/0), so LVS found no Rm1 and Rm2. `layout/extblock.py` adds the marker over each resistor cell after Magic writes the GDS.
 
 **Minimum-area and latch-up errors in the first amplifier layout.** The kit's DRC deck found small metal pads under the minimum area, some drawn by the kit's own generators, a latch-up distance error in the input pair's n-well, a thick-oxide width error from thick-oxide ties and spacing errors beside wide dummies. Each was mended in `layout/salta_amp.tcl`, and the deck now finds no error.
+
+**Wells of the pair and of vdd 1.60 µm apart.** The input pair was placed 3 µm above the PMOS region, and after the well margins only 1.60 µm was left between its well on `tail` and the vdd well, where NW.b1 asks 1.80 µm. The kit's deck, as the sign-off runs it, takes `tail` and `vdd` for one net through Mtail's channel and passed it. A contacted p+ guard ring to vss now runs 1.05 µm outside the pair's well, which leaves 2.1 µm, and `scripts/rules.tcl` builds nets that never pass through a channel and checks NW.b1 itself.
+
+**No guard ring around the pair.** The nearest contacted tie was 64.5 µm from the pair's well. The guard ring above is that tie now.
+
+**Antenna on the enable inverter.** Metal3 joined each gate to its wire before any other gate shared the charge, so Minvn's 0.039 µm² gate carried 11.8 µm² of Metal3, a ratio of 303 against 200 in the kit's `antenna.drc`. Long stubs on small gates now go up to Metal5, and `make rules` runs the kit's antenna deck.
+
+**Latch-up distance measured to uncontacted p+.** `scripts/rules.tcl` counted any p+ diffusion as a tie. With every contact removed from the NMOS region's ties it still reported 16.39 µm. Only p+ with a contact on it counts now, and the same copy reports 117 µm.
+
+**Common centroid unchecked.** With the pair's rows set to `AAAAABBBBB`, 17.8 µm between the centroids, the whole `signoff run` of `signoff/salta_amp.toml` passed. `scripts/centroid.tcl` measures the centroids of M1/M2, M3/M4 and M11/M12 from the GDS, and a planted slip of two units is caught by it.
+
+**Half the layout empty.** The capacitors sat beside the device column and left a 69 µm × 239 µm hole. They now sit over the resistors and the NMOS stacks, and the layout is 68.7 µm × 345.7 µm, about half of its former area.
+
+**Layout checks judged a stale GDS.** Magic exits with 0 after an error in its script and leaves the previous GDS in place, so every later check judged the old layout. `make layout` removes the GDS first and fails unless a new one is written.
 
 ## Channel model
 
@@ -89,6 +113,14 @@ Each entry gives what failed, its cause and the fix. Figures come from schematic
 
 **A planted Cin fault on the wrong side.** The first planted circuit fault shorted one of the four Cin+ instances. It moved the model's gain by only 0.05 dB, because X+ is a capacitive divider of Cin+ against Cf+ and the gain is set by Cin− over Cf−, so `signoff run` reported the fault as not caught. The fault now shorts one Cin− instance, which takes the gain to about 37.6 dB.
 
+**A model comparison that could not fail.** Both wakes ended when `ready` rose, so the model and the transistors agreed to the sequencer's edge whatever the model's dynamics, and a model with a quarter of the GBW passed. The `model` bench also compares a 4 mV differential step after the wake and the wake with ±3σ of the frozen release noise as a lead step, and the row's figure is the worst of them. The quartered model fails it at 208 % on the step alone.
+
+**A slew fit that measured the feedforward path.** `v_pair` came from the largest slope of a 150 mV step, which the feedforward path's jump in the first 10 ns set, and read 0.228 V, more than the step. The fit now takes the slope between 30 and 70 % of a 200 mV step, 0.051 V, and refuses a value above a third of the step.
+
+**No switch kick at release in the model.** The transistors' OUT dips 0.5 to 1.0 mV for about 10 ns at release before the two sides' switch charges cancel, which the model lacked, and its settling inside the reset read 62 % off at ff_hot. The model now carries that kick, fitted with its time constant from `model/fit_wake.sp`, and `r_switch` is fitted from a step on an input network held in reset.
+
+**A clipped sine in the records.** At ff_hot the offset decays through the 0.18 Hz corner during the record, and the sine sized against the full offset pinned OUT at its lower limit, which read 6.5 % of THD. The edge case now allows for the offset at both ends of the window with 20 mV kept free at OUT, and a case within 10 mV of a limit is refused.
+
 ## Benches and records
 
 **False THD from a decaying offset.** At ff_hot the lower corner of 0.18 Hz lets the ±1 mV offset of the linearity record decay with τ = 0.88 s during the fitted window, and an offset, slope and curvature did not absorb it. The fit read 0.08 % of THD at 0.1 mV, falling as the amplitude rose, which is the mark of a fixed residual. The fit now carries the exponential with τ = 1/(2π · f_low) from the card, and the same record reads under 0.0001 %.
@@ -96,3 +128,27 @@ Each entry gives what failed, its cause and the fix. Figures come from schematic
 **Curves that failed in an empty environment.** CI runs with no locale, and gnuplot then could not convert the degree and root signs of the plot scripts, which the plot step takes as a failure. gnuplot now runs under `LC_ALL=C.UTF-8`.
 
 **Poles from `.pz`.** A pole-zero analysis of the amplifier returned hundreds of poles near 100 MHz and two near zero from the DC servo, none of them the output pole. The port note reads the second pole where the open loop's lag reaches 135° instead (`char/amp_poles.sp`).
+
+## Wells, frozen noise and the output filter
+
+Figures in this section come from `signoff sim signoff/salta.toml BENCH --corner CORNER` with the amplifier extracted, unless they say schematic.
+
+**Pseudo-resistor wells left out of the netlist.** Each pair's n-well sat on its floating middle node, and its junction to the substrate was in no netlist, because the kit's MOS models carry only source and drain junctions. With the kit's `ddnwpsub` diode of 32 µm × 2.5 µm on each middle node, ff_hot gave f_low = 4.1 Hz, X+ − VCM of −71 mV and 806 fA into X. A well driven 0.5 V above the middle node by a plain source follower cut the well's leakage but reverse-biased the X-side junction, which then put 14 fA into X+ at ff_hot and 0.46 V across the X− pair (`leak` bench). Each well is now driven by a unity-gain buffer whose thick-oxide gate is all that touches the middle node, and sits 1 to 6 mV below it. The well junction is in the schematic, and f_low is 0.19 Hz at ff_hot with no ties on the middle nodes.
+
+**The kit's well diode refused by the sign-off.** `signoff` takes `ddnwpsub` for an unknown subcircuit, since it is not among the kit devices it recognises. The schematic uses the kit's `isolbox` with its p-well node on its n-well instead, which shorts the box's p-well diode and leaves exactly its `ddnwpsub` junction with the same `l` and `w`.
+
+**Well buffer tails pulled below vss at each wake.** The first tail was one long device (0.15 µm × 30 µm) switched by its gate. At every wake its channel formed and drew about 20 fC from the tail node, which fell 0.4 V below vss, forward-biased the pair's well and stopped the `wake` and `droop` benches with "timestep too small" at tt and ff_hot. The long device now stays on with its gate at vss, and a minimum switch between it and the tail turns the buffer off in power-down.
+
+**Frozen release noise at the limit.** Injected as ±3σ of the corner's own `.noise` estimate 0.2 µs after the release, the frozen noise made the wake 76.7, 95.8 and 62 µs at tt, ss_cold and ff_hot, with the worst mismatch release step still to come at ss_cold. The charge settles with the closed-loop time constant after release, 34 µs at ss_cold. Cm1 is now 2.7 pF instead of 6.0 pF, which makes the closed loop 2.2 times faster, and Rm1 is 29 kΩ instead of 9.8 kΩ, which moves the nulling zero with it and keeps the reset-loop margin at 74 to 78°. A first try with Rm1 unchanged gave 58.5 to 66° (schematic).
+
+**Sampled noise over the limit.** Integrated from 0.5 Hz to 100 MHz, the noise that a 10 pF sampler takes from OUT was 6.1, 5.7 and 7.04 µVrms referred to the input at tt, ss_cold and ff_hot. About half of it lies above 1 kHz, where the closed loop still passes the amplifier's white noise up to f_high. The faster loop above raised it to 8.1 to 9.3 µVrms (schematic). An output filter now follows the amplifier: 4.1 MΩ of `rhigh` in series with OUT, shorted by a transmission gate through the reset and the settling and put in 48 clock cycles after the release. The sampled noise is 4.4 to 5.5 µVrms.
+
+**Switching the compensation back after the settling.** Cm1 split in two, with one part disconnected at release for a fast settling and reconnected for a narrow sampling band, was worked through by hand and not built. At reconnection the disconnected plate has followed OUT's settling, so the amplifier must move the charge of that part times OUT's whole settling through its first stage, and OUT is disturbed by that settling times the part's share of Cm1, recovering with the narrow time constant. The output filter moves no charge inside the loop.
+
+**Release step tripled by the output filter.** With the 10 pF sampler behind the filter's gate, the amplifier's own output carried only parasitic capacitance at release, and the outer reset switch's charge kicked it and the X− pair's middle node. The release step at ff_hot rose from 0.42 to 1.37 mV (schematic), with a 20 µs tail. A 2 pF capacitor on the amplifier's output inside the filter block holds it, and the step is 0.52 mV at ff_hot.
+
+**Every wake at 62 µs with the filter on `ready`.** The filter was first put in by `ready`, with `ready` moved to 48 cycles after the release. The wake measure counts from `ready`, so every wake took 62 µs and the noiseless wake lost its 14.5 µs. The sequencer now has an output of its own for the filter, `filter_on`, and `ready` rises one cycle after the release as before.
+
+**The first-stage mirror pole below the crossover.** n1d carries the gates of M3, M4 and M13 at L = 30 µm, and its pole is 186, 175 and 190 kHz at tt, ss_cold and ff_hot (`char/mirror_pole.sp`, schematic), against a reset-loop crossover of 637 to 1152 kHz with the new Cm1. M3 and M4 at 4.8 µm × 12 µm with M13 at 17.28 µm × 12 µm raised the pole but took the input noise from 3.54 to 5.59 µVrms at tt, through the loads' flicker noise (schematic). M13 alone at 14.4 µm × 10 µm raised the crossover and took the margin to 51.6° at ss_cold (schematic). Neither was kept, and the pole stays below the crossover.
+
+**Sampled noise read from the first noise analysis.** The second `.noise` of the `noise` bench wrote its totals to a new plot, and `setplot noise2` read the first analysis's totals again, so the sampled noise equalled the in-band noise. The bench now reads `noise4`.
