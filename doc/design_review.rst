@@ -92,7 +92,7 @@ Review of the fixed plan
      - The release step has a random part. kT/C on each floating node and the amplifier noise frozen at release give millivolts at OUT, which the noiseless transient can't show.
      - major
      - The bench bounds the deterministic step. The random part is estimated from ``.noise`` of the reset configuration and stated with its 3σ wake.
-     - ``release`` row; the estimate is ``char/reset_noise.sp``
+     - ``release`` row; the estimate is ``benches/frozen_noise.sp``, then ``char/reset_noise.sp``, and the ``wake_frozen`` row now holds the wake with it
    * - 14
      - Pulling VCM and OUT to VSS in power-down makes each wake push Cin·VCM into each lead. With one lead at twice the other's impedance, 3.3 mV are left at OUT at 1 ms.
      - blocking
@@ -137,7 +137,7 @@ Second review
      - Over the reset bandwidth the frozen noise is larger than first estimated, and the 3σ wake passes 100 µs.
      - major
      - The divider current was doubled to 12 µA, so VCM settles with τ = 0.78 µs at ss_cold, and the benches' hold falls from 24 to 10 cycles. The frozen charge is estimated from ``.noise`` of the reset configuration: 4.1 mV rms at ss_cold, and the 3σ wake, ready plus τcl·ln(3σ + deterministic step), is 98.8 µs at ss_cold, 79 µs at tt and 67 µs at ff_hot (schematic estimate, not a transient).
-     - ``char/reset_noise.sp`` at each corner, the ``ac`` bench's f_high for τcl, the ``wake`` bench for ready and the step, and ``char/ref_settle.sp``
+     - ``benches/frozen_noise.sp`` (then ``char/reset_noise.sp``) at each corner, now inside the ``frozen_wake`` bench and its ``wake_frozen`` row; the ``ac`` bench's f_high for τcl, the ``wake`` bench for ready and the step, and ``char/ref_settle.sp``
 
 Review of the first landed channel
 ----------------------------------
@@ -290,12 +290,12 @@ A review of the signed-off channel added to the netlists what the silicon has an
      - Each well is driven by a unity-gain buffer whose thick-oxide gate is all that touches the middle node, and its junction is in the schematic as the kit's ``isolbox`` with the p-well on the n-well (32 µm × 2.5 µm). The ``ac``, ``ac_gmin``, ``leak``, ``noise``, ``cmrr`` and ``psrr`` benches have no ties on the middle nodes, and the ``droop`` and wake benches never had any.
      - ``f_low``, ``f_low_gmin``, ``x_leak``, ``xp_vcm``, ``xn_out`` and ``droop`` rows at every corner; the planted fault ``tests/faults/well_on_middle_node.patch`` (wells back on the middle nodes), caught by ``f_low``
    * - 6.2
-     - The wake benches were noiseless. With ±3σ of the corner's own ``.noise`` estimate of the frozen release charge injected on X, the wake took 76.7, 95.8 and 62 µs at tt, ss_cold and ff_hot.
+     - The wake benches were noiseless. With ±3σ of the corner's own ``.noise`` estimate of the frozen release charge injected on X, the wake took 75.6, 95.8 and 62.9 µs at tt, ss_cold and ff_hot, worse sign.
      - major
      - Cm1 is 2.7 pF instead of 6.0 pF and Rm1 29 kΩ instead of 9.8 kΩ, which makes the closed loop 2.2 times faster at the same reset-loop margin.
      - ``wake_frozen`` row (``frozen_wake`` bench, 20 mismatch samples at every corner) and its stretch row at 50 µs
    * - 6.3
-     - The noise that a 10 pF sampler takes from OUT, 0.5 Hz to 100 MHz, was 6.1 to 7.04 µVrms referred to the input, over the limit at ff_hot, and the faster loop of 6.2 raised it to 8.1 to 9.3 µVrms.
+     - The noise that a 10 pF sampler takes from OUT, 0.5 Hz to 100 MHz, was 6.1 to 7.04 µVrms referred to the input, over the limit at ff_hot, and the faster loop of 6.2 raised it to 8.4 µVrms at tt (schematic).
      - major
      - An output filter block, ``salta_out``: 4.1 MΩ of ``rhigh`` in series with OUT, shorted by a transmission gate until the sequencer's new ``filter_on`` output rises 48 cycles after the release, and 2 pF on the amplifier's output to hold it against the outer switch's charge at release.
      - ``sampled_noise`` row from the ``noise`` bench at every corner; ``release`` and ``wake_frozen`` rows for the filter's own effects

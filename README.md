@@ -43,59 +43,65 @@ Each pseudo-resistor pair sits in an n-well of its own, whose junction to the su
 
 ## Results
 
-The figures below come from the `signoff run` in the `.ci/run` of commit d64c6da on a clean clone (2026-12-25), which ended SIGNOFF PASS on both configurations, unless a row names another run. Rows marked "27811de" were added after it and come from `signoff sim signoff/salta.toml BENCH --corner tt,ss_cold,ff_hot` (or `signoff/salta_amp.toml`) on commit 27811de. In every bench the amplifier is its extracted layout (Magic, capacitance only) and the input network, bias, reference and kit buffers are schematics, which signoff reports as "met on the schematic". The sequencer holds the reset for at least 11 cycles of 1 MHz. Rows marked "project" are the project's own, beside the specification's.
+The figures below come from the `signoff run` in the `.ci/run` of commit 99f7209 on a clean clone with an empty HOME (2026-12-25), which ended SIGNOFF PASS on both configurations, unless a row names another run. In every bench the amplifier is its extracted layout (Magic, capacitance only) and the input network, bias, reference, output filter and kit buffers are schematics, which signoff reports as "met on the schematic". The sequencer holds the reset for at least 11 cycles of 1 MHz and puts the output filter in 48 cycles after the release. Rows marked "project" are the project's own, beside the specification's.
 
 | Row | Run that made it | Kind | tt | ss_cold | ff_hot | Limit |
 |---|---| --- |---|---|---|---|
-| gain at 40 Hz, dB | `channel` bench | extracted amplifier, other blocks schematic | 40.00 | 40.00 | 39.99 | 39.5 to 40.5 at tt; 39 to 41 |
-| f_low, Hz | `ac` bench | extracted amplifier, other blocks schematic | 0.0035 | 0.00054 | 0.18 | ≤ 0.5 |
-| f_low with gmin at 1e-17 S, Hz (project) | `ac_gmin` bench | extracted amplifier, other blocks schematic | 0.0035 | 0.00054 | 0.18 | ≤ 0.5, and equal to f_low |
-| f_high, Hz | `ac` bench | extracted amplifier, other blocks schematic | 6407 | 4713 | 8548 | ≥ 250 |
-| input noise, µVrms | `noise` bench | extracted amplifier, other blocks schematic | 3.54 | 3.60 | 4.09 | ≤ 7; stretch 4 at tt |
-| CMRR at 50 Hz, one electrode doubled, worst of 20 mismatch samples, dB | `cmrr` bench | extracted amplifier, other blocks schematic | 78.9 | 77.8 | 77.9 | ≥ 50 |
-| the same at ff, 1.08 V, 70 °C, dB (project) | `cmrr` bench at ff_hot with vdd = 1.08 | extracted amplifier, other blocks schematic | | | 79.1 | ≥ 50 |
-| the same without mismatch, from 100 mVpp of common mode after a wake, dB (project) | `cmrr_tran` bench | extracted amplifier, other blocks schematic | 81.4 | 80.3 | 79.9 | ≥ 50 |
+| gain at 40 Hz, dB | `channel` bench | extracted amplifier, other blocks schematic | 40.00 | 40.00 | 40.00 | 39.5 to 40.5 at tt; 39 to 41 |
+| f_low, Hz | `ac` bench, no ties on the middle nodes | extracted amplifier, other blocks schematic | 0.0035 | 0.00054 | 0.19 | ≤ 0.5 |
+| f_low with gmin at 1e-17 S, Hz (project) | `ac_gmin` bench | extracted amplifier, other blocks schematic | 0.0036 | 0.00054 | 0.19 | ≤ 0.5, and equal to f_low |
+| f_high at OUT, output filter in, Hz | `ac` bench | extracted amplifier, other blocks schematic | 3039 | 2283 | 4435 | ≥ 250 |
+| input noise, µVrms | `noise` bench | extracted amplifier, other blocks schematic | 3.54 | 3.60 | 4.10 | ≤ 7; stretch 4 at tt |
+| noise that a sampler takes from OUT, 0.5 Hz to 100 MHz, input-referred, µVrms (project) | `noise` bench | extracted amplifier, other blocks schematic | 4.60 | 4.39 | 5.45 | ≤ 7 |
+| CMRR at 50 Hz, one electrode doubled, worst of 20 mismatch samples, dB | `cmrr` bench | extracted amplifier, other blocks schematic | 80.0 | 78.3 | 78.5 | ≥ 50 |
+| the same at ff, 1.08 V, 70 °C, dB (project) | `cmrr` bench at ff_hot with vdd = 1.08 | extracted amplifier, other blocks schematic | | | 79.8 | ≥ 50 |
+| the same without mismatch, from 100 mVpp of common mode after a wake, dB (project) | `cmrr_tran` bench | extracted amplifier, other blocks schematic | 82.0 | 80.8 | 80.6 | ≥ 50 |
 | PSRR at 50 Hz, input-referred, dB (project) | `psrr` bench | extracted amplifier, other blocks schematic | 71.0 | 68.7 | 72.2 | ≥ 60 |
-| the same from 10 mVpp after a wake, dB (project) | `psrr_tran` bench | extracted amplifier, other blocks schematic | 71.0 | 68.7 | 72.2 | ≥ 60 |
-| power, µW | `power` bench | extracted amplifier, other blocks schematic | 65.7 | | | ≤ 110 at tt |
-| power, worst of 20 mismatch samples, µW (project) | `power` bench | extracted amplifier, other blocks schematic | 69.3 | | | ≤ 110 at tt |
-| power-down current, µA | `powerdown` bench, worse of cold start and after a wake | extracted amplifier, other blocks schematic | 0.089 | 0.057 | 0.232 | ≤ 1 |
-| wake time, µs | `wake` bench, both wakes | extracted amplifier, other blocks schematic | 13.5 | 13.5 | 13.5 | ≤ 100; stretch 50 |
-| wake time with hold = 0 on the pins, µs (project) | `wake_short` bench | extracted amplifier, other blocks schematic | 13.5 | 13.5 | 13.5 | ≤ 100 |
-| release step with hold = 0, mV (project) | `wake_short` bench | extracted amplifier, other blocks schematic | 0.10 | 0.32 | 0.43 | ≤ 2 |
-| wake time at 1.1 MHz, enable just ahead of an edge, µs (project) | `wake_fast` bench | extracted amplifier, other blocks schematic | 11.8 | 11.8 | 11.8 | ≤ 100 |
-| gain of a +8 mV step after a wake, near the upper edge of the range, dB (project) | `steps` bench, 27811de | extracted amplifier, other blocks schematic | 39.99 | 39.99 | 39.98 | 39 to 41 |
-| gain of a −1.8 mV step after a wake, near the lower edge of the range, dB (project) | `steps` bench, 27811de | extracted amplifier, other blocks schematic | 39.98 | 39.98 | 39.97 | 39 to 41 |
-| upper corner from the rise of the +8 mV and −1.8 mV steps, worse of the two, Hz (project) | `steps` bench, 27811de | extracted amplifier, other blocks schematic | 6396 | 4706 | 8521 | ≥ 250 |
-| wake time with hold = 127 on the pins, µs (project) | `wake_long` bench | extracted amplifier, other blocks schematic | 129.5 | 129.5 | 129.5 | ≤ 147 |
-| wake after a long power-down, one electrode doubled, µs (project) | `wake_unequal` bench | extracted amplifier, other blocks schematic | 13.5 | 13.5 | 13.5 | ≤ 100 |
-| wake 10 ms after a 300 mV electrode step in power-down, µs (project) | `wake_estep` bench | extracted amplifier, other blocks schematic | 13.5 | 13.5 | 13.5 | ≤ 100 |
-| reset-loop phase margin, degrees | `loop` bench | extracted amplifier, other blocks schematic | 74.0 | 72.4 | 74.0 | ≥ 50 |
+| the same from 10 mVpp after a wake, dB (project) | `psrr_tran` bench | extracted amplifier, other blocks schematic | 71.0 | 68.7 | 72.1 | ≥ 60 |
+| power, µW | `power` bench | extracted amplifier, other blocks schematic | 66.1 | | | ≤ 110 at tt |
+| power, worst of 20 mismatch samples, µW (project) | `power` bench | extracted amplifier, other blocks schematic | 73.7 | | | ≤ 110 at tt |
+| power-down current, µA | `powerdown` bench, worse of cold start and after a wake | extracted amplifier, other blocks schematic | 0.090 | 0.058 | 0.238 | ≤ 1 |
+| wake time, noiseless, µs | `wake` bench, both wakes | extracted amplifier, other blocks schematic | 14.5 | 14.5 | 14.5 | ≤ 100; stretch 50 |
+| wake time with ±3σ of the frozen release noise, worst of 20 mismatch samples, µs (project) | `frozen_wake` bench | extracted amplifier, other blocks schematic | 48.6 | 59.4 | 39.6 | ≤ 100; stretch 50 |
+| the same without mismatch, µs (project) | `frozen_wake` bench | extracted amplifier, other blocks schematic | 44.8 | 53.8 | 37.1 | |
+| wake time at the median frozen noise (±0.674σ), without mismatch, µs | `frozen_wake` bench | extracted amplifier, other blocks schematic | 28.3 | 32.4 | 27.1 | |
+| frozen release noise at OUT, 3σ, mV | `frozen_wake` bench, from `.noise` of the reset configuration | extracted amplifier, other blocks schematic, estimate | 16.5 | 15.2 | 18.8 | |
+| wake time with hold = 0 on the pins, µs (project) | `wake_short` bench | extracted amplifier, other blocks schematic | 14.5 | 14.5 | 14.5 | ≤ 100 |
+| release step with hold = 0, mV (project) | `wake_short` bench | extracted amplifier, other blocks schematic | 0.07 | 0.37 | 0.52 | ≤ 2 |
+| wake time at 1.1 MHz, enable just ahead of an edge, µs (project) | `wake_fast` bench | extracted amplifier, other blocks schematic | 12.75 | 12.75 | 12.75 | ≤ 100 |
+| gain of a +8 mV step after a wake, near the upper edge of the range, dB (project) | `steps` bench | extracted amplifier, other blocks schematic | 39.99 | 40.00 | 39.97 | 39 to 41 |
+| gain of a −1.8 mV step after a wake, near the lower edge of the range, dB (project) | `steps` bench | extracted amplifier, other blocks schematic | 39.99 | 39.99 | 39.98 | 39 to 41 |
+| upper corner from the rise of the +8 mV and −1.8 mV steps, filter bypassed, worse of the two, Hz (project) | `steps` bench | extracted amplifier, other blocks schematic | 13950 | 10256 | 18548 | ≥ 250 |
+| wake time with hold = 127 on the pins, µs (project) | `wake_long` bench | extracted amplifier, other blocks schematic | 130.5 | 130.5 | 130.5 | ≤ 147 |
+| wake after a long power-down, one electrode doubled, µs (project) | `wake_unequal` bench | extracted amplifier, other blocks schematic | 14.5 | 14.5 | 14.5 | ≤ 100 |
+| wake 10 ms after a 300 mV electrode step in power-down, µs (project) | `wake_estep` bench | extracted amplifier, other blocks schematic | 14.5 | 14.5 | 14.5 | ≤ 100 |
+| reset-loop phase margin, degrees | `loop` bench | extracted amplifier, other blocks schematic | 77.4 | 74.0 | 78.2 | ≥ 50 |
 | bias start-up, worse of enable edge and supply ramp, µs | `startup` bench | extracted amplifier, other blocks schematic | 9.72 | 9.74 | 9.69 | ≤ 20 |
-| net DC current into X, fA (project) | `leak` bench | extracted amplifier, other blocks schematic | 0.042 | 0.020 | 0.056 | ≤ 10 |
-| X+ − VCM, mV (project) | `leak` bench | extracted amplifier, other blocks schematic | 0.70 | 4.35 | 0.12 | ≤ 20 |
-| X− − OUT, mV (project) | `leak` bench | extracted amplifier, other blocks schematic | 6.06 | 0.39 | 0.27 | ≤ 20 |
-| OUT level after a repeated reset, released on a 2 mV R peak, mV (project) | `release_peak` bench | extracted amplifier, other blocks schematic | 0.001 | 0.090 | 0.005 | ≤ 2 |
-| model's wake against the transistors', % | `model` bench | model, and transistors with the extracted amplifier, other blocks schematic | 0.001 | 0.001 | 0.001 | ≤ 20 |
-| model's gain, one lead driven, dB (project) | `model` bench | model | 39.99 | 40.00 | 39.99 | 39 to 41 |
+| net DC current into X, no ties on the middle nodes, fA (project) | `leak` bench | extracted amplifier, other blocks schematic | 0.024 | 0.031 | 0.23 | ≤ 10 |
+| X+ − VCM, mV (project) | `leak` bench | extracted amplifier, other blocks schematic | 0.59 | 5.49 | 0.29 | ≤ 20 |
+| X− − amplifier output, mV (project) | `leak` bench | extracted amplifier, other blocks schematic | 6.80 | 4.72 | 1.12 | ≤ 20 |
+| OUT level after a repeated reset, released on a 2 mV R peak, mV (project) | `release_peak` bench | extracted amplifier, other blocks schematic | 0.005 | 0.010 | 0.010 | ≤ 2 |
+| model's wake against the transistors', worst of the noiseless wake, a step after it and the ±3σ frozen-noise wake, % | `model` bench | model, and transistors with the extracted amplifier, other blocks schematic | 2.45 | 1.69 | 8.76 | ≤ 20 |
+| model's gain, one lead driven, dB (project) | `model` bench | model | 39.99 | 40.00 | 40.00 | 39 to 41 |
+| model's f_high against the transistors', % (project) | `model` bench | model and transistors | 3.32 | 2.46 | 4.28 | ≤ 5 |
+| model's release step against the transistors', mV (project) | `model` bench | model and transistors | 0.010 | 0.008 | 0.046 | ≤ 0.25 |
 | sequencer's self-checking bench, failed checks | `seq_tb` bench, once | RTL in Verilator around the model | 0 | | | 0 |
 | unknown outputs after reset | `seq_reset` bench, once | RTL in Icarus | 0 | | | 0 |
-| worst setup slack, slow and fast corners, 5 % derate, ns | `seq_flow` bench, once | routed sequencer, OpenSTA | 9.08 | | | ≥ 0 |
-| worst hold slack, slow and fast corners, 5 % derate, ns | `seq_flow` bench, once | routed sequencer, OpenSTA | 0.114 | | | ≥ 0 |
+| worst setup slack, slow and fast corners, 5 % derate, ns | `seq_flow` bench, once | routed sequencer, OpenSTA | 9.04 | | | ≥ 0 |
+| worst hold slack, slow and fast corners, 5 % derate, ns | `seq_flow` bench, once | routed sequencer, OpenSTA | 0.112 | | | ≥ 0 |
 | routing violations | `seq_flow` bench, once | routed sequencer | 0 | | | 0 |
-| amplifier alone, unity-gain phase margin on 10 pF, degrees | `amp_pm` bench of `signoff/salta_amp.toml` | extracted amplifier alone | 78.9 | 80.1 | 77.4 | ≥ 50 |
-| amplifier alone, overshoot of 100 mV follower steps on 10 pF, worse of up and down, % (project) | `amp_step` bench of `signoff/salta_amp.toml`, 27811de | extracted amplifier alone | 3.0 | 2.4 | 3.7 | ≤ 20 |
-| 3σ wake estimate from frozen release noise, µs | `char/reset_noise.sp` per corner on commit 1f63d13, with f_high from the `ac` bench and the release step of `wake_short` | schematic amplifier, `.noise` estimate | 78.6 | 99.6 | 65.3 | estimate, not a row |
+| amplifier alone, unity-gain phase margin on 10 pF, degrees | `amp_pm` bench of `signoff/salta_amp.toml` | extracted amplifier alone | 83.9 | 86.6 | 80.5 | ≥ 50 |
+| amplifier alone, overshoot of 100 mV follower steps on 10 pF, worse of up and down, % (project) | `amp_step` bench of `signoff/salta_amp.toml` | extracted amplifier alone | 4.6 | 4.4 | 5.1 | ≤ 20 |
 
-The leakage figures and the drops computed from them lie near the solver's current resolution (about 1e-17 A) and are bounds rather than measurements. The amplifier's layout is 134 µm × 344 µm (46,068 µm²), with zero DRC errors in the kit's deck and an LVS match. `scripts/rules.tcl` measures the amplifier's worst N+ distance to a substrate tie as 16.4 µm (LU.b, at most 20 µm) and finds no wide-metal spacing violation. The sequencer routes to 106 cells on a 141 µm × 145 µm die. The model's wake agrees by construction, because both wakes end when `ready` rises; the datasheet's model section compares the settling inside the reset as well.
+The leakage figures and the drops computed from them lie near the solver's current resolution (about 1e-17 A) and are bounds rather than measurements. The amplifier's layout is 68.7 µm × 383.7 µm (26,343 µm²), with zero errors in the kit's DRC and antenna decks and an LVS match, and it passes the project's own checks in `make rules`: the worst N+ distance to a contacted substrate tie is 16.4 µm (LU.b, at most 20 µm), the pair's well and the vdd well are 2.10 µm apart (NW.b1, at least 1.80 µm), no wide-metal spacing is violated, and the centroids of M1/M2, M3/M4 and M11/M12 coincide (`make rules` in the same `.ci/run`). The sequencer routes to 123 cells on a 141 µm × 145 µm die. The ±3σ wake misses its 50 µs stretch goal at ss_cold, and the noiseless wake meets the specification's.
 
 | Mismatch row, worst of its fixed-seed samples | Run | Kind | tt | ss_cold | ff_hot | Limit |
 |---|---| --- |---|---|---|---|
-| release step, 20 samples, mV (project) | `wake` bench, both wakes | extracted amplifier, other blocks schematic | 1.03 | 1.09 | 1.08 | ≤ 2 |
-| release step at 1.1 MHz, earliest release, 10 samples, mV (project) | `wake_fast` bench (tt and ff_hot 27811de) | extracted amplifier, other blocks schematic | 0.91 | 0.90 | 0.71 | ≤ 2 |
-| step kept 100 ms after ±1 mV, worst sign, 10 samples, % (project) | `droop` bench | extracted amplifier, other blocks schematic | 99.7 | 99.8 | 92.6 | ≥ 73 |
+| release step, 20 samples, mV (project) | `wake` bench, both wakes | extracted amplifier, other blocks schematic | 1.00 | 1.08 | 1.21 | ≤ 2 |
+| release step at 1.1 MHz, earliest release, 10 samples, mV (project) | `wake_fast` bench | extracted amplifier, other blocks schematic | 0.87 | 0.91 | 0.81 | ≤ 2 |
+| step kept 100 ms after ±1 mV, worst sign, 10 samples, % (project) | `droop` bench | extracted amplifier, other blocks schematic | 99.2 | 99.8 | 91.8 | ≥ 73 |
 
-Both stretch goals are met where the specification sets them: input noise of 3.54 µVrms at typical (goal 4) and a worst wake of 13.5 µs (goal 50).
+Both stretch goals of the specification are met where it sets them: input noise of 3.54 µVrms at typical (goal 4) and a noiseless wake of 14.5 µs (goal 50).
 
 ## Commands
 
@@ -112,7 +118,7 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 
 `signoff/salta_amp.toml` judges the drawn amplifier alone: DRC, LVS, extraction, its phase margin and a planted layout fault.
 
-CI time on this machine: 1214 s (20 minutes) for `.ci/run` on a clean clone with an empty HOME (commit d64c6da, 8 cores). Most of it is the mismatch runs of the wake, droop and CMRR benches on the extracted amplifier, the model bench at three corners and the planted faults. The specification aims at 30 minutes.
+CI time on this machine: 1305 s (22 minutes) for `.ci/run` on a clean clone with an empty HOME (commit 99f7209, 8 cores). Most of it is the mismatch runs of the frozen-noise wake, wake, droop and CMRR benches on the extracted amplifier, the model bench at three corners and the planted faults. The specification aims at 30 minutes.
 
 ## Layout of the repository
 

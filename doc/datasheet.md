@@ -2,24 +2,25 @@
 
 IHP SG13G2, 1.2 V. The amplifier is drawn and every transistor figure below simulates its extracted layout (Magic, capacitance only). The input network, bias, reference and the kit's buffers are schematics, with junction areas and estimated wire loads. Figures marked "model" come from the channel's Verilog-A model, fitted at the same corner.
 
-Figures name the run that made them. "sim BENCH" means `signoff sim signoff/salta.toml BENCH --corner CORNER`, as `signoff run` made it in the `.ci/run` of commit d64c6da (2026-12-25), which ended SIGNOFF PASS, or for the steps, the follower's steps and the fast-clock release at tt and ff_hot as `signoff sim` made it on commit 27811de. `make test` reruns all of them. "char DECK" means `tclsh scripts/char.tcl char/DECK.sp CORNER`, run on commit 1f63d13. "records" means `make records` on commit 96eaa98, whose results are in `doc/records.md`.
+Figures name the run that made them. "sim BENCH" means `signoff sim signoff/salta.toml BENCH --corner CORNER`, as `signoff run` made it in the `.ci/run` of commit 99f7209 (2026-12-25) on a clean clone, which ended SIGNOFF PASS on both configurations. `make test` reruns all of them. "char DECK" means `tclsh scripts/char.tcl char/DECK.sp CORNER`, run on the circuits of commit 99f7209 with the amplifier as its schematic. "records" means `make records` on commit 96eaa98, before the output filter and the faster loop, whose results are in `doc/records.md` and were not run again.
 
 ## Description
 
 One capacitively coupled ECG channel with 40 dB of gain, built to be switched on for short sample bursts:
 
-- a Harrison-style input network per lead: 20 kΩ `rppd` series resistor, 20 pF input capacitor (four `cap_cmim`), 200 fF feedback capacitor and a thick-oxide pseudo-resistor of two elements back to back, with T-type reset switches and dummies;
+- a Harrison-style input network per lead: 20 kΩ `rppd` series resistor, 20 pF input capacitor (four `cap_cmim`), 200 fF feedback capacitor and a thick-oxide pseudo-resistor of two elements back to back, whose n-well a buffer holds at their middle node, with T-type reset switches and dummies;
 - a three-stage DMCNR-DFC amplifier (weakly inverted thick-oxide input pair, push-pull second and output stages with feedforward, two nulling-resistor Miller networks);
 - a self-biased constant-gm bias with start-up and power-down;
 - a gated `rhigh` reference divider for VCM (0.2 · VDD), with a 0.1 µA keep-alive divider that holds VCM in power-down;
-- a synthesisable SystemVerilog wake sequencer: enable, reset hold for a pin-set number of clock cycles, release, `ready`.
+- an output filter: 4.1 MΩ of `rhigh` in series with OUT, shorted by a transmission gate through the reset and the settling, with 2 pF on the amplifier's output;
+- a synthesisable SystemVerilog wake sequencer: enable, reset hold for a pin-set number of clock cycles, release, `ready`, and the output filter 48 cycles after the release.
 
 ## Pins (`salta_channel`)
 
 | Pin | Direction | Function |
 |---|---|---|
 | `inp`, `inn` | analog in | electrode inputs, AC-coupled inside |
-| `out` | analog out | single-ended output around VCM, drives a 10 pF sampling load |
+| `out` | analog out | single-ended output around VCM for a 10 pF sampling load, through 4.1 MΩ from 48 clock cycles after the release |
 | `ready` | digital out | high once the reset has been released |
 | `clk` | digital in | sequencer clock, 1 MHz ± 10 %; may stop after `ready` |
 | `rst_n` | digital in | asynchronous sequencer reset, active low |
@@ -31,29 +32,34 @@ One capacitively coupled ECG channel with 40 dB of gain, built to be switched on
 
 VDD 1.08 V to 1.32 V, 0 °C to 70 °C, clock 0.9 MHz to 1.1 MHz. The corners simulated are tt (1.2 V, 27 °C), ss_cold (ss devices, worst-case passives, 1.08 V, 0 °C) and ff_hot (ff devices, best-case passives, 1.32 V, 70 °C). The crossings of these ranges are recorded in `doc/crossings.md`. The electrode model in every bench is 51 kΩ ∥ 47 nF per lead.
 
-The reset follower needs about 11 µs after `enable` at ss_cold. The sequencer therefore holds the reset for at least 11 cycles. At 1 MHz the release comes 12.5 µs after `enable` (12.0 µs when `enable` arrives just ahead of a clock edge). At 1.1 MHz with `enable` just ahead of an edge it comes 10.9 µs after `enable`, and the `wake_fast` bench covers that case with mismatch. A slower clock lengthens the wake by the hold's extra time.
+The reset follower needs about 11 µs after `enable` at ss_cold. The sequencer therefore holds the reset for at least 11 cycles of `bias_en`, which rises two cycles after `enable` is first sampled. At 1 MHz the release comes 13.5 µs after `enable`. At 1.1 MHz with `enable` just ahead of an edge it comes 11.8 µs after `enable`, and the `wake_fast` bench covers that case with mismatch. A slower clock lengthens the wake by the hold's extra time.
 
 ## Electrical characteristics
 
 | Parameter | tt | ss_cold | ff_hot | Limit | Run |
 |---|---|---|---|---|---|
-| Gain at 40 Hz, dB | 40.00 | 40.00 | 39.99 | 39.5 to 40.5 at tt, 39 to 41 | sim channel |
-| Low −3 dB corner, Hz | 0.0035 | 0.00054 | 0.18 | ≤ 0.5 | sim ac |
-| High −3 dB corner, Hz | 6407 | 4713 | 8548 | ≥ 250 | sim ac |
-| Input noise 0.5 Hz to 1 kHz, µVrms | 3.54 | 3.60 | 4.09 | ≤ 7 (stretch 4 at tt) | sim noise |
-| CMRR at 50 Hz, one electrode doubled, worst of 20 mismatch samples, dB | 78.9 | 77.8 | 77.9 | ≥ 50 | sim cmrr |
-| CMRR at 50 Hz from 100 mVpp of common mode after a wake, no mismatch, dB | 81.4 | 80.3 | 79.9 | ≥ 50 | sim cmrr_tran |
+| Gain at 40 Hz, dB | 40.00 | 40.00 | 40.00 | 39.5 to 40.5 at tt, 39 to 41 | sim channel |
+| Low −3 dB corner, Hz | 0.0035 | 0.00054 | 0.19 | ≤ 0.5 | sim ac |
+| High −3 dB corner at OUT, output filter in, Hz | 3039 | 2283 | 4435 | ≥ 250 | sim ac |
+| High −3 dB corner at the amplifier's output, Hz | 14105 | 10367 | 18790 | | sim model |
+| Input noise 0.5 Hz to 1 kHz, µVrms | 3.54 | 3.60 | 4.10 | ≤ 7 (stretch 4 at tt) | sim noise |
+| Noise that a sampler takes from OUT, 0.5 Hz to 100 MHz, input-referred, µVrms | 4.60 | 4.39 | 5.45 | ≤ 7 | sim noise |
+| CMRR at 50 Hz, one electrode doubled, worst of 20 mismatch samples, dB | 80.0 | 78.3 | 78.5 | ≥ 50 | sim cmrr |
+| CMRR at 50 Hz from 100 mVpp of common mode after a wake, no mismatch, dB | 82.0 | 80.8 | 80.6 | ≥ 50 | sim cmrr_tran |
 | PSRR at 50 Hz on `vdd`, input-referred, dB | 71.0 | 68.7 | 72.2 | ≥ 60 | sim psrr, sim psrr_tran |
-| Analog supply power, µW | 65.7 | | | ≤ 110 at tt | sim power |
-| Power-down supply current, µA | 0.089 | 0.057 | 0.232 | ≤ 1 | sim powerdown |
-| Wake time, enable to OUT within 1 mV, hold 11 or less, µs | 13.50 | 13.50 | 13.50 | ≤ 100 (stretch 50) | sim wake |
-| Wake time at 1.1 MHz, earliest release, µs | 11.84 | 11.84 | 11.84 | ≤ 100 | sim wake_fast |
-| Wake time, hold 127, µs | 129.5 | 129.5 | 129.5 | | sim wake_long |
-| Reset-loop phase margin, 10 pF load, degrees | 74.0 | 72.4 | 74.0 | ≥ 50 | sim loop |
-| Gain of a +8 mV and of a −1.8 mV step after a wake, worse of the two, dB | 39.98 | 39.98 | 39.97 | 39 to 41 | sim steps |
-| Upper corner from the steps' rise, ln 9 / (2π t_rise), worse of the two, Hz | 6396 | 4706 | 8521 | ≥ 250 | sim steps |
-| Overshoot of the amplifier alone as a follower on 10 pF, 100 mV up and down, worse, % | 3.0 | 2.4 | 3.7 | ≤ 20 | `amp_step` of `signoff/salta_amp.toml` |
+| Analog supply power, µW | 66.1 | | | ≤ 110 at tt | sim power |
+| Power-down supply current, µA | 0.090 | 0.058 | 0.238 | ≤ 1 | sim powerdown |
+| Wake time, enable to OUT within 1 mV, hold 11 or less, no noise, µs | 14.50 | 14.50 | 14.50 | ≤ 100 (stretch 50) | sim wake |
+| Wake time with ±3σ of the frozen release noise, worst of 20 mismatch samples, µs | 48.6 | 59.4 | 39.6 | ≤ 100 (stretch 50) | sim frozen_wake |
+| Wake time at 1.1 MHz, earliest release, µs | 12.75 | 12.75 | 12.75 | ≤ 100 | sim wake_fast |
+| Wake time, hold 127, µs | 130.5 | 130.5 | 130.5 | | sim wake_long |
+| Reset-loop phase margin, 10 pF load, degrees | 77.4 | 74.0 | 78.2 | ≥ 50 | sim loop |
+| Gain of a +8 mV and of a −1.8 mV step after a wake, worse of the two, dB | 39.99 | 39.99 | 39.97 | 39 to 41 | sim steps |
+| Upper corner from the steps' rise, ln 9 / (2π t_rise), filter bypassed, worse of the two, Hz | 13950 | 10256 | 18548 | ≥ 250 | sim steps |
+| Overshoot of the amplifier alone as a follower on 10 pF, 100 mV up and down, worse, % | 4.6 | 4.4 | 5.1 | ≤ 20 | `amp_step` of `signoff/salta_amp.toml` |
 | Bias start-up, worse of enable edge and supply ramp, µs | 9.72 | 9.74 | 9.69 | ≤ 20 | sim startup |
+
+The `steps` and `droop` benches stop the clock before the output filter goes in, so their steps see the amplifier's own bandwidth. With the filter in, OUT follows the amplifier through its 4.1 MΩ and the 10 pF sampler, a pole at 3.9 kHz at tt.
 
 The bias starts in 0.22 µs from an enable edge at tt (0.23 µs at ss_cold, 0.19 µs at ff_hot). The 9.7 µs figure is the start with the supply, which ramps in 10 µs.
 
@@ -79,31 +85,44 @@ Each figure below was run twice on the design of commit ef17c32, when the minimu
 | Step kept after 100 ms, worse sign, no mismatch, % | 99.7 | 99.8 | 99.8 | 99.8 | 93.0 | 93.2 |
 | Analog power, µW | 62.2 | 65.7 |  |  |  |  |
 
-The extracted amplifier loses about 10 dB of CMRR without mismatch, which points to unequal wiring capacitance between the two halves of its input stage (not traced yet), and it draws 3.5 µW more at tt. Every other figure moves by less than its margin. The X− drop lies at the solver's resolution in both columns.
+The extracted amplifier loses about 10 dB of CMRR without mismatch, which points to unequal wiring capacitance between the two halves of its input stage (not traced yet), and it draws 3.5 µW more at tt. Every other figure moves by less than its margin. The X− drop lies at the solver's resolution in both columns. This comparison was not run again after the well buffers, the output filter and the smaller Cm1, so it describes the amplifier of commit ef17c32.
 
 ## Wake and release
 
-The sequencer enables the bias and the reference, holds the amplifier in reset as a unity-gain follower for `hold` clock cycles (at least 11), then releases it and raises `ready` one cycle later. With `hold` at 11 or less and a 1 MHz clock, `ready` rises 13.5 µs after `enable` at every corner, and OUT is then already within 1 mV of its final value. Releasing the reset leaves a deterministic step at OUT, which settles with the closed-loop time constant τcl = 1/(2π·f_high): 24.8 µs at tt, 33.8 µs at ss_cold and 18.6 µs at ff_hot.
+The sequencer enables the bias and the reference, holds the amplifier in reset as a unity-gain follower for `hold` clock cycles (at least 11), then releases it, raises `ready` one cycle later, and puts the output filter in 48 cycles after the release. With `hold` at 11 or less and a 1 MHz clock, the release comes 13.5 µs after `enable` and `ready` rises at 14.5 µs at every corner. Without noise, OUT is then already within 1 mV of its final value.
+
+The release also freezes a random charge on each X island: kT/C of both islands and the amplifier's own noise between about 0.1 and 1 MHz. Once the loop is closed at a gain of 100, that charge settles with the closed-loop time constant, which is set by the amplifier's bandwidth (f_high at the amplifier's output of 10.4 to 18.8 kHz), and the output filter stays out until the settling is done. ngspice has no periodic noise analysis and its devices are silent in a transient, so the `frozen_wake` bench estimates the frozen charge from `.noise` of the reset configuration (`benches/frozen_noise.sp`, integrated over the whole band), injects ±3σ of it into X+ and X− 0.2 µs after the release and times the wake. The same bench gives the wake at the median of the frozen noise (±0.674σ). The wake is stated three ways:
 
 | | tt | ss_cold | ff_hot | Limit | Run |
 |---|---|---|---|---|---|
-| Deterministic release step at OUT, no mismatch, mV | 0.10 | 0.32 | 0.43 | | sim wake_short (the same hold of 11) |
-| Deterministic release step, worst of 20 mismatch samples, mV | 1.03 | 1.09 | 1.08 | ≤ 2 | sim wake |
-| Release step at 1.1 MHz, earliest release, worst of 10 mismatch samples, mV | 0.91 | 0.90 | 0.71 | ≤ 2 | sim wake_fast |
-| ±1 mV step kept 100 ms later, worst sign and of 10 mismatch samples, % | 99.7 | 99.8 | 92.6 | ≥ 73 | sim droop |
+| Wake time, no noise, µs | 14.50 | 14.50 | 14.50 | ≤ 100 (stretch 50) | sim wake |
+| Frozen release noise at OUT, 3σ, mV (estimate from `.noise`) | 16.5 | 15.2 | 18.8 | | sim frozen_wake |
+| Wake time at the median frozen noise, worse sign, no mismatch, µs | 28.3 | 32.4 | 27.1 | | sim frozen_wake |
+| Wake time at ±3σ of the frozen noise, worse sign, no mismatch, µs | 44.8 | 53.8 | 37.1 | | sim frozen_wake |
+| Wake time at ±3σ, worst of 20 mismatch samples, µs | 48.6 | 59.4 | 39.6 | ≤ 100 (stretch 50) | sim frozen_wake |
 
-Every other value that the pins accept was run on transistors at its extremes: hold = 0 and 127 on the pins (sim wake_short, sim wake_long), 1.1 MHz with the earliest release (sim wake_fast), and a power-down after a long one with one electrode doubled (sim wake_unequal). Every hold from 0 to 127, a one-cycle `enable`, power-downs of 1 and 3 cycles and `rst_n` pulses were run on the model (sim seq_tb). A slower clock only lengthens the hold.
+The ±3σ wake misses the 50 µs stretch goal at ss_cold. The injected charge is sized with the drawn Cf of 198 fF, as the estimate is, so OUT moves by 13.6 mV at ss_cold and 20.3 mV at ff_hot, where the corners' Cf differs.
 
-The step depends on where in the follower's last ringing the release falls. At ss_cold without mismatch it was 0.94 mV for a release 10.0 µs after `enable` (a minimum hold of 10 at 1.1 MHz), 0.09 mV at 10.9 µs, 0.10 mV at 11.0 and 11.5 µs and 0.31 to 0.32 mV at 11.8 and 12.5 µs. Every case is well inside the 2 mV limit once the release comes 10.9 µs or more after `enable`.
+The deterministic release step and its spread under mismatch:
 
-The release also freezes a random charge: kT/C of both floating nodes and the amplifier's noise. ngspice has no periodic noise analysis, so this is an estimate from `.noise` of the reset configuration (char reset_noise, schematic amplifier), which integrates the noise of the charge on each X island over the whole band:
+| | tt | ss_cold | ff_hot | Limit | Run |
+|---|---|---|---|---|---|
+| Deterministic release step at OUT, no mismatch, mV | 0.07 | 0.37 | 0.52 | | sim wake_short (the same hold of 11) |
+| Deterministic release step, worst of 20 mismatch samples, mV | 1.00 | 1.08 | 1.21 | ≤ 2 | sim wake |
+| Release step at 1.1 MHz, earliest release, worst of 10 mismatch samples, mV | 0.87 | 0.91 | 0.81 | ≤ 2 | sim wake_fast |
+| ±1 mV step kept 100 ms later, worst sign and of 10 mismatch samples, % | 99.2 | 99.8 | 91.8 | ≥ 73 | sim droop |
 
-| | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| Frozen release step at OUT, mV rms (estimate) | 4.56 | 4.15 | 5.25 |
-| 3σ wake estimate, ready + τcl · ln((3σ + deterministic step) / 1 mV), µs | 78.6 | 99.6 | 65.3 |
+Every other value that the pins accept was run on transistors at its extremes: hold = 0 and 127 on the pins (sim wake_short, sim wake_long), 1.1 MHz with the earliest release (sim wake_fast), and a power-down after a long one with one electrode doubled (sim wake_unequal). Every hold from 0 to 127, a one-cycle `enable`, power-downs of 1 and 3 cycles and `rst_n` pulses were run on the model (sim seq_tb). A slower clock only lengthens the hold and the time to the output filter.
 
-The 3σ estimate stays under 100 µs only with the shortest hold, and at ss_cold only just. Use `hold` at 11 or less. It is an estimate from `.noise`, not a transient, and no row holds it.
+## Output filter and sampled noise
+
+A sampler on OUT takes noise from the whole band, not only from the passband. Without the filter, the closed loop passes the amplifier's white noise up to its f_high. A 10 pF sampler then took 7.07 µVrms referred to the input at ff_hot with the former 6.0 pF Cm1, and 8.4 µVrms at tt with the faster loop that the frozen noise needs (`.noise` from 0.5 Hz to 100 MHz, schematic amplifier). `salta_out` puts 4.1 MΩ of `rhigh` in series with OUT, which with the 10 pF sampler makes a pole at 3.9 kHz at tt (3.1 MΩ at best-case passives, 5.2 MΩ at worst case). A transmission gate shorts the resistor through the reset and the settling, and `filter_on` opens it 48 cycles after the release. Its own noise is kT/C on the sampler, 20 µV at OUT or 0.2 µV at the input. 2 pF on the amplifier's output inside the block keep the outer reset switch's charge from kicking that node at release.
+
+| | tt | ss_cold | ff_hot | Limit | Run |
+|---|---|---|---|---|---|
+| Noise that a 10 pF sampler takes from OUT, 0.5 Hz to 100 MHz, input-referred, µVrms | 4.60 | 4.39 | 5.45 | ≤ 7 | sim noise |
+
+Because of the filter, OUT is no low-impedance output once `filter_on` is high. The sampling capacitor must stay on OUT and track it, and anything else that loads OUT adds to the 10 pF in the pole. The wake times above hold at OUT with the filter in.
 
 ## Input range
 
@@ -111,15 +130,17 @@ The channel stores the input level at release, so its input range is relative to
 
 A wake released on the 2 mV peak of an R wave sends OUT about 200 mV down when the ECG returns to its baseline (sim release_peak), which is about as far as OUT goes. On its own the channel recovers from a clipped output only with the pseudo-resistor's time constant R · Cf, which is seconds at tt and longer at ss_cold. When OUT reaches its lower limit, repeat the reset: take `enable` low and high again. This brings OUT back within 0.09 mV of the first wake's level (sim release_peak).
 
-A ±1 mV differential step after a wake keeps at least the share in the table above 100 ms later, equal for both signs, because each pseudo-resistor is two elements back to back in one n-well on their middle node.
+A ±1 mV differential step after a wake keeps at least the share in the table above 100 ms later, equal for both signs, because each pseudo-resistor is two elements back to back in one n-well, which a buffer holds at their middle node.
+
+The range above comes from a gain-of-11 sweep of the amplifier. At the channel's own loop gain of 100 the amplifier runs out of gain a little earlier, so the lower edge is 1 to 2 % nearer the release level. A run at the channel's loop gain, with the crossing of ff, 1.08 V and 70 °C, has not been made yet.
 
 ## Electrode steps
 
-A step on an electrode charges the electrode's own capacitance through Cin. A 300 mV step with the 51 kΩ ∥ 47 nF model leaves 20 pF / 47 nF · 300 mV = 128 µV there, which relaxes with 51 kΩ · 47 nF = 2.4 ms, awake or asleep. A step just before a wake therefore delays the wake to about 0.73 ms at tt, and no setting of the channel shortens that. A step 10 ms before the wake leaves the wake at 13.5 µs (sim wake_estep).
+A step on an electrode charges the electrode's own capacitance through Cin. A 300 mV step with the 51 kΩ ∥ 47 nF model leaves 20 pF / 47 nF · 300 mV = 128 µV there, which relaxes with 51 kΩ · 47 nF = 2.4 ms, awake or asleep. A step just before a wake therefore delays the wake to about 0.73 ms at tt, and no setting of the channel shortens that. A step 10 ms before the wake leaves the wake at 14.5 µs (sim wake_estep).
 
 ## Power-down
 
-With `enable` low the bias and amplifier gates are clamped off, the gated divider is open at both ends, the keep-alive divider holds VCM, X+ and X− are held at VCM, and OUT is pulled to VSS. The electrodes see no step at a wake, however unequal they are, except at the first wake after power-up (sim wake_unequal: 13.5 µs with one electrode doubled). The power-down current is the worse of a cold start and the state after a full wake and return.
+With `enable` low the bias and amplifier gates are clamped off, the gated divider is open at both ends, the keep-alive divider holds VCM, X+ and X− are held at VCM, and OUT is pulled to VSS. The electrodes see no step at a wake, however unequal they are, except at the first wake after power-up (sim wake_unequal: 14.5 µs with one electrode doubled). In power-down the well buffers are off and the output filter's gate is closed. The power-down current is the worse of a cold start and the state after a full wake and return.
 
 ## Thick-oxide devices at X
 
@@ -127,7 +148,7 @@ Every device whose gate or diffusion touches X+ or X− is `sg13_hv`: the input 
 
 ## Layout
 
-The amplifier is 134 µm × 344 µm, with a two-dimensional common-centroid input pair with dummies, interdigitated mirrors and the two Miller networks (`layout/salta_amp.tcl`, `make layout-png`):
+The amplifier is 68.7 µm × 383.7 µm (26,343 µm²), with a two-dimensional common-centroid input pair with dummies inside a contacted p+ guard ring to vss, interdigitated mirrors, and the two Miller capacitors over the resistors and the NMOS stacks (`layout/salta_amp.tcl`, `make layout-png`). It is clean in the kit's DRC and antenna decks, matches its schematic in LVS, and passes the project's own checks (`make rules`): the worst N+ distance to a contacted substrate tie is 16.4 µm (LU.b, at most 20 µm), the pair's well is 2.10 µm from the vdd well (NW.b1, at least 1.80 µm), and the centroids of M1/M2, M3/M4 and M11/M12 coincide. Density is left to the chip's fill, since every minimum-density rule fails on a block of this size.
 
 ![Amplifier layout](salta_amp_layout.png)
 
@@ -140,56 +161,64 @@ The amplifier is 134 µm × 344 µm, with a two-dimensional common-centroid inpu
 | `bias_en` | 0 | rises two cycles after `enable` (two-flop synchroniser), falls one cycle after the synchronised `enable` falls |
 | `amp_reset` | 1 | falls after max(`hold`, 11) cycles of `bias_en` high, rises at the edge where the synchronised `enable` falls |
 | `ready` | 0 | rises one cycle after `amp_reset` falls, falls with `amp_reset` |
+| `filter_on` | 0 | rises 48 cycles after `amp_reset` falls and puts the output filter in, falls with `amp_reset` |
 
-A falling `enable` aborts any count. `amp_reset` is never low while `bias_en` is low, and `ready` is never high while `amp_reset` is high. `rst_n` is asynchronous and sets every register at once. Release it with the clock stopped or at least 10 ns away from a rising edge, because the sequencer has no reset synchroniser. You may stop the clock after `ready` rises, but keep it running until `bias_en` has fallen after `enable` goes low.
+A falling `enable` aborts any count. `amp_reset` is never low while `bias_en` is low, and `ready` is never high while `amp_reset` is high. `rst_n` is asynchronous and sets every register at once. Release it with the clock stopped or at least 10 ns away from a rising edge, because the sequencer has no reset synchroniser. Keep the clock running until `filter_on` has risen, 48 cycles after the release, because the output filter stays out until then. You may stop it after that, but keep it running until `bias_en` has fallen after `enable` goes low.
 
 | Check | Result | Run |
 |---|---|---|
-| Self-checking bench around the channel model: every hold from 0 to 127, `enable` dropped in the hold and for one cycle, power-downs of 3 and 1 cycles between bursts, `rst_n` pulsed in a hold and after `ready`, each output checked at every clock edge and OUT within 1 mV of its level from 5 µs after each `ready` | 0 failures in 38,943 output checks at 12,981 edges, 135 wakes settled (worst 37 µV) | sim seq_tb |
-| Reset test in Icarus: 200 rounds of X, Z, 0 and 1 on every input while `rst_n` is low, then 200 cycles | 0 unknown outputs | sim seq_reset |
-| OpenROAD flow (ORFS, `sg13g2_stdcell`), slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) corners, each with a 5 % derate | 106 cells with 12 flip-flops, 1,462 µm² of cells on a 141 µm × 145 µm die; worst setup slack 9.08 ns, worst hold slack 0.114 ns, 0 routing violations | sim seq_flow |
+| Self-checking bench around the channel model: every hold from 0 to 127, `enable` dropped in the hold and for one cycle, power-downs of 3 and 1 cycles between bursts, `rst_n` pulsed in a hold and after `ready`, each output checked at every clock edge against the bench's own reference with a minimum hold of 11, and OUT within 1 mV of its level from 5 µs after each `ready` | 0 failures in 77,304 output checks at 19,326 edges, 135 wakes settled (worst 68 µV) | sim seq_tb |
+| Reset test in Icarus: 200 rounds of X, Z, 0 and 1 on every input while `rst_n` is low, then 200 cycles | 0 unknown outputs in 85,200 samples | sim seq_reset |
+| OpenROAD flow (ORFS, `sg13g2_stdcell`), slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) corners, each with a 5 % derate | 123 cells with 20 flip-flops after synthesis, 2,056 µm² of cells, on a 141 µm × 145 µm die; worst setup slack 9.04 ns, worst hold slack 0.112 ns, 0 routing violations | sim seq_flow |
 
 The setup figure is the 10 ns bound that `flow/salta_seq.sdc` puts on the asynchronous `rst_n` and `enable`. The clocked paths have about 798 ns to spare at 1 MHz.
 
 ## Channel model
 
-`model/salta_channel.va` is a continuous-time Verilog-A model for OpenVAF with the pins `inp inn out en rst vdd vss`, where `en` and `rst` are the sequencer's `bias_en` and `amp_reset` at logic levels. `model/salta_channel_model.spice` puts it behind the same sequencer and pins as `salta_channel`. The model contains the input network (Rs, Cin, Cf, the pseudo-resistor, the reset switches of both sides with the transistors' gate logic, and the capacitance of X), a two-pole amplifier whose first stage saturates like a differential pair, an output limited to its range, white and flicker noise referred to the input, the bias start-up, the reference and the release charge. Reset and power-down act through smooth functions of `en` and `rst`.
+`model/salta_channel.va` is a continuous-time Verilog-A model for OpenVAF with the pins `inp inn out en rst vdd vss`, where `en` and `rst` are the sequencer's `bias_en` and `amp_reset` at logic levels, and `out` is the amplifier's output. `model/salta_channel_model.spice` puts it behind the same sequencer and pins as `salta_channel`, with the transistor-level output filter `salta_out` after it. The model contains the input network (Rs, Cin, Cf, the pseudo-resistor, the reset switches of both sides with the transistors' gate logic, and the capacitance of X), a two-pole amplifier whose first stage saturates like a differential pair, an output limited to its range, white and flicker noise referred to the input, the bias start-up, the reference, the release charge and the switch kick at release. Reset and power-down act through smooth functions of `en` and `rst`.
 
-The `model` bench fits the model at each corner from block runs of the transistors and then runs its wake against the transistors' wake with the same sequencer:
+The `model` bench fits the model at each corner from block runs of the transistors and then runs it against the transistors with the same sequencer:
 
 | Parameter | Taken from |
 |---|---|
-| `cin` (with `cf` at its drawn 200 fF) | midband gain of the channel (`model/fit_front.sp`) |
+| `cin` (with `cf` at its drawn 200 fF) | midband gain of the channel at the amplifier's output (`model/fit_front.sp`) |
 | `f_low` | lower −3 dB corner of the channel |
 | `c_x` | upper −3 dB corner, against the amplifier's GBW |
 | `a0`, `p1`, `p2` | two-pole fit of the extracted amplifier's open loop on 10 pF (`model/fit_amp.sp`) |
 | `out_low`, `out_high` | range of a gain-of-11 sweep of the amplifier |
-| `v_pair` | the follower's slew on a 150 mV step against GBW (`model/fit_start.sp`) |
+| `v_pair` | the follower's slew between 30 and 70 % of a 200 mV step down, against GBW (`model/fit_start.sp`) |
 | `tau_bias`, `tau_ref` | amplifier current after an enable step, and the reference from a cold start |
 | `noise_white`, `noise_flicker` | fit of the channel's input-referred `.noise` density from 0.5 Hz to 1 kHz |
 | `release_step` | OUT's step at a release 11 µs after `en` (`model/fit_wake.sp`) |
+| `kick_step`, `tau_kick` | OUT's largest swing within 0.5 µs of the same release, and its decay |
+| `r_switch` | a 10 mV step on the lead of a second input network held in reset |
 | `idd_on`, `idd_off` | supply current of the same run, awake and in power-down |
 
-`rs`, `r_switch`, `r_out`, `r_pulldown`, `tau_keep`, `v_corner` and `v_edge` are fixed values, not fits. The defaults in the file are the tt fit.
+`rs`, `r_out`, `r_pulldown`, `tau_keep`, `v_corner` and `v_edge` are fixed values, not fits. The defaults in the file are the tt fit.
+
+The model's wake error is the worst of three comparisons with the transistors, each with the same sequencer and electrodes: the noiseless wake, the settling of a 4 mV differential step applied after the wake window (to within 1 % of its change), and the wake with ±3σ of the corner's frozen release noise, applied as a differential lead step 0.2 µs after the release. A lead step of v hands each X island the charge Cin · v, as the frozen noise does. With the GBW of the model's first stage cut to a quarter, the error was 370 % at tt (sim model on a mutated copy of the model), so the comparison can fail.
 
 | Figure | tt, model | tt, transistors | ss_cold, model | ss_cold, transistors | ff_hot, model | ff_hot, transistors |
 |---|---|---|---|---|---|---|
-| Wake time, µs | 13.50 | 13.50 | 13.50 | 13.50 | 13.50 | 13.50 |
-| Wake error, % (limit 20) | 0.001 | | 0.001 | | 0.001 | |
-| Follower settling, enable to OUT's last entry into ±1 mV, `ready` left out, µs | 4.82 | 5.62 | 5.69 | 7.23 | 4.14 | 12.51 |
-| Release step, mV | 0.094 | 0.100 | 0.335 | 0.323 | 0.470 | 0.428 |
-| Gain, one lead driven, dB | 39.99 | 40.00 | 40.00 | 40.00 | 39.99 | 39.99 |
-| Lower −3 dB corner, Hz | 0.00353 | 0.00353 | 0.00054 | 0.00054 | 0.181 | 0.180 |
-| Upper −3 dB corner, Hz | 6317 | 6412 | 4663 | 4716 | 8386 | 8549 |
-| Input noise, 0.5 Hz to 1 kHz, µVrms | 3.50 | 3.54 | 3.56 | 3.60 | 3.66 | 4.08 |
+| Wake time, no noise, µs | 14.50 | 14.50 | 14.50 | 14.50 | 14.50 | 14.50 |
+| Settling of a 4 mV step after the wake, up, µs | 239.3 | 238.7 | 301.8 | 301.6 | 164.4 | 164.2 |
+| Wake with +3σ of the frozen noise, µs | 46.3 | 45.2 | 56.8 | 55.8 | 38.9 | 36.1 |
+| Wake with −3σ of the frozen noise, µs | 46.4 | 45.3 | 56.1 | 55.5 | 40.0 | 36.8 |
+| Wake error, worst of the comparisons, % (limit 20) | 2.45 | | 1.69 | | 8.76 | |
+| Follower settling, enable to OUT's last entry into ±1 mV, `ready` left out, µs | 5.43 | 6.19 | 6.50 | 7.45 | 4.60 | 13.51 |
+| Release step, signed, mV (difference at most 0.25) | −0.058 | −0.067 | −0.374 | −0.366 | 0.594 | 0.548 |
+| Gain, one lead driven, dB | 39.99 | 40.00 | 40.00 | 40.01 | 40.00 | 40.01 |
+| Lower −3 dB corner, Hz | 0.00354 | 0.00353 | 0.00054 | 0.00053 | 0.190 | 0.190 |
+| Upper −3 dB corner at the amplifier's output, Hz (error at most 5 %) | 13637 | 14105 | 10113 | 10367 | 17986 | 18790 |
+| Input noise, 0.5 Hz to 1 kHz, µVrms | 3.50 | 3.54 | 3.56 | 3.60 | 3.67 | 4.10 |
 
-All of these come from sim model on commit 96eaa98 (`make records` runs it into `build/records/fit`). Both wakes end when `ready` rises, so they agree to the sequencer's edge. The follower settling compares the dynamics inside the reset. It agrees within 22 % at tt and ss_cold. At ff_hot the transistors' OUT leaves the 1 mV band for less than 1 µs at the release, a kick of switch charge before the two sides cancel, which the model's single release charge does not carry. The model's noise fit is 10 % low at ff_hot, where the pseudo-resistor's noise near the 0.18 Hz corner bends the density away from white plus flicker.
+The step's settling is set mostly by the output filter, which both sides share, so the frozen-noise wake is the comparison that sees the model's own bandwidth. The follower settling inside the reset is printed and gates nothing. At ff_hot the transistors' OUT stays outside the 1 mV band until the release, and the model's does not. The model's noise fit is 10 % low at ff_hot, where the pseudo-resistor's noise near the 0.19 Hz corner bends the density away from white plus flicker.
 
-The `model_gain` row holds the model's gain at every corner, and the planted fault `tests/faults/cin_instance_short.patch` (one Cin+ instance shorted) moves it out of range.
+The `model_gain` row holds the model's gain at every corner, and the planted fault `tests/faults/cin_instance_short.patch` (one Cin− instance shorted) moves it out of range. The `model_f_high` and `model_release` rows hold the model's upper corner and release step to the transistors'.
 
 ## Long records
 
-`make records` fits the model at every corner and runs what is too long for CI on it. `doc/records.md` holds every result. In short, with the model only:
+`make records` fits the model at every corner and runs what is too long for CI on it. `doc/records.md` holds every result. The figures below come from commit 96eaa98, before the wells were buffered, Cm1 was made smaller and the output filter was added, and `make records` has not been run since. The 6.5 % at ff_hot came from a sine that the decaying offset pushed into the output's lower limit, which the records now refuse. In short, with the model only:
 
 | | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -202,7 +231,7 @@ The `model_gain` row holds the model's gain at every corner, and the planted fau
 
 ## Curves
 
-`make plots` runs the benches behind these curves at tt, ss_cold and ff_hot (`signoff sim signoff/salta.toml ac noise wake loop --samples 0`, into `build/plots/runs`) and draws them with gnuplot. `make channel` draws the first one at tt. All of them were made on commit 1f63d13 and are transistor simulations with the extracted amplifier.
+`make plots` runs the benches behind these curves at tt, ss_cold and ff_hot (`signoff sim signoff/salta.toml ac noise wake loop --samples 0`, into `build/plots/runs`) and draws them with gnuplot. `make channel` draws the first one at tt. All of them were made with `make plots` on the circuits of commit 99f7209 and are transistor simulations with the extracted amplifier.
 
 OUT during a wake and a 40 Hz, 1 mVpp differential test signal at tt (sim channel):
 
@@ -226,4 +255,11 @@ Loop gain of the reset loop, from a Tian probe at the amplifier output (sim loop
 
 ## Open items
 
-`signoff/pending` is empty: every row of the specification is built and met. Two findings stay open without a row. The extracted amplifier loses about 10 dB of CMRR without mismatch against its schematic, which has not been traced. The bottom plates of Cin and Cf face X in the schematic, and they are to be turned when the input network is drawn.
+`signoff/pending` is empty: every row of the specification is built and met, and so is every row of the project's own. These findings stay open without a row:
+
+- The first-stage mirror pole (175 to 190 kHz) lies below the reset-loop crossover (637 to 1152 kHz). Shorter mirror devices raised the input noise and a shorter M13 lowered the margin, so neither was kept (`doc/port_note.md`).
+- The ±3σ frozen-noise wake misses its 50 µs stretch goal at ss_cold (53.8 µs, 59.4 µs in the worst mismatch sample).
+- The input range has not been run at the channel's own loop gain or at the crossing of ff, 1.08 V and 70 °C.
+- `make records` has not been run since the output filter and the smaller Cm1, and the records have no THD criterion against a transistor run yet.
+- The extracted amplifier loses about 10 dB of CMRR without mismatch against its schematic, which has not been traced.
+- The bottom plates of Cin and Cf face X in the schematic, and they are to be turned when the input network is drawn.

@@ -30,7 +30,7 @@ Each entry gives what failed, its cause and the fix. Figures come from schematic
 
 **First wake of 215 µs at tt.** After the first wake OUT drifted by −1.2 mV/ms for over a millisecond, and it entered ±1 mV of its 1 ms value only at 215 µs (`wake` bench, tt, signoff sim). The n-wells of the X− pseudo-resistor stack sit on OUT, which rises from 0 V to VCM at every wake, and the well junctions carried that step onto the stack's inner nodes (0.42 V and 0.40 V against 0.24 V at release). The elements faced X with their gate and drain, so that charge drained forward into X− at about 0.2 pA. Each element now has its source towards X and its gate and drain towards the driven end (VCM or OUT), so charge on an inner node drains forward to the driven end and only the element's Vgs = 0 current reaches X. Both wakes now take 26.5 µs.
 
-**Frozen release noise over the wake limit at ss_cold.** `char/reset_noise.sp` estimates the charge that the opening switches freeze, from `.noise` of the reset configuration: 4.10 mV rms at OUT at ss_cold, 12.3 mV at 3σ. With the closed-loop time constant after release (34 µs at ss_cold, from the `ac` bench's f_high) the 3σ wake was 26.5 + 34 · ln 12.6 = 113 µs with the plan's hold of 24 cycles. Smaller X-side switches (0.6 µm / 3 µm) cut the noise to 3.4 mV rms, but the inner switch sits inside the reset follower loop, and its 190 kΩ made the loop ring: the release step grew to 20 mV at tt and 0.8 V at ss_cold (`wake` bench). The switches stay at 6 µm / 0.6 µm. The gated divider already settles with τ = 0.78 µs at ss_cold, so the benches now set hold = 10 instead of 24, and the wake takes 12.5 µs at tt and ss_cold. The 3σ estimate is then 12.5 + 34.0 · ln(12.3 + 0.3) = 98.8 µs at ss_cold.
+**Frozen release noise over the wake limit at ss_cold.** `char/reset_noise.sp` (now `benches/frozen_noise.sp`) estimates the charge that the opening switches freeze, from `.noise` of the reset configuration: 4.10 mV rms at OUT at ss_cold, 12.3 mV at 3σ. With the closed-loop time constant after release (34 µs at ss_cold, from the `ac` bench's f_high) the 3σ wake was 26.5 + 34 · ln 12.6 = 113 µs with the plan's hold of 24 cycles. Smaller X-side switches (0.6 µm / 3 µm) cut the noise to 3.4 mV rms, but the inner switch sits inside the reset follower loop, and its 190 kΩ made the loop ring: the release step grew to 20 mV at tt and 0.8 V at ss_cold (`wake` bench). The switches stay at 6 µm / 0.6 µm. The gated divider already settles with τ = 0.78 µs at ss_cold, so the benches now set hold = 10 instead of 24, and the wake takes 12.5 µs at tt and ss_cold. The 3σ estimate is then 12.5 + 34.0 · ln(12.3 + 0.3) = 98.8 µs at ss_cold.
 
 **One-sided pseudo-resistor.** The single element per side conducted forward whenever OUT was below X−. At ff_hot it fell from 2.6 TΩ at 0 V to 0.1 TΩ at −100 mV, and after a wake a −1 mV differential step kept only 49 to 68 % of its size 100 ms later, against 93 % for +1 mV. Each pseudo-resistor is now two elements back to back, with their gates and drains on a middle node, so that either sign leaves one element at VGS = 0.
 
@@ -139,9 +139,9 @@ Figures in this section come from `signoff sim signoff/salta.toml BENCH --corner
 
 **Well buffer tails pulled below vss at each wake.** The first tail was one long device (0.15 µm × 30 µm) switched by its gate. At every wake its channel formed and drew about 20 fC from the tail node, which fell 0.4 V below vss, forward-biased the pair's well and stopped the `wake` and `droop` benches with "timestep too small" at tt and ff_hot. The long device now stays on with its gate at vss, and a minimum switch between it and the tail turns the buffer off in power-down.
 
-**Frozen release noise at the limit.** Injected as ±3σ of the corner's own `.noise` estimate 0.2 µs after the release, the frozen noise made the wake 76.7, 95.8 and 62 µs at tt, ss_cold and ff_hot, with the worst mismatch release step still to come at ss_cold. The charge settles with the closed-loop time constant after release, 34 µs at ss_cold. Cm1 is now 2.7 pF instead of 6.0 pF, which makes the closed loop 2.2 times faster, and Rm1 is 29 kΩ instead of 9.8 kΩ, which moves the nulling zero with it and keeps the reset-loop margin at 74 to 78°. A first try with Rm1 unchanged gave 58.5 to 66° (schematic).
+**Frozen release noise at the limit.** Injected as ±3σ of the corner's own `.noise` estimate 0.2 µs after the release, the frozen noise made the wake 76.7 µs at tt (`frozen_wake` bench, before the changes below), and an estimate put ss_cold near 96 µs before the worst mismatch release step. The charge settles with the closed-loop time constant after release, 34 µs at ss_cold. Cm1 is now 2.7 pF instead of 6.0 pF, which makes the closed loop 2.2 times faster, and Rm1 is 29 kΩ instead of 9.8 kΩ, which moves the nulling zero with it and keeps the reset-loop margin at 74 to 78°. A first try with Rm1 unchanged gave 58.5 to 66° (schematic).
 
-**Sampled noise over the limit.** Integrated from 0.5 Hz to 100 MHz, the noise that a 10 pF sampler takes from OUT was 6.1, 5.7 and 7.04 µVrms referred to the input at tt, ss_cold and ff_hot. About half of it lies above 1 kHz, where the closed loop still passes the amplifier's white noise up to f_high. The faster loop above raised it to 8.1 to 9.3 µVrms (schematic). An output filter now follows the amplifier: 4.1 MΩ of `rhigh` in series with OUT, shorted by a transmission gate through the reset and the settling and put in 48 clock cycles after the release. The sampled noise is 4.4 to 5.5 µVrms.
+**Sampled noise over the limit.** Integrated from 0.5 Hz to 100 MHz, the noise that a 10 pF sampler takes from OUT was 7.07 µVrms referred to the input at ff_hot (schematic). About two thirds of its power lies above 1 kHz, where the closed loop still passes the amplifier's white noise up to f_high. The faster loop above raised it to 8.4 µVrms at tt (schematic). An output filter now follows the amplifier: 4.1 MΩ of `rhigh` in series with OUT, shorted by a transmission gate through the reset and the settling and put in 48 clock cycles after the release. The sampled noise is 4.4 to 5.5 µVrms.
 
 **Switching the compensation back after the settling.** Cm1 split in two, with one part disconnected at release for a fast settling and reconnected for a narrow sampling band, was worked through by hand and not built. At reconnection the disconnected plate has followed OUT's settling, so the amplifier must move the charge of that part times OUT's whole settling through its first stage, and OUT is disturbed by that settling times the part's share of Cm1, recovering with the narrow time constant. The output filter moves no charge inside the loop.
 

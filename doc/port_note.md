@@ -62,9 +62,13 @@ The approximation uses the simulated gm of M1 and M14 from the same run, the dra
 | PM from Equation 16, degrees | 79.9 | 80.3 | 79.7 |
 | Phase margin, schematic, degrees | 79.3 | 78.1 | 79.4 |
 | First-stage mirror pole (n1d), schematic, kHz | 186 | 175 | 190 |
+| Dominant pole, extracted, Hz | 6.78 | 4.80 | 11.58 |
+| Second pole from the phase at unity gain, extracted, MHz | 6.06 | 4.15 | 7.86 |
+| Unity-gain frequency, extracted, kHz | 977 | 742 | 1272 |
+| Phase margin, extracted, degrees | 80.8 | 79.9 | 80.8 |
 
 The dominant pole lands within 19 % of the approximation at every corner, and the phase margin within 2°. The output pole, read where the lag reaches 135°, lands 18 % low at tt, 9 % at ss_cold and 28 % at ff_hot. The approximation overestimates the unity-gain frequency by 49 to 70 %, far more than with the 6.0 pF Cm1.
 
 The reason is a pole-zero pair that the paper takes as cancelled: the first-stage mirror node n1d, which carries the gates of M3, M4 and M13 at L = 30 µm, about 2,000 µm² of gate. A test current into that node (`char/mirror_pole.sp`) puts its pole at 186 kHz at tt, 175 kHz at ss_cold and 190 kHz at ff_hot, with the mirror's zero near twice that. An earlier version of this note estimated it near 1 MHz from the gate area, 5.5 times too high. The pole lies below the unity-gain frequency at every corner, so the feedforward stage that n1d drives (M13) lags where the paper has it lead, and the gain above the pole falls as if a fraction of gm1 were lost. Shorter mirror devices move the pole up but add their flicker noise (M3 and M4 at L = 12 µm took the channel's input noise from 3.54 to 5.59 µVrms at tt), and a shorter M13 alone raised the crossover and lowered the reset-loop margin to 51.6° at ss_cold. Both were tried on the schematic and neither was kept. The margin that the channel needs is measured directly: 74 to 78° in the reset loop (`loop` bench) and 80 to 86° on the extracted amplifier alone (`amp_pm` bench of `signoff/salta_amp.toml`).
 
-The schematic runs above were made with `tclsh scripts/char.tcl char/amp_poles.sp CORNER` and `tclsh scripts/char.tcl char/mirror_pole.sp CORNER` on the circuit of this commit. The extracted amplifier's two-pole fit is printed by the `model` bench (`amp_a0_db`, `amp_p1_hz`, `amp_p2_hz`).
+The schematic runs above were made with `tclsh scripts/char.tcl char/amp_poles.sp CORNER` and `tclsh scripts/char.tcl char/mirror_pole.sp CORNER` on the circuit of this commit. The extracted rows come from the two-pole fit that the `model` bench makes of the extracted amplifier with its bias and reference, taking the dominant pole at −3 dB and the second pole from the phase at unity gain (sim model in the `.ci/run` of commit 99f7209).
