@@ -327,5 +327,5 @@ A review of the signed-off channel added to the netlists what the silicon has an
    * - 6.9
      - The datasheet's input range came from a gain-of-11 sweep and was 1 to 2 % optimistic against the channel's own loop gain.
      - minor
-     - Not done: the range at the channel's loop gain and at the crossing is still to be run.
-     - open, stated in the datasheet
+     - ``model/fit_amp.sp`` also sweeps the extracted amplifier closed at a gain of 100, and the ``model`` bench prints the input range about the release level at 10 % gain loss: −2.34, −2.09 and −2.55 mV at tt, ss_cold and ff_hot, and −2.03 mV at ff, 1.08 V, 70 °C.
+     - ``range_low_mv`` and ``range_high_mv`` of the ``model`` bench, printed and not gated; the datasheet's input range

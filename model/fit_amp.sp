@@ -26,6 +26,14 @@ rground fb fbref 10k
 vfbref fbref 0 {0.2*vdd}
 cloadg outg 0 10p
 
+* input range at the channel's own closed-loop gain of 100, swept the same way
+vsweeph insh vcm 0
+xbiash en vbph vbnh vdd 0 salta_bias
+xamph insh fbh outh vbph vbnh en vdd 0 salta_amp
+rfeedbackh outh fbh 990k
+rgroundh fbh fbref 10k
+cloadh outh 0 10p
+
 .control
 op
 let v_cm = v(vcm)
@@ -40,6 +48,9 @@ wrdata amp_ac.txt gain phase
 
 dc vsweep -40m 100m 0.5m
 wrdata amp_range.txt v(outg)
+
+dc vsweeph -4m 12m 0.05m
+wrdata amp_range100.txt v(outh)
 .endc
 
 .end

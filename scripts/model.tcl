@@ -45,6 +45,10 @@ set start [table amp_start.txt]
 set times [column $start time]
 set sweep [table amp_range.txt]
 set range [output_range [lindex [dict values $sweep] 0] [column $sweep v(outg)]]
+set sweep [table amp_range100.txt]
+set inputs [lindex [dict values $sweep] 0]
+set outputs [column $sweep v(outh)]
+set range100 [output_range $inputs $outputs]
 set slew [transition_slope $times [column $start v(outr)] 20e-6 30e-6]
 set blocks [dict merge $poles [dict create \
     out_low [dict get $range low] out_high [dict get $range high] \
@@ -213,6 +217,11 @@ puts [format "transistor_f_high_hz = %.5g" [dict get $band f_high]]
 puts [format "f_high_error_pct = %.3f" [error_pct [dict get $model_band f_high] [dict get $band f_high]]]
 puts [format "vn_uvrms = %.4f" [figure $check vn_uvrms]]
 puts [format "transistor_vn_uvrms = %.4f" [figure $front vn_uvrms]]
+# Input range about the level at release, where OUT rests at VCM, from the
+# edges of 10 % gain loss at the channel's loop gain of 100
+set rest [figure $amp ref_level]
+puts [format "range_low_mv = %.3f" [expr {1e3 * ([dict get $range100 low] - $rest) / 100.0}]]
+puts [format "range_high_mv = %.3f" [expr {1e3 * ([dict get $range100 high] - $rest) / 100.0}]]
 puts [format "amp_a0_db = %.2f" [expr {20 * log10([dict get $poles a0])}]]
 puts [format "amp_p1_hz = %.4g" [dict get $poles p1]]
 puts [format "amp_p2_hz = %.4g" [dict get $poles p2]]

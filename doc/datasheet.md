@@ -132,7 +132,14 @@ A wake released on the 2 mV peak of an R wave sends OUT about 200 mV down when t
 
 A ±1 mV differential step after a wake keeps at least the share in the table above 100 ms later, equal for both signs, because each pseudo-resistor is two elements back to back in one n-well, which a buffer holds at their middle node.
 
-The range above comes from a gain-of-11 sweep of the amplifier. At the channel's own loop gain of 100 the amplifier runs out of gain a little earlier, so the lower edge is 1 to 2 % nearer the release level. A run at the channel's loop gain, with the crossing of ff, 1.08 V and 70 °C, has not been made yet.
+The edges above come from a gain-of-11 sweep of the amplifier, which is 1 to 2 % optimistic. At the channel's own loop gain of 100 (a second sweep in `model/fit_amp.sp`, the extracted amplifier closed at a gain of 100, 10 % gain loss, counted from VCM where OUT rests at release), the input range is:
+
+| | tt | ss_cold | ff_hot | ff, 1.08 V, 70 °C | Run |
+|---|---|---|---|---|---|
+| Lower edge below the level at release, mV | −2.34 | −2.09 | −2.55 | −2.03 | sim model |
+| Upper edge above the level at release, mV | +9.42 | +8.48 | +10.35 | +8.42 | sim model |
+
+These are the `range_low_mv` and `range_high_mv` figures of the `model` bench, run with `signoff sim signoff/salta.toml model --corner CORNER` (and `--at vdd=1.08` at ff_hot for the crossing) on the circuits of commit 99f7209. No row holds them.
 
 ## Electrode steps
 
@@ -259,7 +266,6 @@ Loop gain of the reset loop, from a Tian probe at the amplifier output (sim loop
 
 - The first-stage mirror pole (175 to 190 kHz) lies below the reset-loop crossover (637 to 1152 kHz). Shorter mirror devices raised the input noise and a shorter M13 lowered the margin, so neither was kept (`doc/port_note.md`).
 - The ±3σ frozen-noise wake misses its 50 µs stretch goal at ss_cold (53.8 µs, 59.4 µs in the worst mismatch sample).
-- The input range has not been run at the channel's own loop gain or at the crossing of ff, 1.08 V and 70 °C.
 - `make records` has not been run since the output filter and the smaller Cm1, and the records have no THD criterion against a transistor run yet.
 - The extracted amplifier loses about 10 dB of CMRR without mismatch against its schematic, which has not been traced.
 - The bottom plates of Cin and Cf face X in the schematic, and they are to be turned when the input network is drawn.
