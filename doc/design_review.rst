@@ -329,3 +329,8 @@ A review of the signed-off channel added to the netlists what the silicon has an
      - minor
      - ``model/fit_amp.sp`` also sweeps the extracted amplifier closed at a gain of 100, and the ``model`` bench prints the input range about the release level at 10 % gain loss: −2.34, −2.09 and −2.55 mV at tt, ss_cold and ff_hot, and −2.03 mV at ff, 1.08 V, 70 °C.
      - ``range_low_mv`` and ``range_high_mv`` of the ``model`` bench, printed and not gated; the datasheet's input range
+   * - 6.10
+     - The crossings were run again with the buffered wells and the output filter. At ss devices, 1.32 V, 0 °C and worst-case passives the ``ac``, ``noise`` and ``leak`` benches found no operating point without ties on the middle nodes. At ss devices, 1.08 V, 0 °C and best-case passives the ``leak`` bench read 150 mV for X− − OUT, from a net current at the solver's resolution.
+     - minor
+     - Not mended. A starting guess at VCM on the middle nodes and wells did not help. Both are listed in the datasheet's open items.
+     - ``doc/crossings.md`` (``make crossings``, outside CI)
