@@ -228,7 +228,7 @@ proc ::salta::model::switch_integral {times lead x vcm edge} {
     ::salta::measure::check_lengths $times $vcm
     set step [expr {[lindex $lead end] - [::salta::measure::value_at $times $lead $edge]}]
     if {$step == 0} {
-        error "model: the lead does not step after $edge s"
+        error "model: the input lead does not step after $edge s"
     }
     set integral 0.0
     foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] \

@@ -19,17 +19,24 @@ proc card {corner} {
     return [read_card [file join $::fits spec model $corner model.inc]]
 }
 
-# Write the start-up file and the card into a run folder
+# Write the start-up file, the card and the kit and block netlists of the
+# model bench's run into a run folder. The model's top carries the
+# transistor-level output filter, which needs the kit's devices.
 proc prepare {folder corner} {
     file mkdir $folder
+    set models $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
     set f [open [file join $folder .spiceinit] w]
     puts $f "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
+    foreach device {mosvar psp103 psp103_nqs r3_cmc} {
+        puts $f "osdi $models/osdi/$device.osdi"
+    }
     puts $f "osdi [file join $::root build model salta_channel.osdi]"
     close $f
     lassign [card $corner] text values
     set f [open [file join $folder model.inc] w]
     puts -nonewline $f $text
     close $f
+    file copy -force [file join $::fits spec model $corner blocks.inc] [file join $folder blocks.inc]
     return $values
 }
 
@@ -215,6 +222,7 @@ proc bursts {corner} {
     }
     # a 10 Hz sine of 0.2 mV differential at the electrodes throughout
     simulate $folder bursts "Channel model, a wake every 4 ms
+.include blocks.inc
 .include model.inc
 .include [file join $::root model salta_channel_model.spice]
 .model salta_seq_model d_cosim simulation=\"[file join $::root build cosim salta_seq_cosim.so]\"
