@@ -198,7 +198,7 @@ The `model` bench fits the model at each corner from block runs of the transisto
 | `noise_white`, `noise_flicker` | fit of the channel's input-referred `.noise` density from 0.5 Hz to 1 kHz |
 | `release_step` | OUT's step at a release 11 µs after `en` (`model/fit_wake.sp`) |
 | `kick_step`, `tau_kick` | OUT's largest swing within 0.5 µs of the same release, and its decay |
-| `r_switch` | a 10 mV step on the lead of a second input network held in reset |
+| `r_switch` | a 10 mV step on one input lead of a second input network held in reset |
 | `idd_on`, `idd_off` | supply current of the same run, awake and in power-down |
 
 `rs`, `r_out`, `r_pulldown`, `tau_keep`, `v_corner` and `v_edge` are fixed values, not fits. The defaults in the file are the tt fit.
@@ -225,16 +225,19 @@ The `model_gain` row holds the model's gain at every corner, and the planted fau
 
 ## Long records
 
-`make records` fits the model at every corner and runs what is too long for CI on it. `doc/records.md` holds every result. The figures below come from commit 96eaa98, before the wells were buffered, Cm1 was made smaller and the output filter was added, and `make records` has not been run since. The 6.5 % at ff_hot came from a sine that the decaying offset pushed into the output's lower limit, which the records now refuse. In short, with the model only:
+`make records` fits the model at every corner and runs what is too long for CI on it. `doc/records.md` holds every result, from `make records` on commit 16d1455. In short, with the model only:
 
 | | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Input range about the level at release, mV | −2.35 to +9.52 | −2.09 to +8.57 | −2.55 to +10.49 |
-| Highest THD of a 10 Hz sine on a ±1 mV offset, amplitudes up to 1 mV and 3 mV, % | 0.0041 | 0.033 | 0.010 |
-| THD with the sine's peak at the edge of the range, worse offset, % | 0.051 | 0.12 | 6.5 |
-| Input-referred noise of a 100 s record, 0.5 Hz to 1 kHz, µVrms | 3.37 | 3.43 | 3.54 |
-| Slowest of 250 wakes, one every 4 ms, µs | 13.53 | 13.53 | 13.53 |
-| Average power at 1.2 ms awake in 4 ms, µW | 19.8 | 12.8 | 31.6 |
+| Input range about the level at release, from the model's output limits, mV | −2.35 to +9.52 | −2.09 to +8.57 | −2.55 to +10.47 |
+| Highest THD of a 10 Hz sine on a ±1 mV offset, amplitudes up to 1 mV and 3 mV, % | 0.0018 | 0.0010 | 0.0001 |
+| THD with the sine's peak at the edge of the range, worse offset, % | 0.0040 | 0.0068 | 0.0009 |
+| Input-referred noise of a 100 s record, 0.5 Hz to 1 kHz, µVrms | 3.38 | 3.44 | 3.54 |
+| The same on the transistors (`.noise`), µVrms | 3.54 | 3.60 | 4.10 |
+| Slowest of 250 wakes, one every 4 ms, with a 10 Hz, 0.2 mV sine at the input, µs | 14.53 | 14.53 | 14.53 |
+| Average power at 1.2 ms awake in 4 ms, µW | 20.3 | 13.0 | 32.3 |
+
+The noise record must lie within 10 % of the transistors' noise, and at ff_hot it is 13.5 % low, which `make records` reports as a miss. The model's white-plus-flicker fit misses the pseudo-resistor's noise near the 0.19 Hz corner there. The edge of the range keeps the sine's peak 20 mV inside the model's output limits, with the decaying offset allowed for, and a case within 10 mV of a limit is refused. The THD near the edge is not yet held against a transistor run.
 
 ## Curves
 
@@ -266,7 +269,7 @@ Loop gain of the reset loop, from a Tian probe at the amplifier output (sim loop
 
 - The first-stage mirror pole (175 to 190 kHz) lies below the reset-loop crossover (637 to 1152 kHz). Shorter mirror devices raised the input noise and a shorter M13 lowered the margin, so neither was kept (`doc/port_note.md`).
 - The ±3σ frozen-noise wake misses its 50 µs stretch goal at ss_cold (53.8 µs, 59.4 µs in the worst mismatch sample).
-- `make records` has not been run since the output filter and the smaller Cm1, and the records have no THD criterion against a transistor run yet.
+- The noise record at ff_hot is 13.5 % below the transistors' noise, outside its 10 % criterion, and the records have no THD criterion against a transistor run yet.
 - At the crossing of ss devices, 1.32 V, 0 °C and worst-case passives, the `ac`, `noise` and `leak` benches find no operating point without ties on the pseudo-resistors' middle nodes, and a starting guess at VCM on those nodes did not help (`make crossings`, `doc/crossings.md`). At ss devices, 1.08 V, 0 °C and best-case passives, X− − OUT reads 150 mV from a net current of 4e-17 A, at the solver's resolution, over a pair of about 3.6 PΩ. Neither is mended.
 - The extracted amplifier loses about 10 dB of CMRR without mismatch against its schematic, which has not been traced.
 - The bottom plates of Cin and Cf face X in the schematic, and they are to be turned when the input network is drawn.
