@@ -2,7 +2,7 @@
 
 IHP SG13G2, 1.2 V. The amplifier is drawn and every transistor figure below simulates its extracted layout (Magic, capacitance only). The input network, bias, reference and the kit's buffers are schematics, with junction areas and estimated wire loads. Figures marked "model" come from the channel's Verilog-A model, fitted at the same corner.
 
-Figures name the run that made them. "sim BENCH" means `signoff sim signoff/salta.toml BENCH --corner CORNER`, as `signoff run` made it in the `.ci/run` of commit 99f7209 (2026-12-25) on a clean clone, which ended SIGNOFF PASS on both configurations. `make test` reruns all of them. "char DECK" means `tclsh scripts/char.tcl char/DECK.sp CORNER`, run on the circuits of commit 99f7209 with the amplifier as its schematic. "records" means `make records` on commit 96eaa98, before the output filter and the faster loop, whose results are in `doc/records.md` and were not run again.
+Figures name the run that made them. "sim BENCH" means `signoff sim signoff/salta.toml BENCH --corner CORNER`, as `signoff run` made it in the `.ci/run` of commit 99f7209 (2026-12-25) on a clean clone, which ended SIGNOFF PASS on both configurations. `make test` reruns all of them. "char DECK" means `tclsh scripts/char.tcl char/DECK.sp CORNER`, run on the circuits of commit 99f7209 with the amplifier as its schematic. "records" means `make records` on commit 16d1455, whose results are in `doc/records.md`.
 
 ## Description
 
@@ -126,7 +126,7 @@ Because of the filter, OUT is no low-impedance output once `filter_on` is high. 
 
 ## Input range
 
-The channel stores the input level at release, so its input range is relative to that level, not to the ECG baseline. OUT rests at VCM = 0.2 · VDD, and the amplifier keeps its closed-loop gain to within 10 % from 5 mV to 1.19 V at its output (the model bench's gain-of-11 sweep on the extracted amplifier, `model/fit_amp.sp`). That gives an input range of −2.1 to −2.6 mV below and +8.6 to +10.5 mV above the level at release over the corners (records, Linearity). Within 1 mV of the edges the model's THD of a 10 Hz sine stays under 0.04 % (records). The model does not carry the transistors' gradual loss of gain near the limits, so that figure is a lower bound there.
+The channel stores the input level at release, so its input range is relative to that level, not to the ECG baseline. OUT rests at VCM = 0.2 · VDD, and the amplifier keeps its closed-loop gain to within 10 % from 5 mV to 1.19 V at its output (the model bench's gain-of-11 sweep on the extracted amplifier, `model/fit_amp.sp`). That gives an input range of −2.1 to −2.6 mV below and +8.6 to +10.5 mV above the level at release over the corners (records, Linearity). At the edges the model's THD of a 10 Hz sine stays under 0.007 % (records). The model does not carry the transistors' gradual loss of gain near the limits, so that figure is a lower bound there.
 
 A wake released on the 2 mV peak of an R wave sends OUT about 200 mV down when the ECG returns to its baseline (sim release_peak), which is about as far as OUT goes. On its own the channel recovers from a clipped output only with the pseudo-resistor's time constant R · Cf, which is seconds at tt and longer at ss_cold. When OUT reaches its lower limit, repeat the reset: take `enable` low and high again. This brings OUT back within 0.09 mV of the first wake's level (sim release_peak).
 
