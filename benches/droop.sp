@@ -24,9 +24,9 @@ cep2 bodyp2 inp2 47n
 ren2 bodyn2 inn2 51k
 cen2 bodyn2 inn2 47n
 
-* Clock for 25 cycles, then stopped. Ready rises at 17.5 us, and the
-* sequencer holds its state without a clock.
-vclk clk_src 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u 25)
+* Clock for 80 cycles, then stopped. Ready rises at 14.5 us and the output
+* filter goes in at 62.5 us, and the sequencer holds its state without a clock.
+vclk clk_src 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u 80)
 rclk clk_src clk 1k
 
 * controls

@@ -18,8 +18,8 @@ cen bodyn inn 47n
 vbodyp bodyp 0 pwl(0 0 205u 0 205.01u 4m 1405u 4m 1405.01u 0 2605u 0 2605.01u -0.9m)
 vbodyn bodyn 0 pwl(0 0 205u 0 205.01u -4m 1405u -4m 1405.01u 0 2605u 0 2605.01u 0.9m)
 
-* clock for the wake only
-vclk1 clk1 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u 45)
+* clock for the wake and the output filter, which goes in 48 cycles after the release
+vclk1 clk1 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u 80)
 rclk clk1 clk 1k
 
 * controls

@@ -71,7 +71,7 @@ The figures below come from the `signoff run` in the `.ci/run` of commit 99f7209
 | wake time at 1.1 MHz, enable just ahead of an edge, µs (project) | `wake_fast` bench | extracted amplifier, other blocks schematic | 12.75 | 12.75 | 12.75 | ≤ 100 |
 | gain of a +8 mV step after a wake, near the upper edge of the range, dB (project) | `steps` bench | extracted amplifier, other blocks schematic | 39.99 | 40.00 | 39.97 | 39 to 41 |
 | gain of a −1.8 mV step after a wake, near the lower edge of the range, dB (project) | `steps` bench | extracted amplifier, other blocks schematic | 39.99 | 39.99 | 39.98 | 39 to 41 |
-| upper corner from the rise of the +8 mV and −1.8 mV steps, filter bypassed, worse of the two, Hz (project) | `steps` bench | extracted amplifier, other blocks schematic | 13950 | 10256 | 18548 | ≥ 250 |
+| upper corner from the rise of the +8 mV and −1.8 mV steps, output filter in, worse of the two, Hz (project) | `steps` bench | extracted amplifier, other blocks schematic | 3064 | 2302 | 4466 | ≥ 250 |
 | wake time with hold = 127 on the pins, µs (project) | `wake_long` bench | extracted amplifier, other blocks schematic | 130.5 | 130.5 | 130.5 | ≤ 147 |
 | wake after a long power-down, one electrode doubled, µs (project) | `wake_unequal` bench | extracted amplifier, other blocks schematic | 14.5 | 14.5 | 14.5 | ≤ 100 |
 | wake 10 ms after a 300 mV electrode step in power-down, µs (project) | `wake_estep` bench | extracted amplifier, other blocks schematic | 14.5 | 14.5 | 14.5 | ≤ 100 |

@@ -55,11 +55,11 @@ The reset follower needs about 11 µs after `enable` at ss_cold. The sequencer t
 | Wake time, hold 127, µs | 130.5 | 130.5 | 130.5 | | sim wake_long |
 | Reset-loop phase margin, 10 pF load, degrees | 77.4 | 74.0 | 78.2 | ≥ 50 | sim loop |
 | Gain of a +8 mV and of a −1.8 mV step after a wake, worse of the two, dB | 39.99 | 39.99 | 39.97 | 39 to 41 | sim steps |
-| Upper corner from the steps' rise, ln 9 / (2π t_rise), filter bypassed, worse of the two, Hz | 13950 | 10256 | 18548 | ≥ 250 | sim steps |
+| Upper corner from the steps' rise, ln 9 / (2π t_rise), output filter in, worse of the two, Hz | 3064 | 2302 | 4466 | ≥ 250 | sim steps |
 | Overshoot of the amplifier alone as a follower on 10 pF, 100 mV up and down, worse, % | 4.6 | 4.4 | 5.1 | ≤ 20 | `amp_step` of `signoff/salta_amp.toml` |
 | Bias start-up, worse of enable edge and supply ramp, µs | 9.72 | 9.74 | 9.69 | ≤ 20 | sim startup |
 
-The `steps` and `droop` benches stop the clock before the output filter goes in, so their steps see the amplifier's own bandwidth. With the filter in, OUT follows the amplifier through its 4.1 MΩ and the 10 pF sampler, a pole at 3.9 kHz at tt.
+With the output filter in, OUT follows the amplifier through 4.1 MΩ onto the 10 pF sampler, a pole at 3.9 kHz at tt, and the steps' upper corner agrees with the `ac` bench's within 1 %.
 
 The bias starts in 0.22 µs from an enable edge at tt (0.23 µs at ss_cold, 0.19 µs at ff_hot). The 9.7 µs figure is the start with the supply, which ramps in 10 µs.
 

@@ -152,3 +152,13 @@ Figures in this section come from `signoff sim signoff/salta.toml BENCH --corner
 **The first-stage mirror pole below the crossover.** n1d carries the gates of M3, M4 and M13 at L = 30 µm, and its pole is 186, 175 and 190 kHz at tt, ss_cold and ff_hot (`char/mirror_pole.sp`, schematic), against a reset-loop crossover of 637 to 1152 kHz with the new Cm1. M3 and M4 at 4.8 µm × 12 µm with M13 at 17.28 µm × 12 µm raised the pole but took the input noise from 3.54 to 5.59 µVrms at tt, through the loads' flicker noise (schematic). M13 alone at 14.4 µm × 10 µm raised the crossover and took the margin to 51.6° at ss_cold (schematic). Neither was kept, and the pole stays below the crossover.
 
 **Sampled noise read from the first noise analysis.** The second `.noise` of the `noise` bench wrote its totals to a new plot, and `setplot noise2` read the first analysis's totals again, so the sampled noise equalled the in-band noise. The bench now reads `noise4`.
+
+**Leak drops read at the solver's round-off.** Without the ties on the middle nodes, the `leak` bench's 2 mV step moved the pair's current by only 3e-18 A at tt, and X+ − VCM read 25.8 mV from round-off alone. The bench now takes the pair's conductance across ±10 mV, and reads 0.59 mV there. The drops stay bounds at the solver's resolution, and at ss devices, 1.08 V, 0 °C with best-case passives X− − OUT still reads 150 mV from a net current of 4e-17 A (`make crossings`).
+
+**CMRR samples without an operating point.** With no ties on the middle nodes, 6 of the 60 mismatch samples of the `cmrr` bench stopped at the operating point. The `cmrr` bench ties the middle nodes to their X nodes again with the 1e21 H aid, and the nominal benches that judge the wells run without it.
+
+**Model decks without the output filter.** The model's top carries the transistor-level output filter, and the model bench's wake decks and the records' burst train included only the model card, so ngspice stopped on an unknown subcircuit. Both now include the kit and the block netlists of the same corner.
+
+**The sequencer fault taken for a crash.** Once the logic bench exited 1 on a failed check, the sign-off read the faulty run as one with no figure, and reported that the planted short hold caught nothing. The fault is now caught by `make seq`, which must fail and print the early release.
+
+**Steps and droop without the output filter.** The `steps` and `droop` benches stopped their clock before `filter_on`, so the steps' upper corner read the amplifier's own 10 to 19 kHz instead of the 2.3 to 4.5 kHz at OUT that the `ac` bench gives with the filter in. Both benches now run the clock for 80 cycles, and the steps' upper corner agrees with the `ac` bench within 1 %.
