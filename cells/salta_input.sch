@@ -339,7 +339,7 @@ C {sg13g2_pr/isolbox.sym} 1260 0 0 0 {name=DBTN model=isolbox l=6u w=4u spicepre
 C {lab_pin.sym} 1260 -60 0 1 {name=l450 lab=btail_n}
 C {lab_pin.sym} 1260 0 0 1 {name=l451 lab=btail_n}
 C {lab_pin.sym} 1260 60 0 1 {name=l452 lab=vss}
-T {Tail: 0.15 x 30 um with its gate on vss, 0.05 to 0.2 uA over the corners, and a minimum switch below it for power-down.} 1300 -380 0 0 0.2 0.2 {}
+T {Tail: 0.15 x 30 um with its gate on vss, 0.07 to 0.20 uA over the corners (0.14 at tt), and a minimum switch below it for power-down.} 1300 -380 0 0 0.2 0.2 {}
 T {The long device stays inverted, because its channel charge, drawn at each wake, pulled the tail 0.4 V below vss.} 1300 -365 0 0 0.2 0.2 {}
 T {Pair: sg13_hv, since a thin-oxide gate on the middle node would leak pA into it} 1300 -360 0 0 0.2 0.2 {}
 T {Mirror: 1 x 4 um, long to hold the offset at the well to a few mV} 1300 -340 0 0 0.2 0.2 {}

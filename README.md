@@ -69,9 +69,9 @@ The figures below come from the `signoff run` in the `.ci/run` of commit 99f7209
 | wake time with hold = 0 on the pins, µs (project) | `wake_short` bench | extracted amplifier, other blocks schematic | 14.5 | 14.5 | 14.5 | ≤ 100 |
 | release step with hold = 0, mV (project) | `wake_short` bench | extracted amplifier, other blocks schematic | 0.07 | 0.37 | 0.52 | ≤ 2 |
 | wake time at 1.1 MHz, enable just ahead of an edge, µs (project) | `wake_fast` bench | extracted amplifier, other blocks schematic | 12.75 | 12.75 | 12.75 | ≤ 100 |
-| gain of a +8 mV step after a wake, near the upper edge of the range, dB (project) | `steps` bench | extracted amplifier, other blocks schematic | 39.99 | 40.00 | 39.97 | 39 to 41 |
-| gain of a −1.8 mV step after a wake, near the lower edge of the range, dB (project) | `steps` bench | extracted amplifier, other blocks schematic | 39.99 | 39.99 | 39.98 | 39 to 41 |
-| upper corner from the rise of the +8 mV and −1.8 mV steps, output filter in, worse of the two, Hz (project) | `steps` bench | extracted amplifier, other blocks schematic | 3064 | 2302 | 4466 | ≥ 250 |
+| gain of a +8 mV step after a wake, near the upper edge of the range, dB (project) | `steps` bench, `.ci/run` of 536ca33 | extracted amplifier, other blocks schematic | 39.99 | 40.00 | 39.97 | 39 to 41 |
+| gain of a −1.8 mV step after a wake, near the lower edge of the range, dB (project) | `steps` bench, `.ci/run` of 536ca33 | extracted amplifier, other blocks schematic | 39.99 | 39.99 | 39.98 | 39 to 41 |
+| upper corner from the rise of the +8 mV and −1.8 mV steps, output filter in, worse of the two, Hz (project) | `steps` bench, `.ci/run` of 536ca33 | extracted amplifier, other blocks schematic | 3064 | 2302 | 4466 | ≥ 250 |
 | wake time with hold = 127 on the pins, µs (project) | `wake_long` bench | extracted amplifier, other blocks schematic | 130.5 | 130.5 | 130.5 | ≤ 147 |
 | wake after a long power-down, one electrode doubled, µs (project) | `wake_unequal` bench | extracted amplifier, other blocks schematic | 14.5 | 14.5 | 14.5 | ≤ 100 |
 | wake 10 ms after a 300 mV electrode step in power-down, µs (project) | `wake_estep` bench | extracted amplifier, other blocks schematic | 14.5 | 14.5 | 14.5 | ≤ 100 |
@@ -99,7 +99,7 @@ The leakage figures and the drops computed from them lie near the solver's curre
 |---|---| --- |---|---|---|---|
 | release step, 20 samples, mV (project) | `wake` bench, both wakes | extracted amplifier, other blocks schematic | 1.00 | 1.08 | 1.21 | ≤ 2 |
 | release step at 1.1 MHz, earliest release, 10 samples, mV (project) | `wake_fast` bench | extracted amplifier, other blocks schematic | 0.87 | 0.91 | 0.81 | ≤ 2 |
-| step kept 100 ms after ±1 mV, worst sign, 10 samples, % (project) | `droop` bench | extracted amplifier, other blocks schematic | 99.2 | 99.8 | 91.8 | ≥ 73 |
+| step kept 100 ms after ±1 mV, worst sign, 10 samples, % (project) | `droop` bench, output filter in, `.ci/run` of 536ca33 | extracted amplifier, other blocks schematic | 99.2 | 99.8 | 91.8 | ≥ 73 |
 
 Both stretch goals of the specification are met where it sets them: input noise of 3.54 µVrms at typical (goal 4) and a noiseless wake of 14.5 µs (goal 50).
 
@@ -118,7 +118,7 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 
 `signoff/salta_amp.toml` judges the drawn amplifier alone: DRC, LVS, extraction, its phase margin and a planted layout fault.
 
-CI time on this machine: 1305 s (22 minutes) for `.ci/run` on a clean clone with an empty HOME (commit 99f7209, 8 cores). Most of it is the mismatch runs of the frozen-noise wake, wake, droop and CMRR benches on the extracted amplifier, the model bench at three corners and the planted faults. The specification aims at 30 minutes.
+CI time on this machine: 1414 s (24 minutes) for `.ci/run` on a clean clone with an empty HOME (commit 536ca33, 8 cores). Most of it is the mismatch runs of the frozen-noise wake, wake, droop and CMRR benches on the extracted amplifier, the model bench at three corners and the planted faults. The specification aims at 30 minutes.
 
 ## Layout of the repository
 

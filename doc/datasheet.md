@@ -55,7 +55,7 @@ The reset follower needs about 11 µs after `enable` at ss_cold. The sequencer t
 | Wake time, hold 127, µs | 130.5 | 130.5 | 130.5 | | sim wake_long |
 | Reset-loop phase margin, 10 pF load, degrees | 77.4 | 74.0 | 78.2 | ≥ 50 | sim loop |
 | Gain of a +8 mV and of a −1.8 mV step after a wake, worse of the two, dB | 39.99 | 39.99 | 39.97 | 39 to 41 | sim steps |
-| Upper corner from the steps' rise, ln 9 / (2π t_rise), output filter in, worse of the two, Hz | 3064 | 2302 | 4466 | ≥ 250 | sim steps |
+| Upper corner from the steps' rise, ln 9 / (2π t_rise), output filter in, worse of the two, Hz | 3064 | 2302 | 4466 | ≥ 250 | sim steps, `.ci/run` of 536ca33 |
 | Overshoot of the amplifier alone as a follower on 10 pF, 100 mV up and down, worse, % | 4.6 | 4.4 | 5.1 | ≤ 20 | `amp_step` of `signoff/salta_amp.toml` |
 | Bias start-up, worse of enable edge and supply ramp, µs | 9.72 | 9.74 | 9.69 | ≤ 20 | sim startup |
 
@@ -110,7 +110,7 @@ The deterministic release step and its spread under mismatch:
 | Deterministic release step at OUT, no mismatch, mV | 0.07 | 0.37 | 0.52 | | sim wake_short (the same hold of 11) |
 | Deterministic release step, worst of 20 mismatch samples, mV | 1.00 | 1.08 | 1.21 | ≤ 2 | sim wake |
 | Release step at 1.1 MHz, earliest release, worst of 10 mismatch samples, mV | 0.87 | 0.91 | 0.81 | ≤ 2 | sim wake_fast |
-| ±1 mV step kept 100 ms later, worst sign and of 10 mismatch samples, % | 99.2 | 99.8 | 91.8 | ≥ 73 | sim droop |
+| ±1 mV step kept 100 ms later, worst sign and of 10 mismatch samples, output filter in, % | 99.2 | 99.8 | 91.8 | ≥ 73 | sim droop, `.ci/run` of 536ca33 |
 
 Every other value that the pins accept was run on transistors at its extremes: hold = 0 and 127 on the pins (sim wake_short, sim wake_long), 1.1 MHz with the earliest release (sim wake_fast), and a power-down after a long one with one electrode doubled (sim wake_unequal). Every hold from 0 to 127, a one-cycle `enable`, power-downs of 1 and 3 cycles and `rst_n` pulses were run on the model (sim seq_tb). A slower clock only lengthens the hold and the time to the output filter.
 
@@ -203,7 +203,7 @@ The `model` bench fits the model at each corner from block runs of the transisto
 
 `rs`, `r_out`, `r_pulldown`, `tau_keep`, `v_corner` and `v_edge` are fixed values, not fits. The defaults in the file are the tt fit.
 
-The model's wake error is the worst of three comparisons with the transistors, each with the same sequencer and electrodes: the noiseless wake, the settling of a 4 mV differential step applied after the wake window (to within 1 % of its change), and the wake with ±3σ of the corner's frozen release noise, applied as a differential lead step 0.2 µs after the release. A lead step of v hands each X island the charge Cin · v, as the frozen noise does. With the GBW of the model's first stage cut to a quarter, the error was 370 % at tt (sim model on a mutated copy of the model), so the comparison can fail.
+The model's wake error is the worst of three comparisons with the transistors, each with the same sequencer and electrodes: the noiseless wake, the settling of a 4 mV differential step applied after the wake window (to within 1 % of its change), and the wake with ±3σ of the corner's frozen release noise, applied as a differential lead step 0.2 µs after the release. A lead step of v hands each X island the charge Cin · v, as the frozen noise does. Each comparison row was run once on a mutated copy of the model (sim model on the copy). With the GBW of the first stage cut to a quarter, the wake error was 370 % and the f_high error 75 % at tt. With the release charge four times too large, the release steps differed by 1.72 mV and the wake error was 42 % at ff_hot, while at tt, where the step itself is 0.07 mV, the difference stayed at 0.19 mV, inside the 0.25 mV row.
 
 | Figure | tt, model | tt, transistors | ss_cold, model | ss_cold, transistors | ff_hot, model | ff_hot, transistors |
 |---|---|---|---|---|---|---|
