@@ -5,6 +5,9 @@ NETDIR   := build/netlist
 NETLISTS := $(CELLS:%=$(NETDIR)/%.spice)
 COSIM    := build/cosim/salta_seq_cosim.so
 MODEL    := build/model/salta_channel.osdi
+SEQNET   := build/seq/salta_seq.spice
+SEQRUN   := build/flow/results/ihp-sg13g2/salta_seq/base
+SEQPORTS := clk rst_n enable hold[6] hold[5] hold[4] hold[3] hold[2] hold[1] hold[0] bias_en amp_reset ready filter_on VDD VSS
 CONFIG   := signoff/salta.toml
 CORNER   ?= tt
 BENCH    ?= wake
@@ -13,9 +16,9 @@ PYTHON_EXE ?= python3
 # KLayout's module from the install step's .venv where the given Python lacks it
 export PYTHON_EXE := $(shell $(PYTHON_EXE) -c "import klayout.db" 2>/dev/null && echo $(PYTHON_EXE) || echo $(CURDIR)/.venv/bin/python3)
 
-.PHONY: all install netlist cosim model typed layout layout-png rules crossings char bench test channel plots flow seq records clean
+.PHONY: all install netlist cosim model seq-netlist typed layout layout-png rules crossings char bench test channel plots flow seq records clean
 
-all: netlist cosim model typed layout
+all: netlist cosim model seq-netlist typed layout
 
 # packages, tools, flow and kit, the same step as CI's
 install:
@@ -30,11 +33,18 @@ $(NETDIR)/%.spice: cells/%.sch cells/%.sym scripts/netlist.tcl
 # sequencer model for d_cosim, built by Verilator through ngspice
 cosim: $(COSIM)
 
-$(COSIM): rtl/salta_seq.sv rtl/salta_seq_cosim.v
+$(COSIM): rtl/salta_seq.sv rtl/salta_seq_cosim.v rtl/sg13g2_lgcp_1.sv
 	rm -rf build/cosim
 	mkdir -p build/cosim
-	cd build/cosim && ngspice vlnggen ../../rtl/salta_seq_cosim.v ../../rtl/salta_seq.sv
+	cd build/cosim && ngspice vlnggen ../../rtl/salta_seq_cosim.v ../../rtl/salta_seq.sv ../../rtl/sg13g2_lgcp_1.sv
 	test -f $(COSIM)
+
+# routed sequencer on the kit's cells with its wire loads, for the power-down bench
+seq-netlist: $(SEQNET)
+
+$(SEQNET): rtl/salta_seq.sv $(wildcard flow/*) scripts/seq_flow.tcl scripts/flow_report.tcl scripts/seq_netlist.tcl
+	tclsh scripts/seq_flow.tcl build/flow
+	tclsh scripts/seq_netlist.tcl $(SEQRUN)/6_final.cdl $(SEQRUN)/6_final.spef salta_seq "$(SEQPORTS)" $@
 
 # channel model for OpenVAF
 model: $(MODEL)
@@ -106,10 +116,11 @@ records: all
 flow:
 	tclsh scripts/seq_flow.tcl build/flow
 
-# sequencer benches: the self-checking bench around the model and the Icarus reset test
+# sequencer benches: the self-checking bench around the model, and the Icarus reset and clock gate tests
 seq: cosim
 	tclsh scripts/seq_tb.tcl build/seq_tb
 	tclsh scripts/seq_reset.tcl
+	tclsh scripts/seq_gate.tcl
 
 clean:
 	rm -rf build

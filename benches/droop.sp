@@ -1,6 +1,7 @@
 SALTA step droop bench
 
 .include $ROOT/netlist/salta_channel.spice
+.include $ROOT/netlist/salta_seq_cosim.spice
 .model salta_seq_model d_cosim simulation="$ROOT/build/cosim/salta_seq_cosim.so"
 .option gmin=1e-15 method=gear reltol=1e-4 itl1=1000
 

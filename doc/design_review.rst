@@ -334,3 +334,8 @@ A review of the signed-off channel added to the netlists what the silicon has an
      - minor
      - Not mended. A starting guess at VCM on the middle nodes and wells did not help. Both are listed in the datasheet's open items.
      - ``doc/crossings.md`` (``make crossings``, outside CI)
+   * - 6.11
+     - Power-down current counted ``vdd`` alone. With the routed sequencer's cells clocked, ff_hot drew 1.58 µA.
+     - major
+     - Clock gate on every register but the synchroniser, one counter, area mapping, no port buffers.
+     - ``pd_current`` row, ``tests/seq_gate.test``

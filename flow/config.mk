@@ -11,6 +11,12 @@ export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(SALTA_FLOW)/../rtl/salta_seq.sv
 export SDC_FILE = $(SALTA_FLOW)/salta_seq.sdc
 
+# Every cell leaks through the power-down, 1 to 16 nA each at ff and 70 C,
+# and a 1 MHz clock leaves timing slack to spare. Synthesis therefore maps
+# for area, and the ports get no buffers, as the top level's nets are short.
+export ABC_AREA = 1
+export DONT_BUFFER_PORTS = 1
+
 # SDC_FILE is unset by the time POST_CTS_TCL runs, so the constraints are
 # passed again under a name of their own.
 export SALTA_SDC = $(SALTA_FLOW)/salta_seq.sdc
@@ -32,9 +38,11 @@ export FASTROUTE_TCL = $(SALTA_FLOW)/fastroute.tcl
 export PLACE_DENSITY = 0.60
 
 # clock tree
-# Liberty's fanout limit of 8 applies to the clock tree as well.
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# Only the gated clock gets a tree. The free-running clk drives the clock
+# gate and the two synchroniser flops alone, so that no buffer toggles in
+# power-down. Liberty's fanout limit of 8 applies to the tree as well.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets clk_awake \
+    -buf_list {sg13g2_buf_1 sg13g2_buf_2} -sink_clustering_size 8 -distance_between_buffers 100
 
 # timing repair
 # The stock repair after the tree is skipped and run from POST_CTS_TCL instead,

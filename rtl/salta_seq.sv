@@ -22,17 +22,18 @@ module salta_seq (
     // the release freezes on X, up to 19 mV at 3 sigma, and settles to 1 mV
     // within 40 us at ss_cold. The filter would slow that settling, so it
     // waits.
-    localparam logic [5:0] SETTLE = 6'd48;
+    localparam logic [6:0] SETTLE = 7'd48;
 
     logic       enable_meta;
     logic       enable_sync;
     logic       enable_last;
+    logic       awake;
+    logic       clk_awake;
     logic [6:0] count;
-    logic [5:0] settle;
-    logic [6:0] hold_cycles;
+    logic       hold_done;
 
-    // raise short holds to the minimum
-    assign hold_cycles = (hold < HOLD_MIN) ? HOLD_MIN : hold;
+    // end the hold at the pin count, raised to the minimum
+    assign hold_done = (count >= hold) && (count >= HOLD_MIN);
 
     // Synchronise enable in two flops. Only enable_sync may fan out, because
     // enable_meta can still be settling from a metastable sample.
@@ -46,8 +47,21 @@ module salta_seq (
         end
     end
 
+    // Stop the clock of every register but the synchroniser while the
+    // channel is asleep. Each of them holds its idle value from the second
+    // edge after enable_sync falls, which is when bias_en falls, and none
+    // leaves it before enable_sync rises. The kit's clock gate latches awake
+    // while clk is low, so clk_awake has no glitch.
+    assign awake = enable_sync | enable_last | bias_en;
+
+    sg13g2_lgcp_1 clock_gate (
+        .CLK  (clk),
+        .GATE (awake),
+        .GCLK (clk_awake)
+    );
+
     // keep the synchronised enable one cycle longer
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk_awake or negedge rst_n) begin
         if (!rst_n) begin
             enable_last <= 1'b0;
         end else begin
@@ -57,7 +71,7 @@ module salta_seq (
 
     // Hold the bias one cycle past the synchronised enable, so that
     // amp_reset closes with the bias still on.
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk_awake or negedge rst_n) begin
         if (!rst_n) begin
             bias_en <= 1'b0;
         end else begin
@@ -65,44 +79,43 @@ module salta_seq (
         end
     end
 
-    // count reset cycles while the bias is on
-    always_ff @(posedge clk or negedge rst_n) begin
+    // Count the reset cycles while the bias is on, then the cycles from the
+    // release to the output filter, in the same counter. It starts from 1,
+    // so that it holds the number of the edge that it is on, and the
+    // comparisons need no adder.
+    always_ff @(posedge clk_awake or negedge rst_n) begin
         if (!rst_n) begin
-            count     <= 7'd0;
+            count     <= 7'd1;
             amp_reset <= 1'b1;
+            filter_on <= 1'b0;
         end else if (!enable_sync) begin
-            count     <= 7'd0;
+            count     <= 7'd1;
             amp_reset <= 1'b1;
-        end else if (bias_en && amp_reset) begin
-            count <= count + 7'd1;
-            if (count + 7'd1 >= hold_cycles) begin
-                amp_reset <= 1'b0;
+            filter_on <= 1'b0;
+        end else if (amp_reset) begin
+            if (bias_en) begin
+                if (hold_done) begin
+                    count     <= 7'd1;
+                    amp_reset <= 1'b0;
+                end else begin
+                    count <= count + 7'd1;
+                end
+            end
+        end else if (!filter_on) begin
+            if (count >= SETTLE) begin
+                filter_on <= 1'b1;
+            end else begin
+                count <= count + 7'd1;
             end
         end
     end
 
     // ready one cycle after release
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk_awake or negedge rst_n) begin
         if (!rst_n) begin
             ready <= 1'b0;
         end else begin
             ready <= enable_sync & ~amp_reset;
-        end
-    end
-
-    // output filter SETTLE cycles after release, gone with the reset
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            settle    <= 6'd0;
-            filter_on <= 1'b0;
-        end else if (!enable_sync || amp_reset) begin
-            settle    <= 6'd0;
-            filter_on <= 1'b0;
-        end else if (!filter_on) begin
-            settle <= settle + 6'd1;
-            if (settle + 6'd1 >= SETTLE) begin
-                filter_on <= 1'b1;
-            end
         end
     end
 

@@ -53,6 +53,7 @@ foreach netlist [lsort [glob -nocomplain [file join $root build netlist *.spice]
 }
 if {[file exists $root/netlist/salta_channel.spice]} {
     puts $f ".include $root/netlist/salta_channel.spice"
+    puts $f ".include $root/netlist/salta_seq_cosim.spice"
 }
 close $f
 

@@ -4,8 +4,9 @@ namespace eval ::salta::command {}
 
 # Check signoff's settings for a command bench, write the ngspice start-up
 # file with the kit's models and any extra OSDI files, the corner include
-# with the transistor netlists and the channel top, and the same without the
-# top for decks of the model. Return the run folder.
+# with the transistor netlists and the channel top with its co-simulated
+# sequencer, and the same without the top for decks of the model. Return the
+# run folder.
 proc ::salta::command::prepare {tag root {osdi {}}} {
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER PDK_ROOT} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -28,6 +29,7 @@ proc ::salta::command::prepare {tag root {osdi {}}} {
     puts $f ".include $::env(SIGNOFF_HEADER)"
     puts $f ".include $::env(SIGNOFF_NETLIST)"
     puts $f ".include $root/netlist/salta_channel.spice"
+    puts $f ".include $root/netlist/salta_seq_cosim.spice"
     close $f
     set f [open [file join $dir blocks.inc] w]
     puts $f "* corner $::env(SIGNOFF_CORNER) and transistor netlists, without the channel top"

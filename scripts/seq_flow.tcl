@@ -76,7 +76,7 @@ proc main {argv} {
     foreach folder {results logs reports objects} {
         file delete -force [file join $run $folder]
     }
-    foreach old [glob -nocomplain -directory $run sta_* flow.log] {
+    foreach old [glob -nocomplain -directory $run sta_* flow.log cdl.log] {
         file delete -force $old
     }
 
@@ -94,10 +94,20 @@ proc main {argv} {
     progress "flow done in [expr {[clock seconds] - $start}] s"
 
     # find the flow's folders
-    set results [file normalize [file join $run [flow_variable $run RESULTS_DIR]]]
+    set results_dir [flow_variable $run RESULTS_DIR]
+    set results [file normalize [file join $run $results_dir]]
     set logs [file normalize [file join $run [flow_variable $run LOG_DIR]]]
     set reports [file normalize [file join $run [flow_variable $run REPORTS_DIR]]]
     set sdc [flow_variable $run SDC_FILE]
+
+    # write the routed netlist as CDL through the flow's own target
+    progress "writing the routed netlist as CDL (log cdl.log)"
+    if {[catch {exec make -C $run -f [file join $::env(FLOW_HOME) Makefile] \
+            DESIGN_CONFIG=$::config WORK_HOME=. [file join $results_dir 6_final.cdl] \
+            >& [file join $run cdl.log]}]
+            || ![file isfile [file join $results 6_final.cdl]]} {
+        error "the flow wrote no CDL, see [file join $run cdl.log]"
+    }
 
     # time each corner alone
     set setup {}

@@ -20,7 +20,7 @@ set cosim [file join $root build cosim salta_seq_cosim.so]
 if {![file isfile $cosim]} {
     fail "no $cosim, run make cosim"
 }
-foreach source {rtl/salta_seq.sv rtl/salta_seq_cosim.v} {
+foreach source {rtl/salta_seq.sv rtl/salta_seq_cosim.v rtl/sg13g2_lgcp_1.sv} {
     if {[file mtime [file join $root $source]] > [file mtime $cosim]} {
         fail "$cosim is older than $source, run make cosim"
     }

@@ -339,6 +339,53 @@ proc ::salta::sequence::reset_count {log} {
     return $unknowns
 }
 
+# Return the fault count that the clock gate test prints, refusing a log
+# with no count, with two, or with no idle check
+proc ::salta::sequence::gate_faults {log} {
+    set found [regexp -all -inline -line \
+        {^seq_gate_tb: (\d+) wakes, (\d+) idle checks, (\d+) faults$} $log]
+    if {[llength $found] == 0} {
+        error "sequence: the clock gate test printed no count"
+    }
+    if {[llength $found] != 4} {
+        error "sequence: the clock gate test printed its count more than once"
+    }
+    lassign $found -> wakes checks faults
+    if {$checks == 0} {
+        error "sequence: the clock gate test made no idle check"
+    }
+    return $faults
+}
+
+# Compile the RTL with a testbench of tests/ in Icarus, run it in the run
+# folder and return its log. Print the testbench's own lines under the job's
+# name as they are.
+proc ::salta::sequence::run_icarus {job root dir testbench} {
+    set image [file join $dir $job.vvp]
+    file delete -force $image
+    set names [list rtl/salta_seq.sv rtl/sg13g2_lgcp_1.sv tests/$testbench.sv]
+    set sources [lmap name $names {file join $root $name}]
+    if {[catch {exec iverilog -g2012 -o $image {*}$sources 2>@1} message] || ![file isfile $image]} {
+        error "iverilog failed: $message"
+    }
+    puts "$job: compiled [join [lrange $names 0 end-1] {, }] and [lindex $names end]"
+
+    set logfile [file join $dir $job.log]
+    set status [catch {exec vvp -n $image > $logfile 2>@1} message]
+    set f [open $logfile]
+    set log [read $f]
+    close $f
+    if {$status} {
+        error "vvp failed, see $logfile"
+    }
+    foreach line [split [string trim $log] \n] {
+        if {[string match "$testbench: *" $line]} {
+            puts "$job: [string range $line [string length "$testbench: "] end]"
+        }
+    }
+    return $log
+}
+
 # Run folder of a logic bench: signoff's SIGNOFF_DIR, else the one argument,
 # else build/JOB under the project's root, which must hold the RTL
 proc ::salta::sequence::run_folder {job root arguments} {

@@ -2,7 +2,7 @@
 
 SALTA is a duty-cycled ECG front end for IHP SG13G2 at 1.2 V: one capacitively coupled channel with 40 dB of gain, which a wake sequencer switches on for each sample burst. It settles 14.5 µs after `enable` without noise, and within 54 µs at every corner with 3σ of the noise that the release freezes. It is analog IP: xschem schematics of five blocks on the kit's devices, a hand-written top netlist, and a synthesisable SystemVerilog sequencer that runs inside ngspice through `d_cosim` and Verilator.
 
-The amplifier is drawn (`layout/salta_amp.tcl`, Magic), clean in the kit's DRC, LVS and antenna decks and in the project's own well-spacing, contacted-tie and centroid checks, and every bench simulates its extracted netlist. The input network, the bias, the reference and the output filter are simulated as schematics. A Verilog-A model of the channel (`model/salta_channel.va`, OpenVAF) is fitted at each corner from block runs and carries the records that are too long for CI. The sequencer has a self-checking bench around that model, a reset test in Icarus and a run through the kit's OpenROAD flow. `signoff/pending` is empty. The datasheet is `doc/datasheet.md`, the port from the 5 V original is described in `doc/port_note.md`, and the long records are in `doc/records.md`.
+The amplifier is drawn (`layout/salta_amp.tcl`, Magic), clean in the kit's DRC, LVS and antenna decks and in the project's own well-spacing, contacted-tie and centroid checks, and every bench simulates its extracted netlist. The input network, the bias, the reference and the output filter are simulated as schematics. A Verilog-A model of the channel (`model/salta_channel.va`, OpenVAF) is fitted at each corner from block runs and carries the records that are too long for CI. The sequencer has a self-checking bench around that model, a reset test and a clock gate test in Icarus, and a run through the kit's OpenROAD flow, whose routed netlist is simulated on the kit's cells for the power-down current. `signoff/pending` is empty. The datasheet is `doc/datasheet.md`, the port from the 5 V original is described in `doc/port_note.md`, and the long records are in `doc/records.md`.
 
 ## Block diagram
 
@@ -28,10 +28,10 @@ The amplifier is drawn (`layout/salta_amp.tcl`, Magic), clean in the kit's DRC, 
 | `salta_bias` | `cells/salta_bias.sch` (typed out by `cells/bias_ref.tcl`) | self-biased constant-gm bias with start-up and power-down |
 | `salta_ref` | `cells/salta_ref.sch` (typed out by `cells/bias_ref.tcl`) | gated `rhigh` divider for VCM = 0.2 · VDD, `cap_cmim` filter, keep-alive divider |
 | `salta_out` | `cells/salta_out.sch` | output filter: 4.1 MΩ of `rhigh` in series with OUT, shorted by a transmission gate until `filter_on`, 2 pF on the amplifier's output |
-| `salta_seq` | `rtl/salta_seq.sv`, `rtl/salta_seq_cosim.v` | wake sequencer and its `d_cosim` wrapper |
-| top | `netlist/salta_channel.spice` | the five blocks, the co-simulated sequencer and its `sg13g2_buf_1` drivers |
+| `salta_seq` | `rtl/salta_seq.sv`, `rtl/salta_seq_cosim.v`, `netlist/salta_seq_cosim.spice` | wake sequencer, its `d_cosim` wrapper and the co-simulated view of its subcircuit; `rtl/sg13g2_lgcp_1.sv` is the simulators' model of the kit's clock gate |
+| top | `netlist/salta_channel.spice` | the five blocks, the sequencer in the view that the deck includes, and its `sg13g2_buf_1` drivers |
 | model | `model/salta_channel.va`, `model/salta_channel_model.spice` | continuous-time Verilog-A model of the channel, and the same top with the model in place of the blocks |
-| flow | `flow/config.mk`, `flow/salta_seq.sdc`, `scripts/seq_flow.tcl` | the sequencer through the kit's stock OpenROAD flow |
+| flow | `flow/config.mk`, `flow/salta_seq.sdc`, `scripts/seq_flow.tcl`, `scripts/seq_netlist.tcl` | the sequencer through the kit's stock OpenROAD flow, and its routed netlist as a SPICE subcircuit of the kit's cells with the SPEF capacitance of each net (`make seq-netlist`, into `build/seq/`) |
 
 ## Thick-oxide devices at X
 
@@ -60,7 +60,8 @@ The figures below come from the `signoff run` in the `.ci/run` of commit 99f7209
 | the same from 10 mVpp after a wake, dB (project) | `psrr_tran` bench | extracted amplifier, other blocks schematic | 71.0 | 68.7 | 72.1 | ≥ 60 |
 | power, µW | `power` bench | extracted amplifier, other blocks schematic | 66.1 | | | ≤ 110 at tt |
 | power, worst of 20 mismatch samples, µW (project) | `power` bench | extracted amplifier, other blocks schematic | 73.7 | | | ≤ 110 at tt |
-| power-down current, µA | `powerdown` bench, worse of cold start and after a wake | extracted amplifier, other blocks schematic | 0.090 | 0.058 | 0.238 | ≤ 1 |
+| power-down supply current, `vdd` and `vddd`, clock running at 1 MHz, µA | `powerdown` bench, worse of cold start and after a wake, `signoff sim` of 2026-12-26 | extracted amplifier, other blocks schematic, routed sequencer on the kit's cell netlists with SPEF loads | 0.152 | 0.089 | 0.782 | ≤ 1 |
+| the routed sequencer's share on `vddd`, µA (project) | `powerdown` bench, `signoff sim` of 2026-12-26 | routed sequencer on the kit's cell netlists with SPEF loads | 0.062 | 0.031 | 0.545 | |
 | wake time, noiseless, µs | `wake` bench, both wakes | extracted amplifier, other blocks schematic | 14.5 | 14.5 | 14.5 | ≤ 100; stretch 50 |
 | wake time with ±3σ of the frozen release noise, worst of 20 mismatch samples, µs (project) | `frozen_wake` bench | extracted amplifier, other blocks schematic | 48.6 | 59.4 | 39.6 | ≤ 100; stretch 50 |
 | the same without mismatch, µs (project) | `frozen_wake` bench | extracted amplifier, other blocks schematic | 44.8 | 53.8 | 37.1 | |
@@ -87,13 +88,14 @@ The figures below come from the `signoff run` in the `.ci/run` of commit 99f7209
 | model's release step against the transistors', mV (project) | `model` bench | model and transistors | 0.010 | 0.008 | 0.046 | ≤ 0.25 |
 | sequencer's self-checking bench, failed checks | `seq_tb` bench, once | RTL in Verilator around the model | 0 | | | 0 |
 | unknown outputs after reset | `seq_reset` bench, once | RTL in Icarus | 0 | | | 0 |
-| worst setup slack, slow and fast corners, 5 % derate, ns | `seq_flow` bench, once | routed sequencer, OpenSTA | 9.04 | | | ≥ 0 |
-| worst hold slack, slow and fast corners, 5 % derate, ns | `seq_flow` bench, once | routed sequencer, OpenSTA | 0.112 | | | ≥ 0 |
-| routing violations | `seq_flow` bench, once | routed sequencer | 0 | | | 0 |
+| registers off their reset value or gated clock edges in power-down, 300 wakes | `make seq` and `tests/seq_gate.test`, outside the sign-off | RTL in Icarus | 0 | | | 0 |
+| worst setup slack, slow and fast corners, 5 % derate, ns | `make seq-netlist` of 2026-12-26, the same script as the `seq_flow` bench | routed sequencer, OpenSTA | 9.08 | | | ≥ 0 |
+| worst hold slack, slow and fast corners, 5 % derate, ns | `make seq-netlist` of 2026-12-26 | routed sequencer, OpenSTA | 0.088 | | | ≥ 0 |
+| routing violations | `make seq-netlist` of 2026-12-26 | routed sequencer | 0 | | | 0 |
 | amplifier alone, unity-gain phase margin on 10 pF, degrees | `amp_pm` bench of `signoff/salta_amp.toml` | extracted amplifier alone | 83.9 | 86.6 | 80.5 | ≥ 50 |
 | amplifier alone, overshoot of 100 mV follower steps on 10 pF, worse of up and down, % (project) | `amp_step` bench of `signoff/salta_amp.toml` | extracted amplifier alone | 4.6 | 4.4 | 5.1 | ≤ 20 |
 
-The leakage figures and the drops computed from them lie near the solver's current resolution (about 1e-17 A) and are bounds rather than measurements. The amplifier's layout is 68.7 µm × 383.7 µm (26,343 µm²), with zero errors in the kit's DRC and antenna decks and an LVS match, and it passes the project's own checks in `make rules`: the worst N+ distance to a contacted substrate tie is 16.4 µm (LU.b, at most 20 µm), the pair's well and the vdd well are 2.10 µm apart (NW.b1, at least 1.80 µm), no wide-metal spacing is violated, and the centroids of M1/M2, M3/M4 and M11/M12 coincide (`make rules` in the same `.ci/run`). The sequencer routes to 123 cells on a 141 µm × 145 µm die. The ±3σ wake misses its 50 µs stretch goal at ss_cold, and the noiseless wake meets the specification's.
+The leakage figures and the drops computed from them lie near the solver's current resolution (about 1e-17 A) and are bounds rather than measurements. The amplifier's layout is 68.7 µm × 383.7 µm (26,343 µm²), with zero errors in the kit's DRC and antenna decks and an LVS match, and it passes the project's own checks in `make rules`: the worst N+ distance to a contacted substrate tie is 16.4 µm (LU.b, at most 20 µm), the pair's well and the vdd well are 2.10 µm apart (NW.b1, at least 1.80 µm), no wide-metal spacing is violated, and the centroids of M1/M2, M3/M4 and M11/M12 coincide (`make rules` in the same `.ci/run`). The sequencer routes to 112 cells, 14 of them flip-flops, on a 141 µm × 145 µm die. While the channel sleeps, the kit's clock gate stops the clock of every register but the two-flop synchroniser, which must keep sampling `enable`. The power-down current counts `vdd` and `vddd`, with the clock running at 1 MHz: the analog side through a wake and back with the co-simulated sequencer, plus the routed sequencer on the kit's cells in power-down after its reset. The routed sequencer is not run through a wake on transistors, because ngspice stops there with "timestep too small" (Design failures, section "Power-down current of the sequencer"). The Icarus clock gate test shows instead that every register is back at its reset value within four clock edges of `enable` falling. The ±3σ wake misses its 50 µs stretch goal at ss_cold, and the noiseless wake meets the specification's.
 
 | Mismatch row, worst of its fixed-seed samples | Run | Kind | tt | ss_cold | ff_hot | Limit |
 |---|---| --- |---|---|---|---|
@@ -110,11 +112,11 @@ Both stretch goals of the specification are met where it sets them: input noise 
 
 Both first run `.ci/install`, the same install step as CI. It installs the Debian packages that the build uses (Tcl with tcllib, make, g++, zlib, git, Python with venv, Perl and gnuplot-nox), checks the tools that no package manager serves (ngspice, xschem, Verilator, Magic, OpenVAF, Icarus, Yosys, OpenROAD with ORFS in `$FLOW_HOME`, signoff) and the kit in `$PDK_ROOT`, and puts KLayout's Python module in `.venv` if `$PYTHON_EXE` lacks it. It needs root or sudo for the packages.
 
-Other targets: `make netlist` (leaf netlists from xschem into `build/netlist`), `make cosim` (the Verilator model through `ngspice vlnggen`), `make model` (the Verilog-A model through OpenVAF), `make layout` (the amplifier's GDS from its Magic script), `make rules` (the project's LU.b, NW.b1, wide-metal spacing and centroid checks and the kit's antenna deck on it), `make layout-png` (its picture), `make typed` (the typed-out schematics again, for the rebuilt check), `make seq` (the sequencer's self-checking bench and reset test), `make flow` (the sequencer through OpenROAD), `make records` (the model fitted at every corner and the long records, written to `doc/records.md`, about 10 minutes), `make plots` (the datasheet's curves at every corner), `make crossings` (every block's bench at the crossings of the ranges, written to `doc/crossings.md`, outside CI), `make bench BENCH=wake CORNER=ss_cold` (one bench at one corner), `make char DECK=char/pseudo_r.sp CORNER=ff_hot` (one characterisation deck), `make clean`. CI runs `.ci/run`, which runs the install step, builds everything from source and runs `make test`.
+Other targets: `make netlist` (leaf netlists from xschem into `build/netlist`), `make cosim` (the Verilator model through `ngspice vlnggen`), `make model` (the Verilog-A model through OpenVAF), `make layout` (the amplifier's GDS from its Magic script), `make rules` (the project's LU.b, NW.b1, wide-metal spacing and centroid checks and the kit's antenna deck on it), `make layout-png` (its picture), `make typed` (the typed-out schematics again, for the rebuilt check), `make seq` (the sequencer's self-checking bench, reset test and clock gate test), `make flow` (the sequencer through OpenROAD), `make seq-netlist` (the same, and its routed netlist as a SPICE subcircuit), `make records` (the model fitted at every corner and the long records, written to `doc/records.md`, about 10 minutes), `make plots` (the datasheet's curves at every corner), `make crossings` (every block's bench at the crossings of the ranges, written to `doc/crossings.md`, outside CI), `make bench BENCH=wake CORNER=ss_cold` (one bench at one corner), `make char DECK=char/pseudo_r.sp CORNER=ff_hot` (one characterisation deck), `make clean`. CI runs `.ci/run`, which runs the install step, builds everything from source and runs `make test`.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It runs every bench of `signoff/salta.toml` at tt, ss_cold and ff_hot, with fixed-seed mismatch runs for CMRR, the release step, the droop and the power, and holds each figure to the specification's limits in `signoff/salta.limits.toml`, a locked copy. The `model` bench fits the Verilog-A model at each corner and runs it against the transistors. The logic benches (`seq_tb`, `seq_reset`, `seq_flow`) run once, because no analog corner bears on them. Only a run whose last line is SIGNOFF PASS is signed off.
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It runs every bench of `signoff/salta.toml` at tt, ss_cold and ff_hot, with fixed-seed mismatch runs for CMRR, the release step, the droop and the power, and holds each figure to the specification's limits in `signoff/salta.limits.toml`, a locked copy. The `model` bench fits the Verilog-A model at each corner and runs it against the transistors. The logic benches (`seq_tb`, `seq_reset`, `seq_flow`) run once, because no analog corner bears on them. The `powerdown` bench runs the routed sequencer on the kit's cells at every corner. Only a run whose last line is SIGNOFF PASS is signed off.
 
 `signoff/salta_amp.toml` judges the drawn amplifier alone: DRC, LVS, extraction, its phase margin and a planted layout fault.
 

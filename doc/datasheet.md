@@ -1,8 +1,8 @@
 # SALTA duty-cycled ECG channel — datasheet
 
-IHP SG13G2, 1.2 V. The amplifier is drawn and every transistor figure below simulates its extracted layout (Magic, capacitance only). The input network, bias, reference and the kit's buffers are schematics, with junction areas and estimated wire loads. Figures marked "model" come from the channel's Verilog-A model, fitted at the same corner.
+IHP SG13G2, 1.2 V. The amplifier is drawn and every transistor figure below simulates its extracted layout (Magic, capacitance only). The input network, bias, reference and the kit's buffers are schematics, with junction areas and estimated wire loads. In the power-down bench the sequencer is its routed netlist on the kit's cell netlists, with the SPEF capacitance of each net. Figures marked "model" come from the channel's Verilog-A model, fitted at the same corner.
 
-Figures name the run that made them. "sim BENCH" means `signoff sim signoff/salta.toml BENCH --corner CORNER`, as `signoff run` made it in the `.ci/run` of commit 99f7209 (2026-12-25) on a clean clone, which ended SIGNOFF PASS on both configurations. `make test` reruns all of them. "char DECK" means `tclsh scripts/char.tcl char/DECK.sp CORNER`, run on the circuits of commit 99f7209 with the amplifier as its schematic. "records" means `make records` on commit 16d1455, whose results are in `doc/records.md`.
+Figures name the run that made them. "sim BENCH" means `signoff sim signoff/salta.toml BENCH --corner CORNER`, as `signoff run` made it in the `.ci/run` of commit 99f7209 (2026-12-25) on a clean clone, which ended SIGNOFF PASS on both configurations. `make test` reruns all of them. "sim powerdown (2026-12-26)" means the same command on the circuits described here, run on 2026-12-26 at each corner, and "`make seq-netlist` (2026-12-26)" the flow run of the same day. "char DECK" means `tclsh scripts/char.tcl char/DECK.sp CORNER`, run on the circuits of commit 99f7209 with the amplifier as its schematic. "records" means `make records` on commit 16d1455, whose results are in `doc/records.md`.
 
 ## Description
 
@@ -48,7 +48,8 @@ The reset follower needs about 11 µs after `enable` at ss_cold. The sequencer t
 | CMRR at 50 Hz from 100 mVpp of common mode after a wake, no mismatch, dB | 82.0 | 80.8 | 80.6 | ≥ 50 | sim cmrr_tran |
 | PSRR at 50 Hz on `vdd`, input-referred, dB | 71.0 | 68.7 | 72.2 | ≥ 60 | sim psrr, sim psrr_tran |
 | Analog supply power, µW | 66.1 | | | ≤ 110 at tt | sim power |
-| Power-down supply current, µA | 0.090 | 0.058 | 0.238 | ≤ 1 | sim powerdown |
+| Power-down supply current, `vdd` and `vddd`, clock running at 1 MHz, µA | 0.152 | 0.089 | 0.782 | ≤ 1 | sim powerdown (2026-12-26) |
+| of which the routed sequencer and its output buffers on `vddd`, µA | 0.062 | 0.031 | 0.545 | | sim powerdown (2026-12-26) |
 | Wake time, enable to OUT within 1 mV, hold 11 or less, no noise, µs | 14.50 | 14.50 | 14.50 | ≤ 100 (stretch 50) | sim wake |
 | Wake time with ±3σ of the frozen release noise, worst of 20 mismatch samples, µs | 48.6 | 59.4 | 39.6 | ≤ 100 (stretch 50) | sim frozen_wake |
 | Wake time at 1.1 MHz, earliest release, µs | 12.75 | 12.75 | 12.75 | ≤ 100 | sim wake_fast |
@@ -147,7 +148,11 @@ A step on an electrode charges the electrode's own capacitance through Cin. A 30
 
 ## Power-down
 
-With `enable` low the bias and amplifier gates are clamped off, the gated divider is open at both ends, the keep-alive divider holds VCM, X+ and X− are held at VCM, and OUT is pulled to VSS. The electrodes see no step at a wake, however unequal they are, except at the first wake after power-up (sim wake_unequal: 14.5 µs with one electrode doubled). In power-down the well buffers are off and the output filter's gate is closed. The power-down current is the worse of a cold start and the state after a full wake and return.
+With `enable` low the bias and amplifier gates are clamped off, the gated divider is open at both ends, the keep-alive divider holds VCM, X+ and X− are held at VCM, and OUT is pulled to VSS. The electrodes see no step at a wake, however unequal they are, except at the first wake after power-up (sim wake_unequal: 14.5 µs with one electrode doubled). In power-down the well buffers are off and the output filter's gate is closed.
+
+The power-down supply current is the current of `vdd` and `vddd` together, with the clock running at 1 MHz, and the worse of a cold start and the state after a full wake and return. The analog side is run through a wake and back with the co-simulated sequencer, and its `vdd` current is averaged before the wake and 400 µs after the return. The routed sequencer (the flow's netlist on the kit's cell netlists, each net loaded by its SPEF capacitance) and its four output buffers are run on transistors in power-down after the sequencer's reset, and their `vddd` current is averaged over ten clock cycles. While the channel sleeps, the kit's clock gate stops the clock of every register but the two-flop synchroniser, so the clock costs the gate, the two flip-flops and the clock wire. The rest is the leakage of the 112 cells, which dominates at ff_hot. The figures are from sim powerdown (2026-12-26). At the crossings of the ranges the same bench gave 0.736 µA at ff devices, 1.32 V, 70 °C with worst-case passives, 0.630 µA at ff devices, 1.08 V, 70 °C, and at most 0.164 µA at the others (`signoff sim char/crossings.toml powerdown` at each crossing, 2026-12-26). The crossings page gives the older figures of the analog supply alone.
+
+The routed sequencer is not run through a wake on transistors, because ngspice stops there with "timestep too small" on the kit's flip-flops. The state after a wake is that after the reset: the Icarus clock gate test (`make seq`) checks after each of 300 wakes that every register is back at its reset value within four clock edges of `enable` falling, and that the gated clock stays still until the next wake.
 
 ## Thick-oxide devices at X
 
@@ -161,7 +166,7 @@ The amplifier is 68.7 µm × 383.7 µm (26,343 µm²), with a two-dimensional co
 
 ## Sequencer
 
-`salta_seq` is synthesisable SystemVerilog (`rtl/salta_seq.sv`). In the channel it runs inside ngspice through `d_cosim` and Verilator, and its outputs reach the analog blocks through `sg13g2_buf_1` cells on `vddd`.
+`salta_seq` is synthesisable SystemVerilog (`rtl/salta_seq.sv`). In the channel benches it runs inside ngspice through `d_cosim` and Verilator, in the power-down bench it runs as its routed netlist on the kit's cells, and its outputs reach the analog blocks through `sg13g2_buf_1` cells on `vddd`. One counter counts the hold and then the cycles to the output filter. The kit's clock gate `sg13g2_lgcp_1` clocks every register but the synchroniser only while the synchronised `enable`, its copy one cycle later or `bias_en` is high, and every register holds its reset value through a power-down.
 
 | Signal | After `rst_n` | Behaviour |
 |---|---|---|
@@ -176,7 +181,8 @@ A falling `enable` aborts any count. `amp_reset` is never low while `bias_en` is
 |---|---|---|
 | Self-checking bench around the channel model: every hold from 0 to 127, `enable` dropped in the hold and for one cycle, power-downs of 3 and 1 cycles between bursts, `rst_n` pulsed in a hold and after `ready`, each output checked at every clock edge against the bench's own reference with a minimum hold of 11, and OUT within 1 mV of its level from 5 µs after each `ready` | 0 failures in 77,304 output checks at 19,326 edges, 135 wakes settled (worst 68 µV) | sim seq_tb |
 | Reset test in Icarus: 200 rounds of X, Z, 0 and 1 on every input while `rst_n` is low, then 200 cycles | 0 unknown outputs in 85,200 samples | sim seq_reset |
-| OpenROAD flow (ORFS, `sg13g2_stdcell`), slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) corners, each with a 5 % derate | 123 cells with 20 flip-flops after synthesis, 2,056 µm² of cells, on a 141 µm × 145 µm die; worst setup slack 9.04 ns, worst hold slack 0.112 ns, 0 routing violations | sim seq_flow |
+| Clock gate test in Icarus: 300 wakes of 1 to 200 cycles with holds across the pin's range, each register checked against its reset value from the fourth edge after `enable` falls, and the gated clock's edges counted while the channel sleeps | 0 faults in 602 checks | `make seq` |
+| OpenROAD flow (ORFS, `sg13g2_stdcell`), slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) corners, each with a 5 % derate | 103 cells with 14 flip-flops and the clock gate after synthesis, 112 cells and 1,530 µm² after routing, on a 141 µm × 145 µm die; worst setup slack 9.08 ns, worst hold slack 0.088 ns, 0 routing violations | `make seq-netlist` (2026-12-26), the same script as sim seq_flow |
 
 The setup figure is the 10 ns bound that `flow/salta_seq.sdc` puts on the asynchronous `rst_n` and `enable`. The clocked paths have about 798 ns to spare at 1 MHz.
 
@@ -273,3 +279,4 @@ Loop gain of the reset loop, from a Tian probe at the amplifier output (sim loop
 - At the crossing of ss devices, 1.32 V, 0 °C and worst-case passives, the `ac`, `noise` and `leak` benches find no operating point without ties on the pseudo-resistors' middle nodes, and a starting guess at VCM on those nodes did not help (`make crossings`, `doc/crossings.md`). At ss devices, 1.08 V, 0 °C and best-case passives, X− − OUT reads 150 mV from a net current of 4e-17 A, at the solver's resolution, over a pair of about 3.6 PΩ. Neither is mended.
 - The extracted amplifier loses about 10 dB of CMRR without mismatch against its schematic, which has not been traced.
 - The bottom plates of Cin and Cf face X in the schematic, and they are to be turned when the input network is drawn.
+- The routed sequencer runs on transistors only in power-down after its reset. Through a wake, ngspice stops with "timestep too small" on the kit's flip-flops, so the state after a wake is shown in Icarus on the RTL (the clock gate test), not on the cells.
