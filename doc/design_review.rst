@@ -339,3 +339,8 @@ A review of the signed-off channel added to the netlists what the silicon has an
      - major
      - Clock gate on every register but the synchroniser, one counter, area mapping, no port buffers.
      - ``pd_current`` row, ``tests/seq_gate.test``
+   * - 6.12
+     - The datasheet let ``clk`` stop after ``ready``, counted power-down edges one early, and gave no common-mode range or ``vddd`` rule.
+     - minor
+     - Clock rule from the pins, edges from ``enable``, 100 mVpp common mode, ``vddd`` at ``vdd``.
+     - ``seq_tb`` reference model

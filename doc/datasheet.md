@@ -22,7 +22,7 @@ One capacitively coupled ECG channel with 40 dB of gain, built to be switched on
 | `inp`, `inn` | analog in | electrode inputs, AC-coupled inside |
 | `out` | analog out | single-ended output around VCM for a 10 pF sampling load, through 4.1 MΩ from 48 clock cycles after the release |
 | `ready` | digital out | high once the reset has been released |
-| `clk` | digital in | sequencer clock, 1 MHz ± 10 %; may stop after `ready` |
+| `clk` | digital in | sequencer clock, 1 MHz ± 10 %; must run from `enable` rising until the 47th rising edge after `ready` rises, and from `enable` falling until the fourth rising edge after it |
 | `rst_n` | digital in | asynchronous sequencer reset, active low |
 | `enable` | digital in | high to wake the channel, low to power it down |
 | `hold6`..`hold0` | digital in | reset hold in clock cycles, 11 to 127; values below 11 are raised to 11 |
@@ -30,7 +30,7 @@ One capacitively coupled ECG channel with 40 dB of gain, built to be switched on
 
 ## Operating conditions
 
-VDD 1.08 V to 1.32 V, 0 °C to 70 °C, clock 0.9 MHz to 1.1 MHz. The corners simulated are tt (1.2 V, 27 °C), ss_cold (ss devices, worst-case passives, 1.08 V, 0 °C) and ff_hot (ff devices, best-case passives, 1.32 V, 70 °C). The crossings of these ranges are recorded in `doc/crossings.md`. The electrode model in every bench is 51 kΩ ∥ 47 nF per lead.
+VDD 1.08 V to 1.32 V, 0 °C to 70 °C, clock 0.9 MHz to 1.1 MHz. Run `vddd` at the voltage of `vdd`, because its four `sg13g2_buf_1` drive gates in the `vdd` domain, and every bench runs the two equal. The corners simulated are tt (1.2 V, 27 °C), ss_cold (ss devices, worst-case passives, 1.08 V, 0 °C) and ff_hot (ff devices, best-case passives, 1.32 V, 70 °C). The crossings of these ranges are recorded in `doc/crossings.md`. The electrode model in every bench is 51 kΩ ∥ 47 nF per lead.
 
 The reset follower needs about 11 µs after `enable` at ss_cold. The sequencer therefore holds the reset for at least 11 cycles of `bias_en`, which rises two cycles after `enable` is first sampled. At 1 MHz the release comes 13.5 µs after `enable`. At 1.1 MHz with `enable` just ahead of an edge it comes 11.8 µs after `enable`, and the `wake_fast` bench covers that case with mismatch. A slower clock lengthens the wake by the hold's extra time.
 
@@ -142,6 +142,8 @@ The edges above come from a gain-of-11 sweep of the amplifier, which is 1 to 2 %
 
 These are the `range_low_mv` and `range_high_mv` figures of the `model` bench, run with `signoff sim signoff/salta.toml model --corner CORNER` (and `--at vdd=1.08` at ff_hot for the crossing) on the circuits of commit 99f7209. No row holds them.
 
+The figures hold for a 50 Hz common mode of up to 100 mVpp at the electrodes (sim cmrr_tran). A common mode of 1 Vpp fails, because X leaves the input pair's range and OUT's level moves. Without a right-leg drive a body can carry that much.
+
 ## Electrode steps
 
 A step on an electrode charges the electrode's own capacitance through Cin. A 300 mV step with the 51 kΩ ∥ 47 nF model leaves 20 pF / 47 nF · 300 mV = 128 µV there, which relaxes with 51 kΩ · 47 nF = 2.4 ms, awake or asleep. A step just before a wake therefore delays the wake to about 0.73 ms at tt, and no setting of the channel shortens that. A step 10 ms before the wake leaves the wake at 14.5 µs (sim wake_estep).
@@ -170,12 +172,12 @@ The amplifier is 68.7 µm × 383.7 µm (26,343 µm²), with a two-dimensional co
 
 | Signal | After `rst_n` | Behaviour |
 |---|---|---|
-| `bias_en` | 0 | rises two cycles after `enable` (two-flop synchroniser), falls one cycle after the synchronised `enable` falls |
-| `amp_reset` | 1 | falls after max(`hold`, 11) cycles of `bias_en` high, rises at the edge where the synchronised `enable` falls |
-| `ready` | 0 | rises one cycle after `amp_reset` falls, falls with `amp_reset` |
-| `filter_on` | 0 | rises 48 cycles after `amp_reset` falls and puts the output filter in, falls with `amp_reset` |
+| `bias_en` | 0 | rises at the third rising edge after `enable` rises (two-flop synchroniser), falls at the fourth rising edge after `enable` falls |
+| `amp_reset` | 1 | falls at the max(`hold`, 11)th rising edge after `bias_en` rises, rises at the third rising edge after `enable` falls |
+| `ready` | 0 | rises at the rising edge after `amp_reset` falls, falls with `amp_reset` |
+| `filter_on` | 0 | rises at the 48th rising edge after `amp_reset` falls, the 47th after `ready` rises, and puts the output filter in, falls with `amp_reset` |
 
-A falling `enable` aborts any count. `amp_reset` is never low while `bias_en` is low, and `ready` is never high while `amp_reset` is high. `rst_n` is asynchronous and sets every register at once. Release it with the clock stopped or at least 10 ns away from a rising edge, because the sequencer has no reset synchroniser. Keep the clock running until `filter_on` has risen, 48 cycles after the release, because the output filter stays out until then. You may stop it after that, but keep it running until `bias_en` has fallen after `enable` goes low.
+A falling `enable` aborts any count. `amp_reset` is never low while `bias_en` is low, and `ready` is never high while `amp_reset` is high. `rst_n` is asynchronous and sets every register at once. Release it with the clock stopped or at least 10 ns away from a rising edge, because the sequencer has no reset synchroniser. The clock must run from `enable` rising until the 47th rising edge after `ready` rises, and from `enable` falling until the fourth rising edge after it. `bias_en`, `amp_reset` and `filter_on` move only on clock edges, so a clock stopped earlier leaves the output filter out after a wake, or the channel awake and drawing its full supply current after `enable` falls.
 
 | Check | Result | Run |
 |---|---|---|
