@@ -20,10 +20,10 @@ vbodyn bodyn 0 0
 vclk clk_src 0 pulse(0 {vdd} 20.5u 1n 1n 0.499u 1u)
 rclk clk_src clk 1k
 
-* controls: sequencer reset after the ramp, one wake from 200 us to 400 us
+* controls: sequencer reset after the ramp, one wake from 200 us to 300 us
 vrstn rstn_src 0 pwl(0 0 15u 0 15.001u {vdd} 16u {vdd} 16.001u 0 18u 0 18.001u {vdd})
 rrstn rstn_src rst_n 1k
-venable enable_src 0 pwl(0 0 200u 0 200.001u {vdd} 400u {vdd} 400.001u 0)
+venable enable_src 0 pwl(0 0 200u 0 200.001u {vdd} 300u {vdd} 300.001u 0)
 renable enable_src enable 1k
 vlow low 0 0
 
@@ -34,25 +34,25 @@ cload out 0 10p
 .control
 set num_threads=1
 save v(ready) v(x1.en) v(clk) v(vdd) i(vdd)
-tran 0.1u 1000u 0 2u
+tran 0.1u 400u 0 2u
 
 * analog supply before the wake and after the return
 meas tran cold_a avg i(vdd) from=100u to=190u
-meas tran after_a avg i(vdd) from=800u to=1000u
+meas tran after_a avg i(vdd) from=320u to=400u
 let i_cold_analog_ua = -cold_a * 1e6
 let i_after_analog_ua = -after_a * 1e6
 
 * state of the channel and the clock in each window
 meas tran bias_cold max v(x1.en) from=100u to=190u
-meas tran ready_awake max v(ready) from=200u to=400u
-meas tran bias_after max v(x1.en) from=800u to=1000u
-meas tran ready_after max v(ready) from=800u to=1000u
-meas tran clk_last when v(clk)=0.6 rise=975
+meas tran ready_awake max v(ready) from=200u to=300u
+meas tran bias_after max v(x1.en) from=320u to=400u
+meas tran ready_after max v(ready) from=320u to=400u
+meas tran clk_last when v(clk)=0.6 rise=375
 let full = v(vdd)[length(v(vdd)) - 1]
 let cold = bias_cold lt 0.1 * full
 let woke = ready_awake gt 0.5 * full
 let returned = bias_after lt 0.1 * full & ready_after lt 0.1 * full
-let clocked = clk_last gt 990u
+let clocked = clk_last gt 390u
 
 * Print the figures only after a real wake and return with the clock
 * running, because the cold current alone passes with enable held low.

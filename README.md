@@ -120,7 +120,7 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 
 `signoff/salta_amp.toml` judges the drawn amplifier alone: DRC, LVS, extraction, its phase margin and a planted layout fault.
 
-CI time on this machine: 1414 s (24 minutes) for `.ci/run` on a clean clone with an empty HOME (commit 536ca33, 8 cores). Most of it is the mismatch runs of the frozen-noise wake, wake, droop and CMRR benches on the extracted amplifier, the model bench at three corners and the planted faults. The specification aims at 30 minutes.
+CI time on this machine: 2080 s (35 minutes) for `.ci/run` on a clean clone with an empty HOME (commit a55509a, 8 cores), over the specification's aim of 30 minutes. Most of it is the mismatch runs of the frozen-noise wake, wake, power, droop and CMRR benches on the extracted amplifier, the model bench at three corners, the `powerdown` bench with the routed sequencer on transistors, and the planted faults, one of which runs the `powerdown` bench again. After that run the `powerdown` bench's channel deck was cut from 1000 µs to 400 µs, which took the bench from about 4 to about 2 minutes at each corner.
 
 ## Layout of the repository
 

@@ -152,7 +152,7 @@ A step on an electrode charges the electrode's own capacitance through Cin. A 30
 
 With `enable` low the bias and amplifier gates are clamped off, the gated divider is open at both ends, the keep-alive divider holds VCM, X+ and X− are held at VCM, and OUT is pulled to VSS. The electrodes see no step at a wake, however unequal they are, except at the first wake after power-up (sim wake_unequal: 14.5 µs with one electrode doubled). In power-down the well buffers are off and the output filter's gate is closed.
 
-The power-down supply current is the current of `vdd` and `vddd` together, with the clock running at 1 MHz, and the worse of a cold start and the state after a full wake and return. The analog side is run through a wake and back with the co-simulated sequencer, and its `vdd` current is averaged before the wake and 400 µs after the return. The routed sequencer (the flow's netlist on the kit's cell netlists, each net loaded by its SPEF capacitance) and its four output buffers are run on transistors in power-down after the sequencer's reset, and their `vddd` current is averaged over ten clock cycles. While the channel sleeps, the kit's clock gate stops the clock of every register but the two-flop synchroniser, so the clock costs the gate, the two flip-flops and the clock wire. The rest is the leakage of the 112 cells, which dominates at ff_hot. The figures are from sim powerdown (2026-12-26). At the crossings of the ranges the same bench gave 0.736 µA at ff devices, 1.32 V, 70 °C with worst-case passives, 0.630 µA at ff devices, 1.08 V, 70 °C, and at most 0.164 µA at the others (`signoff sim char/crossings.toml powerdown` at each crossing, 2026-12-26). The crossings page gives the older figures of the analog supply alone.
+The power-down supply current is the current of `vdd` and `vddd` together, with the clock running at 1 MHz, and the worse of a cold start and the state after a full wake and return. The analog side is run through a wake and back with the co-simulated sequencer, and its `vdd` current is averaged over 90 µs before the wake and from 20 µs to 100 µs after the return. The routed sequencer (the flow's netlist on the kit's cell netlists, each net loaded by its SPEF capacitance) and its four output buffers are run on transistors in power-down after the sequencer's reset, and their `vddd` current is averaged over ten clock cycles. While the channel sleeps, the kit's clock gate stops the clock of every register but the two-flop synchroniser, so the clock costs the gate, the two flip-flops and the clock wire. The rest is the leakage of the 112 cells, which dominates at ff_hot. The figures are from sim powerdown (2026-12-26). At the crossings of the ranges the same bench gave 0.736 µA at ff devices, 1.32 V, 70 °C with worst-case passives, 0.630 µA at ff devices, 1.08 V, 70 °C, and at most 0.164 µA at the others (`signoff sim char/crossings.toml powerdown` at each crossing, 2026-12-26). The crossings page gives the older figures of the analog supply alone.
 
 The routed sequencer is not run through a wake on transistors, because ngspice stops there with "timestep too small" on the kit's flip-flops. The state after a wake is that after the reset: the Icarus clock gate test (`make seq`) checks after each of 300 wakes that every register is back at its reset value within four clock edges of `enable` falling, and that the gated clock stays still until the next wake.
 
