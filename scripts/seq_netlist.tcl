@@ -1,18 +1,10 @@
 #!/usr/bin/env tclsh
 # Routed sequencer as a SPICE subcircuit
 
+source [file join [file dirname [file normalize [info script]]] flow_report.tcl]
+
 namespace eval ::salta::seqnet {
     namespace export read_cdl read_spef spice_name write_subckt
-}
-
-proc ::salta::seqnet::read_text {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "seq_netlist: no file $path"
-    }
-    set f [open $path]
-    set text [read $f]
-    close $f
-    return $text
 }
 
 # Turn an escaped Verilog or SPEF name into a SPICE node name. Brackets mark
@@ -29,7 +21,7 @@ proc ::salta::seqnet::spice_name {name} {
 # name, its ports and its instances, each {name nets cell}, nets in pin order.
 proc ::salta::seqnet::read_cdl {path} {
     set lines {}
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [::salta::flow::read_report $path] \n] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "*"} {
             continue
@@ -91,7 +83,7 @@ proc ::salta::seqnet::read_cdl {path} {
 # Read the total capacitance of every net of a SPEF file, in farads, as a
 # dict keyed by the net's name.
 proc ::salta::seqnet::read_spef {path} {
-    set text [read_text $path]
+    set text [::salta::flow::read_report $path]
     if {![regexp -line {^\*C_UNIT\s+(\S+)\s+(\S+)\s*$} $text -> scale unit]} {
         error "seq_netlist: $path has no capacitance unit"
     }

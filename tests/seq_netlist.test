@@ -6,13 +6,21 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts seq_netlist.tcl]
 namespace import ::salta::seqnet::*
 
-proc case {name} {
-    return [file join $::root tests cases $name]
-}
-
 set scratch [file join [temporaryDirectory] seq_netlist_test]
 file delete -force $scratch
 file mkdir $scratch
+
+# write the SPEF cases into the scratch folder
+source [file join $root tests cases seqnet_spef.tcl]
+::seqnet_cases::write_spef $scratch
+
+# Return a case's path: SPEF cases in the scratch folder, the rest in tests/cases
+proc case {name} {
+    if {[file extension $name] eq ".spef"} {
+        return [file join $::scratch $name]
+    }
+    return [file join $::root tests cases $name]
+}
 
 # Convert a case pair and return the written lines.
 proc convert {cdl spef order} {
@@ -89,7 +97,7 @@ test spef-no-map {an index that the name map lacks fails} -body {
 
 test spef-missing-file {a missing SPEF fails} -body {
     read_spef [case seqnet_none.spef]
-} -returnCodes error -match glob -result {*no file*}
+} -returnCodes error -match glob -result {*no report*}
 
 test cdl-collide {two nets that become one SPICE name fail} -body {
     convert seqnet_collide.cdl seqnet_small.spef {a b[0] y VDD VSS}

@@ -2,7 +2,7 @@
 
 SALTA is a duty-cycled ECG front end for IHP SG13G2 at 1.2 V: one capacitively coupled channel with 40 dB of gain, which a wake sequencer switches on for each sample burst. It settles 14.5 µs after `enable` without noise, and within 54 µs at every corner with 3σ of the noise that the release freezes. It is analog IP: xschem schematics of five blocks on the kit's devices, a hand-written top netlist, and a synthesisable SystemVerilog sequencer that runs inside ngspice through `d_cosim` and Verilator.
 
-The amplifier is drawn (`layout/salta_amp.tcl`, Magic), clean in the kit's DRC, LVS and antenna decks and in the project's own well-spacing, contacted-tie and centroid checks, and every bench simulates its extracted netlist. The input network, the bias, the reference and the output filter are simulated as schematics. A Verilog-A model of the channel (`model/salta_channel.va`, OpenVAF) is fitted at each corner from block runs and carries the records that are too long for CI. The sequencer has a self-checking bench around that model, a reset test and a clock gate test in Icarus, and a run through the kit's OpenROAD flow, whose routed netlist is simulated on the kit's cells for the power-down current. `signoff/pending` is empty. The datasheet is `doc/datasheet.md`, the port from the 5 V original is described in `doc/port_note.md`, and the long records are in `doc/records.md`.
+The amplifier is drawn (`layout/salta_amp.tcl`, Magic), clean in the kit's DRC, LVS and antenna decks and in the project's own well-spacing, contacted-tie and centroid checks, and every bench simulates its extracted netlist. The input network, the bias, the reference and the output filter are simulated as schematics. A Verilog-A model of the channel (`model/salta_channel.va`, OpenVAF) is fitted at each corner from block runs and carries the records that are too long for CI. The sequencer has a self-checking bench around that model, a reset test and a clock gate test in Icarus, and a run through the kit's OpenROAD flow, whose routed netlist is simulated on the kit's cells for the power-down current. `signoff/pending` lists only rows that miss or have no figure at the crossings of the ranges, outside the sign-off's corners (the datasheet's open items). The datasheet is `doc/datasheet.md`, the port from the 5 V original is described in `doc/port_note.md`, and the long records are in `doc/records.md`.
 
 ## Block diagram
 

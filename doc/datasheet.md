@@ -152,7 +152,7 @@ A step on an electrode charges the electrode's own capacitance through Cin. A 30
 
 With `enable` low the bias and amplifier gates are clamped off, the gated divider is open at both ends, the keep-alive divider holds VCM, X+ and X− are held at VCM, and OUT is pulled to VSS. The electrodes see no step at a wake, however unequal they are, except at the first wake after power-up (sim wake_unequal: 14.5 µs with one electrode doubled). In power-down the well buffers are off and the output filter's gate is closed.
 
-The power-down supply current is the current of `vdd` and `vddd` together, with the clock running at 1 MHz, and the worse of a cold start and the state after a full wake and return. The analog side is run through a wake and back with the co-simulated sequencer, and its `vdd` current is averaged over 90 µs before the wake and from 20 µs to 100 µs after the return. The routed sequencer (the flow's netlist on the kit's cell netlists, each net loaded by its SPEF capacitance) and its four output buffers are run on transistors in power-down after the sequencer's reset, and their `vddd` current is averaged over ten clock cycles. While the channel sleeps, the kit's clock gate stops the clock of every register but the two-flop synchroniser, so the clock costs the gate, the two flip-flops and the clock wire. The rest is the leakage of the 112 cells, which dominates at ff_hot. The figures are from sim powerdown (2026-12-26). At the crossings of the ranges the same bench gave 0.736 µA at ff devices, 1.32 V, 70 °C with worst-case passives, 0.630 µA at ff devices, 1.08 V, 70 °C, and at most 0.164 µA at the others (`signoff sim char/crossings.toml powerdown` at each crossing, 2026-12-26). The crossings page gives the older figures of the analog supply alone.
+The power-down supply current is the current of `vdd` and `vddd` together, with the clock running at 1 MHz, and the worse of a cold start and the state after a full wake and return. The analog side is run through a wake and back with the co-simulated sequencer, and its `vdd` current is averaged over 90 µs before the wake and from 20 µs to 100 µs after the return. The routed sequencer (the flow's netlist on the kit's cell netlists, each net loaded by its SPEF capacitance) and its four output buffers are run on transistors in power-down after the sequencer's reset, and their `vddd` current is averaged over ten clock cycles. While the channel sleeps, the kit's clock gate stops the clock of every register but the two-flop synchroniser, so the clock costs the gate, the two flip-flops and the clock wire. The rest is the leakage of the 112 cells and the four buffers, which dominates at ff_hot. The figures are from sim powerdown (2026-12-26). At the crossings of the ranges the same bench gave 0.736 µA at ff devices, 1.32 V, 70 °C with worst-case passives, 0.630 µA at ff devices, 1.08 V, 70 °C, and at most 0.164 µA at the others (`make crossings` of commit ee84220).
 
 The routed sequencer is not run through a wake on transistors, because ngspice stops there with "timestep too small" on the kit's flip-flops. The state after a wake is that after the reset: the Icarus clock gate test (`make seq`) checks after each of 300 wakes that every register is back at its reset value within four clock edges of `enable` falling, and that the gated clock stays still until the next wake.
 
@@ -273,12 +273,12 @@ Loop gain of the reset loop, from a Tian probe at the amplifier output (sim loop
 
 ## Open items
 
-`signoff/pending` is empty: every row of the specification is built and met, and so is every row of the project's own. These findings stay open without a row:
+Every row of the specification is built and met at tt, ss_cold and ff_hot, and so is every row of the project's own. `signoff/pending` lists the rows that miss or go without a figure at the crossings of the ranges (`make crossings` of commit ee84220), which the fourth item below describes. These findings stay open:
 
 - The first-stage mirror pole (175 to 190 kHz) lies below the reset-loop crossover (637 to 1152 kHz). Shorter mirror devices raised the input noise and a shorter M13 lowered the margin, so neither was kept (`doc/port_note.md`).
 - The ±3σ frozen-noise wake misses its 50 µs stretch goal at ss_cold (53.8 µs, 59.4 µs in the worst mismatch sample).
 - The noise record at ff_hot is 13.5 % below the transistors' noise, outside its 10 % criterion, and the records have no THD criterion against a transistor run yet.
-- At the crossing of ss devices, 1.32 V, 0 °C and worst-case passives, the `ac`, `noise` and `leak` benches find no operating point without ties on the pseudo-resistors' middle nodes, and a starting guess at VCM on those nodes did not help (`make crossings`, `doc/crossings.md`). At ss devices, 1.08 V, 0 °C and best-case passives, X− − OUT reads 150 mV from a net current of 4e-17 A, at the solver's resolution, over a pair of about 3.6 PΩ. Neither is mended.
+- At the crossing of ss devices, 1.32 V, 0 °C and worst-case passives, the `ac`, `noise` and `leak` benches find no operating point without ties on the pseudo-resistors' middle nodes, and a starting guess at VCM on those nodes did not help (`make crossings` of commit ee84220, `doc/crossings.md`). At ss devices, 1.08 V, 0 °C and best-case passives, X− − OUT reads 150 mV from a net current of 4e-17 A, at the solver's resolution, over a pair of about 3.6 PΩ. Neither is mended.
 - The extracted amplifier loses about 10 dB of CMRR without mismatch against its schematic, which has not been traced.
 - The bottom plates of Cin and Cf face X in the schematic, and they are to be turned when the input network is drawn.
 - The routed sequencer runs on transistors only in power-down after its reset. Through a wake, ngspice stops with "timestep too small" on the kit's flip-flops, so the state after a wake is shown in Icarus on the RTL (the clock gate test), not on the cells.

@@ -167,6 +167,10 @@ Figures in this section come from `signoff sim signoff/salta.toml BENCH --corner
 
 **The sequencer's cells left out of the power-down current.** The `powerdown` bench averaged `i(vdd)` alone, and its sequencer was the `d_cosim` model, which draws nothing. The routed sequencer on the kit's cells with its SPEF loads, clocked at 1 MHz through the power-down, drew 0.62, 0.53 and 1.34 µA from `vddd` at tt, ss_cold and ff_hot (`benches/powerdown_seq.sp` on the netlist of commit 76225ce), so the power-down current was 1.58 µA at ff_hot. Every one of its 20 flip-flops and its five clock buffers switched on every edge, and its 144 cells leaked 0.67 µA at 70 °C. Three changes were tried in turn, each measured on the routed netlist at ff_hot with the clock running (schematic of the cells, SPEF loads). A clock gate on every register but the synchroniser gave 1.26 µA, because the flow built a tree for the free-running clock as well, with three delay buffers to balance it. One counter for the hold and the settling, in place of two, gave 1.04 µA. Synthesis for area, no port buffers, and a clock tree on the gated clock alone gave 0.54 µA, with 112 cells, of which 14 are flip-flops. The `powerdown` bench now adds the routed sequencer's `vddd` current to the analog supply's, 0.78 µA at ff_hot.
 
+**One deck too slow for CI.** The first bench ran the whole channel with the routed sequencer on transistors in one deck. Over 1000 µs it had not finished after 21 minutes at tt, and over 145 µs not after 11 minutes at ff_hot, because every clock cycle took the analog blocks through the short steps of the logic's edges, at about 12 ms for each iteration of the 1,400 transistors of the cells. The analog side and the sequencer now run in decks of their own, 400 µs with the co-simulated sequencer and 15.5 µs on the cells, and the bench takes about 2 minutes a corner.
+
+**A routed net that the converter refused.** `scripts/seq_netlist.tcl` first asked for a SPEF capacitance on every net of the CDL, and stopped on `_unconnected_0`, an output that drives nothing and so has no wire. A net on one pin alone may now go without one, and a net on two pins or more still fails without it.
+
 **Wakes of the routed sequencer stopped by the solver.** Run through a wake on the kit's cell netlists, the routed sequencer stopped with "timestep too small" at every corner, at some clock edge during the wake. Two flip-flops of the kit in a toggling divider behind a kit buffer did the same, while one flip-flop with its data away from the edges and a chain of inverters ran 100 µs. On that divider, gear and trapezoidal integration, a tighter or looser tolerance, steps kept to 10 or 20 ns, slower clock edges, the clock through 1 kΩ, KLU, `itl4` at 100, `rshunt`, and `cshunt` of 0.1 to 1 fF each still failed at one corner or another. The bench therefore runs the routed sequencer on transistors in power-down after its reset, where it ran at every corner, and the Icarus test `seq_gate` shows that every register is back at its reset value within four edges of `enable` falling and that the gated clock stays still until the next wake.
 
 **A gated flip-flop flipped by a long step.** With steps of up to 1 µs, one 3 ns step straddled a clock edge in the power-down deck at tt, and `enable_last` flipped with its clock gated, which woke the channel. The deck's own check refused the run. The deck now keeps its steps to 10 ns. At a relative tolerance of 1e-4 it then stopped with "timestep too small" at sf or at ss, 1.32 V, 0 °C, depending on the reset edge and `gmin`, while the default tolerance ran at all nine corners and crossings. The two tolerances agree within 1.1 % at ff_hot and give 0.031 against 0.039 µA at ss_cold.
