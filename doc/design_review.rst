@@ -344,3 +344,8 @@ A review of the signed-off channel added to the netlists what the silicon has an
      - minor
      - Clock rule from the pins, edges from ``enable``, 100 mVpp common mode, ``vddd`` at ``vdd``.
      - ``seq_tb`` reference model
+   * - 6.13
+     - In the co-simulated view, ``rst_n`` low from time zero left the gated registers at zero: Verilator saw no edge, so the first wake had no hold.
+     - minor
+     - Datasheet and view: drive ``rst_n`` high, then low.
+     - Datasheet only, not simulated

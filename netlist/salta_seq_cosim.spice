@@ -2,6 +2,9 @@
 
 * The deck defines the d_cosim model salta_seq_model, because only the deck
 * knows where the build is. The bridges draw no supply current.
+* Drive rst_n high first and then low. Verilator sees no edge on a reset
+* that is low from time zero, so the registers behind the clock gate then
+* start at zero (amp_reset low, and no reset hold on the first wake).
 .subckt salta_seq clk rst_n enable hold6 hold5 hold4 hold3 hold2 hold1 hold0
 + bias_en amp_reset ready filter_on vdd vss
 asense [clk rst_n enable hold6 hold5 hold4 hold3 hold2 hold1 hold0]

@@ -177,7 +177,7 @@ The amplifier is 68.7 µm × 383.7 µm (26,343 µm²), with a two-dimensional co
 | `ready` | 0 | rises at the rising edge after `amp_reset` falls, falls with `amp_reset` |
 | `filter_on` | 0 | rises at the 48th rising edge after `amp_reset` falls, the 47th after `ready` rises, and puts the output filter in, falls with `amp_reset` |
 
-A falling `enable` aborts any count. `amp_reset` is never low while `bias_en` is low, and `ready` is never high while `amp_reset` is high. `rst_n` is asynchronous and sets every register at once. Release it with the clock stopped or at least 10 ns away from a rising edge, because the sequencer has no reset synchroniser. The clock must run from `enable` rising until the 47th rising edge after `ready` rises, and from `enable` falling until the fourth rising edge after it. `bias_en`, `amp_reset` and `filter_on` move only on clock edges, so a clock stopped earlier leaves the output filter out after a wake, or the channel awake and drawing its full supply current after `enable` falls.
+A falling `enable` aborts any count. `amp_reset` is never low while `bias_en` is low, and `ready` is never high while `amp_reset` is high. `rst_n` is asynchronous and sets every register at once. In the co-simulated view, drive `rst_n` high first and then low. Verilator sees no edge on a reset that is low from time zero, so the registers behind the clock gate then start at zero (`amp_reset` low, and no reset hold on the first wake). Release `rst_n` with the clock stopped or at least 10 ns away from a rising edge, because the sequencer has no reset synchroniser. The clock must run from `enable` rising until the 47th rising edge after `ready` rises, and from `enable` falling until the fourth rising edge after it. `bias_en`, `amp_reset` and `filter_on` move only on clock edges, so a clock stopped earlier leaves the output filter out after a wake, or the channel awake and drawing its full supply current after `enable` falls.
 
 | Check | Result | Run |
 |---|---|---|
