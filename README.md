@@ -1,8 +1,8 @@
 # SALTA
 
-SALTA is a duty-cycled ECG front end for IHP SG13G2 at 1.2 V: one capacitively coupled channel with 40 dB of gain, which a wake sequencer switches on for each sample burst. It settles 14.5 µs after `enable` without noise, and within 54 µs at every corner with 3σ of the noise that the release freezes. It is analog IP: xschem schematics of five blocks on the kit's devices, a hand-written top netlist, and a synthesisable SystemVerilog sequencer that runs inside ngspice through `d_cosim` and Verilator.
+SALTA is a duty-cycled ECG front end for IHP SG13G2 at 1.2 V: one capacitively coupled channel with 40 dB of gain, which a wake sequencer switches on for each sample burst. It settles 14.5 µs after `enable` without noise, and within 54 µs at every corner with 3σ of the noise that the release freezes (59.4 µs at ss_cold in the worst of 20 mismatch samples, over the project's stretch goal of 50 µs). It is analog IP: xschem schematics of five blocks on the kit's devices, a hand-written top netlist, and a synthesisable SystemVerilog sequencer that runs inside ngspice through `d_cosim` and Verilator.
 
-The amplifier is drawn (`layout/salta_amp.tcl`, Magic), clean in the kit's DRC, LVS and antenna decks and in the project's own well-spacing, contacted-tie and centroid checks, and every bench simulates its extracted netlist. The input network, the bias, the reference and the output filter are simulated as schematics. A Verilog-A model of the channel (`model/salta_channel.va`, OpenVAF) is fitted at each corner from block runs and carries the records that are too long for CI. The sequencer has a self-checking bench around that model, a reset test and a clock gate test in Icarus, and a run through the kit's OpenROAD flow, whose routed netlist is simulated on the kit's cells for the power-down current. `signoff/pending` lists only rows that miss or have no figure at the crossings of the ranges, outside the sign-off's corners (the datasheet's open items). The datasheet is `doc/datasheet.md`, the port from the 5 V original is described in `doc/port_note.md`, and the long records are in `doc/records.md`.
+The amplifier is drawn (`layout/salta_amp.tcl`, Magic), clean in the kit's DRC, LVS and antenna decks and in the project's own well-spacing, contacted-tie and centroid checks, and every bench simulates its extracted netlist. The input network, the bias, the reference and the output filter are simulated as schematics. A Verilog-A model of the channel (`model/salta_channel.va`, OpenVAF) is fitted at each corner from block runs and carries the records that are too long for CI. The sequencer has a self-checking bench around that model, a reset test and a clock gate test in Icarus, and a run through the kit's OpenROAD flow, whose routed netlist is simulated on the kit's cells for the power-down current. `signoff/pending` lists only rows that miss or have no figure at the crossings of the ranges, outside the sign-off's corners, and the project's own stretch goal for the frozen-noise wake, missed at ss_cold (the datasheet's open items). The datasheet is `doc/datasheet.md`, the port from the 5 V original is described in `doc/port_note.md`, and the long records are in `doc/records.md`.
 
 ## Block diagram
 
@@ -120,7 +120,7 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 
 `signoff/salta_amp.toml` judges the drawn amplifier alone: DRC, LVS, extraction, its phase margin and a planted layout fault.
 
-CI time on this machine: 2080 s (35 minutes) for `.ci/run` on a clean clone with an empty HOME (commit a55509a, 8 cores), over the specification's aim of 30 minutes. Most of it is the mismatch runs of the frozen-noise wake, wake, power, droop and CMRR benches on the extracted amplifier, the model bench at three corners, the `powerdown` bench with the routed sequencer on transistors, and the planted faults, one of which runs the `powerdown` bench again. After that run the `powerdown` bench's channel deck was cut from 1000 µs to 400 µs, which took the bench from about 4 to about 2 minutes at each corner.
+CI time on this machine: 2391 s (40 minutes) for `.ci/run` on a clean clone with an empty HOME (commit 516e574, 8 cores; 2080 s on a55509a), over the specification's aim of 30 minutes. Most of it is the mismatch runs of the frozen-noise wake, wake, power, droop and CMRR benches on the extracted amplifier, the model bench at three corners, the `powerdown` bench with the routed sequencer on transistors, and the planted faults, one of which runs the `powerdown` bench again. After that run the `powerdown` bench's channel deck was cut from 1000 µs to 400 µs, which took the bench from about 4 to about 2 minutes at each corner.
 
 ## Layout of the repository
 

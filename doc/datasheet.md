@@ -2,7 +2,7 @@
 
 IHP SG13G2, 1.2 V. The amplifier is drawn and every transistor figure below simulates its extracted layout (Magic, capacitance only). The input network, bias, reference and the kit's buffers are schematics, with junction areas and estimated wire loads. In the power-down bench the sequencer is its routed netlist on the kit's cell netlists, with the SPEF capacitance of each net. Figures marked "model" come from the channel's Verilog-A model, fitted at the same corner.
 
-Figures name the run that made them. "sim BENCH" means `signoff sim signoff/salta.toml BENCH --corner CORNER`, as `signoff run` made it in the `.ci/run` of commit 99f7209 (2026-12-25) on a clean clone, which ended SIGNOFF PASS on both configurations. `make test` reruns all of them. "sim powerdown (2026-12-26)" means the same command on the circuits described here, run on 2026-12-26 at each corner, and "`make seq-netlist` (2026-12-26)" the flow run of the same day. "char DECK" means `tclsh scripts/char.tcl char/DECK.sp CORNER`, run on the circuits of commit 99f7209 with the amplifier as its schematic. "records" means `make records` on commit 16d1455, whose results are in `doc/records.md`.
+Figures name the run that made them. "sim BENCH" means `signoff sim signoff/salta.toml BENCH --corner CORNER`, as `signoff run` made it in the `.ci/run` of commit 99f7209 (2026-12-25) on a clean clone, which ended SIGNOFF PASS on both configurations. `make test` reruns all of them. "sim powerdown (2026-12-26)" means the same command on the circuits described here, run on 2026-12-26 at each corner, and "`make seq-netlist` (2026-12-26)" the flow run of the same day. "char DECK" means `tclsh scripts/char.tcl char/DECK.sp CORNER`, run on the circuits of commit 99f7209 with the amplifier as its schematic. "records" means `make records` on commit 16d1455, whose results are in *Long records on the channel model*.
 
 ## Description
 
@@ -30,7 +30,7 @@ One capacitively coupled ECG channel with 40 dB of gain, built to be switched on
 
 ## Operating conditions
 
-VDD 1.08 V to 1.32 V, 0 °C to 70 °C, clock 0.9 MHz to 1.1 MHz. Run `vddd` at the voltage of `vdd`, because its four `sg13g2_buf_1` drive gates in the `vdd` domain, and every bench runs the two equal. The corners simulated are tt (1.2 V, 27 °C), ss_cold (ss devices, worst-case passives, 1.08 V, 0 °C) and ff_hot (ff devices, best-case passives, 1.32 V, 70 °C). The crossings of these ranges are recorded in `doc/crossings.md`. The electrode model in every bench is 51 kΩ ∥ 47 nF per lead.
+VDD 1.08 V to 1.32 V, 0 °C to 70 °C, clock 0.9 MHz to 1.1 MHz. Run `vddd` at the voltage of `vdd`, because its four `sg13g2_buf_1` drive gates in the `vdd` domain, and every bench runs the two equal. The corners simulated are tt (1.2 V, 27 °C), ss_cold (ss devices, worst-case passives, 1.08 V, 0 °C) and ff_hot (ff devices, best-case passives, 1.32 V, 70 °C). The crossings of these ranges are recorded in *SALTA at the crossings of its ranges*. The electrode model in every bench is 51 kΩ ∥ 47 nF per lead.
 
 The reset follower needs about 11 µs after `enable` at ss_cold. The sequencer therefore holds the reset for at least 11 cycles of `bias_en`, which rises two cycles after `enable` is first sampled. At 1 MHz the release comes 13.5 µs after `enable`. At 1.1 MHz with `enable` just ahead of an edge it comes 11.8 µs after `enable`, and the `wake_fast` bench covers that case with mismatch. A slower clock lengthens the wake by the hold's extra time.
 
@@ -233,7 +233,7 @@ The `model_gain` row holds the model's gain at every corner, and the planted fau
 
 ## Long records
 
-`make records` fits the model at every corner and runs what is too long for CI on it. `doc/records.md` holds every result, from `make records` on commit 16d1455. In short, with the model only:
+`make records` fits the model at every corner and runs what is too long for CI on it. *Long records on the channel model* holds every result, from `make records` on commit 16d1455. In short, with the model only:
 
 | | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -273,12 +273,12 @@ Loop gain of the reset loop, from a Tian probe at the amplifier output (sim loop
 
 ## Open items
 
-Every row of the specification is built and met at tt, ss_cold and ff_hot, and so is every row of the project's own. `signoff/pending` lists the rows that miss or go without a figure at the crossings of the ranges (`make crossings` of commit ee84220), which the fourth item below describes. These findings stay open:
+Every row of the specification is built and met at tt, ss_cold and ff_hot, and so is every row of the project's own except the stretch goal of the frozen-noise wake. `signoff/pending` lists that stretch goal, which the second item below describes, and the rows that miss or go without a figure at the crossings of the ranges (`make crossings` of commit ee84220), which the fourth item describes. These findings stay open:
 
-- The first-stage mirror pole (175 to 190 kHz) lies below the reset-loop crossover (637 to 1152 kHz). Shorter mirror devices raised the input noise and a shorter M13 lowered the margin, so neither was kept (`doc/port_note.md`).
+- The first-stage mirror pole (175 to 190 kHz) lies below the reset-loop crossover (637 to 1152 kHz). Shorter mirror devices raised the input noise and a shorter M13 lowered the margin, so neither was kept (*Port note: the DMCNR-DFC amplifier at 1.2 V*, "Two-pole check").
 - The ±3σ frozen-noise wake misses its 50 µs stretch goal at ss_cold (53.8 µs, 59.4 µs in the worst mismatch sample).
 - The noise record at ff_hot is 13.5 % below the transistors' noise, outside its 10 % criterion, and the records have no THD criterion against a transistor run yet.
-- At the crossing of ss devices, 1.32 V, 0 °C and worst-case passives, the `ac`, `noise` and `leak` benches find no operating point without ties on the pseudo-resistors' middle nodes, and a starting guess at VCM on those nodes did not help (`make crossings` of commit ee84220, `doc/crossings.md`). At ss devices, 1.08 V, 0 °C and best-case passives, X− − OUT reads 150 mV from a net current of 4e-17 A, at the solver's resolution, over a pair of about 3.6 PΩ. Neither is mended.
+- At the crossing of ss devices, 1.32 V, 0 °C and worst-case passives, the `ac`, `noise` and `leak` benches find no operating point without ties on the pseudo-resistors' middle nodes, and a starting guess at VCM on those nodes did not help (`make crossings` of commit ee84220, *SALTA at the crossings of its ranges*). At ss devices, 1.08 V, 0 °C and best-case passives, X− − OUT reads 150 mV from a net current of 4e-17 A, at the solver's resolution, over a pair of about 3.6 PΩ. Neither is mended.
 - The extracted amplifier loses about 10 dB of CMRR without mismatch against its schematic, which has not been traced.
 - The bottom plates of Cin and Cf face X in the schematic, and they are to be turned when the input network is drawn.
 - The routed sequencer runs on transistors only in power-down after its reset. Through a wake, ngspice stops with "timestep too small" on the kit's flip-flops, so the state after a wake is shown in Icarus on the RTL (the clock gate test), not on the cells.
